@@ -1,0 +1,1 @@
+"""jolt-tempo measurement, trim search and model fitting."""
