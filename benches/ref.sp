@@ -34,6 +34,10 @@ if iref lt 0.1e-6
   echo ref: reference current is $&iref A, only leakage
   quit 1
 end
+if iref gt 2e-6
+  echo ref: reference current is $&iref A, the core sits on its upper state
+  quit 1
+end
 
 * LINE REGULATION AT THE RUN TEMPERATURE
 * Steps of 0.1 V put 3.3 V at index 3.

@@ -68,13 +68,18 @@ let current = i(vsense)
 set iout63 = "$&current"
 
 * RESULTS
-* A reference resting at zero leaves only leakage, whose ratios can pass for a range,
-* so anything below a quarter of the nominal 2 uA or out of order fails the run.
+* A reference resting at zero leaves only leakage, and one on its upper state keeps the
+* ratios too, so either can pass for a range. Code 32 must lie within a factor of 4 of its
+* nominal 2 uA, and the codes must be in order.
 let i0 = $iout0
 let i32 = $iout32
 let i63 = $iout63
 if i32 lt 0.5e-6
   echo trim: iout at code 32 is $iout32 A
+  quit 1
+end
+if i32 gt 8e-6
+  echo trim: iout at code 32 is $iout32 A, the core sits on its upper state
   quit 1
 end
 if i0 ge i32

@@ -54,8 +54,10 @@ def model_header(corner, temp=None, vdd=None, seed=None):
 def leaf_netlist(cells_dir=None):
     """The leaf cells as one SPICE text, from spice/ unless another folder is named."""
     folder = Path(cells_dir) if cells_dir else ROOT / "spice"
-    return "".join((folder / f"{cell}.spice").read_text() for cell in LEAF_CELLS
-                   if (folder / f"{cell}.spice").exists())
+    missing = [cell for cell in LEAF_CELLS if not (folder / f"{cell}.spice").is_file()]
+    if missing:
+        raise FileNotFoundError(f"no netlist for {', '.join(missing)} in {folder}")
+    return "".join((folder / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
 
 
 def expand_includes(text):

@@ -1,0 +1,62 @@
+PYTHON ?= python3
+CORNER ?= tt
+RUNS ?= build/runs
+APT_TOOLS = ngspice patch
+
+.PHONY: setup sim test signoff check pending ring-alone ring-vring ref-step1 ref-sign \
+	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
+
+# SET-UP
+setup:
+	@missing=""; for tool in $(APT_TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
+	@command -v signoff >/dev/null || { echo "signoff is not installed; nothing can be signed off without it" >&2; exit 1; }
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# WHOLE CIRCUIT AT ONE CORNER
+sim: setup
+	signoff sim signoff/jolt_tempo.toml clock --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# The pending list is printed whatever the verdict.
+check: setup
+	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# GENERATED NETLISTS
+gen:
+	$(PYTHON) spice/gen_trim.py
+	$(PYTHON) spice/gen_ring.py
+
+# RECORDED RUNS
+ring-alone: setup
+	$(PYTHON) -m tempo.ringruns supply --runs $(RUNS)
+
+ring-vring: setup
+	$(PYTHON) -m tempo.ringruns rail --runs $(RUNS)
+
+ref-step1 ref-sign ref-segment ref-loop ref-broken: setup
+	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
+
+ref-corners trim-corners: setup
+	for corner in tt slow fast; do \
+	  signoff sim signoff/jolt_tempo.toml $(subst -corners,,$@) --corner $$corner \
+	    --out $(RUNS)/$(subst -corners,,$@)_$$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

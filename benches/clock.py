@@ -1,0 +1,22 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tempo import bench  # noqa: E402
+
+
+def clock(setting):
+    code, clocks = bench.trim(setting)
+    result = bench.clock_after_trim(setting, code, clocks, setting.vdd, setting.temp, "clock")
+    return {
+        "freq_err_pct": (result.frequency / bench.TARGET - 1) * 100,
+        "swing_pct": result.swing / setting.vdd * 100,
+        "duty_pct": result.duty * 100,
+        "idd_ua": result.current * 1e6,
+        "code": code,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(clock))

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut on the schematic, with its symptom,
+its cause and the fix that went in. The figures come from scratch runs of earlier cuts, which
+were not kept, except where a run is named.
+
+Reference core
+--------------
+
+Impact ionisation in short PMOS cascodes
+   Symptom: at ff, 5.0 V, the core's line regulation read 74 %/V in the ref bench.
+   Cause: the 2 µm pfet_g5v0d10v5 bin shows a bulk current of up to 25% of the drain current
+   when the cascode takes most of the supply step. The loop amplifies that extra branch current.
+   Fix: the core cascodes MPC0 and MPC1 (and the replica and bias cascodes) are 8 µm long.
+
+Uncascoded mirror
+   Symptom: 13 %/V line regulation at typical with a plain PMOS mirror.
+   Cause: the 5 V PMOS has an Early voltage of some tens of volts at any length, and the loop
+   multiplies the branch-ratio error by 5 to 9.
+   Fix: cascodes on MP0, MP1 and on the NMOS side (MNC0, MNC1), with their bias made from the
+   core current.
+
+No headroom for the NMOS cascode bias
+   Symptom: the slow corner at 3.0 V left the NMOS cascodes in triode.
+   Cause: the first vnc generator stacked a pnp under its diodes and set vnc too high.
+   Fix: vnc comes from a diode and two long devices (MNB0 to MNB2) fed from the core, without a pnp.
+
+Latching start-up released on the kick current
+   Symptom: the reference started, then decayed back to zero once the start-up branch let go.
+   Cause: the first start-up sensed its own kick current instead of the branch current, and a
+   latch that turns off for good leaves the zero state as a valid DC solution.
+   Fix: MKS senses the branch current through vg, and the start-up is non-latching, so the kick
+   returns whenever the branch current falls away.
+
+Kick overshoot past the upper crossing
+   Symptom: at ss, −40 °C and 5.0 V the reference settled at about 34 µA on a fast ramp.
+   Cause: a full-rail kick through one short device pushed the loop past its upper crossing.
+   Fix: the kick into vbpc is a stack of sixteen W=0.42 L=20 devices, which holds it under about
+   1.5 µA at 5 V.
+
+Matching area too slow to start
+   Symptom: 1600 µm² mirror and pair devices gave about 150 µs of settling after a 10 µs ramp,
+   against 50 µs for ref_startup.
+   Cause: the gate capacitance of the mirror, multiplied by the loop's error gain, sets the
+   settling time constant. Trim and rail-feed gates on vbp added to it.
+   Fix: a replica branch (MP2, MND, MNS1) makes vbp and vbc outside the loop, and the core devices
+   were cut to 400 µm² (MP0, MP1) and 3 × 8.3/20 and 3 × 13.64/20 (M0, M1). This departs from the
+   1600 µm² of the mismatch budget, so ref_drift_mismatch carries the risk until the mismatch run.
+
+Trim mirror
+-----------
+
+Compliance at ss, 5.0 V, −40 °C
+   Symptom: the base leg gave a different current from the trim legs at the top of the output range.
+   Cause: the base cascodes saw another drain voltage from the switched legs, and impact
+   ionisation in the 2 µm cascodes raised iout by 0.3%.
+   Fix: the base leg passes a switch held on, so every cascode sees the same drain voltage.
+
+Transient fallback hides a failed operating point
+   Symptom: a trim bench run without a valid operating point still printed a plausible range.
+   Cause: ngspice falls back to a transient operating point and keeps going.
+   Fix: the decks set optran 1 1 1 0 0 0 and quit with an error when the operating point fails.
+
+Dead reference passes a ratio check
+   Symptom: with the reference held at zero the trim bench printed a range near 39%.
+   Cause: leakage currents keep the code ratios.
+   Fix: the trim bench fails when code 32 gives less than 0.5 µA or the codes are out of order.
+
+ngspice control language
+------------------------
+
+A vector named i
+   Symptom: a control block read a wrong current.
+   Cause: a vector named i clashes with the current function i().
+   Fix: vectors have whole names (iref, line, hot).
+
+Vectors lost after a new analysis
+   Symptom: a figure computed after the supply sweep read zero.
+   Cause: let vectors belong to the plot in which they were made, and a later analysis opens a new
+   plot.
+   Fix: figures are copied into control variables with set before the next analysis.
