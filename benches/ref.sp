@@ -34,6 +34,8 @@ if iref lt 0.1e-6
   echo ref: reference current is $&iref A, only leakage
   quit 1
 end
+* At 5 V the core has a second stable state of 20 to 35 uA a branch, which an operating
+* point found by gmin stepping can land on. Such a run fails instead of printing figures.
 if iref gt 2e-6
   echo ref: reference current is $&iref A, the core sits on its upper state
   quit 1
@@ -47,6 +49,10 @@ if $sim_status ne 0
   quit 1
 end
 let line = i(vsense) / 2
+if vecmax(line) gt 2e-6
+  echo ref: the supply sweep landed on the core's upper state
+  quit 1
+end
 let line_pct_v = (vecmax(line) - vecmin(line)) / (line[3] * 2) * 100
 set line_pct_v = "$&line_pct_v"
 
@@ -59,6 +65,10 @@ if $sim_status ne 0
   quit 1
 end
 let hot = i(vsense) / 2
+if vecmax(hot) gt 2e-6
+  echo ref: the hot sweep landed on the core's upper state
+  quit 1
+end
 let hotmax = vecmax(hot)
 let hotmin = vecmin(hot)
 let i27 = hot[0]
@@ -73,6 +83,10 @@ if $sim_status ne 0
   quit 1
 end
 let cold = i(vsense) / 2
+if vecmax(cold) gt 2e-6
+  echo ref: the cold sweep landed on the core's upper state
+  quit 1
+end
 let i27 = $i27
 let imax = $hotmax
 let imin = $hotmin

@@ -36,8 +36,18 @@ Latching start-up released on the kick current
 Kick overshoot past the upper crossing
    Symptom: at ss, −40 °C and 5.0 V the reference settled at about 34 µA on a fast ramp.
    Cause: a full-rail kick through one short device pushed the loop past its upper crossing.
-   Fix: the kick into vbpc is a stack of sixteen W=0.42 L=20 devices, which holds it under about
-   1.5 µA at 5 V.
+   Fix: the kick into vbpc became a stack of sixteen W=0.42 L=20 devices. That kick was later
+   replaced, see the next entry.
+
+Slow start at 3.0 V
+   Symptom: ref_startup read 63 µs at slow, −40 °C, with a 10 µs ramp, and 59 µs at 125 °C.
+   Cause: at 3.0 V the stacked kick on vbpc passed only tens of nanoamperes through MP0, and MP1
+   charged the large gate of M0 and M1 at that rate. Once the core ran, the release was late,
+   because the 100 µm² capacitor on kickb delayed kick2, and the core overshot by half and decayed
+   slowly.
+   Fix: one W=0.42 L=20 PMOS (MKG) now pushes current into vg while kick is high, the vbpc kick
+   was removed, and the kickb capacitor is 25 µm². In scratch runs of the refstart deck, the worst
+   settling of eight conditions fell from 62.5 to 40.3 µs and the overshoot went away.
 
 Matching area too slow to start
    Symptom: 1600 µm² mirror and pair devices gave about 150 µs of settling after a 10 µs ramp,

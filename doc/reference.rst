@@ -169,9 +169,11 @@ Start-up
 The start-up is non-latching. The node kick is pulled up by four W=0.42 L=20 devices with their
 gates on vbc, which conduct hard at zero current and about 40 nA once the core runs, and pulled
 down by MKS, whose gate is on vg and whose source sits on its own pnp, so it carries a copy of the
-branch current. While kick is high, a stack of sixteen W=0.42 L=20 devices pulls vbpc down, and
-two small devices pull vbc down and vnc up. A latching start-up was tried first and left the
-zero state as a valid DC solution once it let go.
+branch current. While kick is high, MKG pushes current into vg, MK1 pulls vbc down so that the
+cascodes conduct, and MK2 pulls vnc up. The core then pulls vbpc down itself, and MKS releases
+the kick once vg reaches its working level, so the core does not overshoot. A latching start-up
+was tried first and left the zero state as a valid DC solution once it let go. A kick into vbpc
+was used next and was slow at 3.0 V (see the design failures).
 
 The core devices were cut from the 1600 µm² of the mismatch budget to 400 µm² (MP0, MP1) and
 about 500 and 820 µm² (M0, M1), and the trim and rail-feed gates were moved onto vbp, which a

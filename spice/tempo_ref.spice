@@ -114,23 +114,8 @@ xmlbn kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd
 xmlc kick2 kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ full rails on the kick gates
 xmlcn kick2 kickb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcka vdd kick sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds kick high on a fast ramp
-xckb kickb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmk0_0 mk0m1 kick2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sixteen in series keep the kick under 1.5 uA at 5 V
-xmk0_1 mk0m2 kick2 mk0m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_2 mk0m3 kick2 mk0m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_3 mk0m4 kick2 mk0m3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_4 mk0m5 kick2 mk0m4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_5 mk0m6 kick2 mk0m5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_6 mk0m7 kick2 mk0m6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_7 mk0m8 kick2 mk0m7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_8 mk0m9 kick2 mk0m8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_9 mk0m10 kick2 mk0m9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_10 mk0m11 kick2 mk0m10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_11 mk0m12 kick2 mk0m11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_12 mk0m13 kick2 mk0m12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_13 mk0m14 kick2 mk0m13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_14 mk0m15 kick2 mk0m14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk0_15 vbpc kick2 mk0m15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xckb kickb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ small, so kick2 falls soon after the core runs and the core overshoots less
+xmkg vg kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges vg while kick is high, the core then pulls vbpc down itself
 xmk1 vbc kick2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmk2 vnc kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
