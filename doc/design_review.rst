@@ -58,13 +58,15 @@ First review
      - None within the specification, as planned. dR is centred for typical in this cut.
        The corners step owns the three recorded attempts.
      - ``make ref-segment`` (doc/runs/ref_segment.txt): 17, 18 and 19 µm segments give 377, 410
-       and 633 ppm/°C at the worst corner. ref_drift is missed at every corner and listed.
+       and 633 ppm/°C at the worst corner. ref_drift is missed at typical and slow, and at fast
+       the ref bench's cold sweep lands on the upper state (R3), so it is listed.
    * - R5
      - An uncascoded mirror gives 6 to 19 %/V, and the slow corner leaves little headroom.
      - high
      - Cascodes on MP0, MP1, MNC0 and MNC1 with low-voltage bias, 8 µm PMOS cascodes.
-     - ref_line at every corner, see the README. The headroom operating point at slow, 3.0 V,
-       with VDS − VDsat for every device, belongs to the corners step and is not run yet.
+     - ref_line is met at typical and fast. At slow the supply sweep at −40 °C lands on the
+       upper state (R3), so it is listed. The headroom operating point at slow, 3.0 V, with
+       VDS − VDsat for every device, belongs to the corners step and is not run yet.
    * - R6
      - The mismatch budget left out the PMOS mirror and the pnp.
      - high
