@@ -25,10 +25,10 @@ First review
        of 25 nA, and each delay is C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
      - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.45%
        at typical, −0.49% at slow and −0.53% at fast, with vring at 2.53, 2.75 and 2.31 V.
-       ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at typical.
-       The period stays within 0.4% of 3.97 µs from 2.4 to 2.6 V and rises 2.4% at 2.2 V and
-       1.2% at 2.7 V, so the free-running 2.53 V sits inside the flat part. The window at slow
-       and fast is not swept yet.
+       ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
+       The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.5 to
+       2.7 V at slow and 2.2 to 2.4 V at fast, and the free-running vring (2.53, 2.75 and
+       2.31 V) lies in or at the edge of that window at each corner.
        freq_supply is met at every corner, see the README.
    * - R2
      - The second-order condition asks for R0 > R1, which leaves 1000 ppm/°C or more.
