@@ -3,7 +3,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
-.PHONY: setup sim test signoff check pending ring-alone ring-vring ref-step1 ref-sign \
+.PHONY: setup sim test signoff check pending results ring-alone ring-vring ref-step1 ref-sign \
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
@@ -33,6 +33,11 @@ signoff: setup
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# README results table from the last signoff run
+results:
+	$(PYTHON) -m tempo.results build/signoff/jolt_tempo/spec/values.csv \
+	  --report build/signoff/jolt_tempo/report.json --run "CI of $$(date +%F)"
 
 # The pending list is printed whatever the verdict.
 check: setup

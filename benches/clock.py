@@ -10,6 +10,7 @@ def clock(setting):
     code, clocks = bench.trim(setting)
     result = bench.clock_after_trim(setting, code, clocks, setting.vdd, setting.temp, "clock")
     return {
+        "freq_khz": result.frequency / 1e3,
         "freq_err_pct": (result.frequency / bench.TARGET - 1) * 100,
         "swing_pct": result.swing / setting.vdd * 100,
         "duty_pct": result.duty * 100,

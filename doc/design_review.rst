@@ -27,7 +27,7 @@ First review
        at typical, −0.49% at slow and −0.53% at fast, with vring at 2.53, 2.75 and 2.31 V.
        ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
        The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.5 to
-       2.7 V at slow and 2.2 to 2.4 V at fast, and the free-running vring (2.53, 2.75 and
+       2.7 V at slow and 2.3 to 2.4 V at fast, and the free-running vring (2.53, 2.75 and
        2.31 V) lies in or at the edge of that window at each corner.
        freq_supply is met at every corner, see the README.
    * - R2

@@ -1,6 +1,8 @@
-"""README results table from the values.csv files of a signoff run or of signoff sim runs."""
+"""README results table from a signoff run's report.json and spec/values.csv."""
 import argparse
 import csv
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -36,12 +38,45 @@ def read_values(paths):
     return rows
 
 
-def table(values, specs, run):
+def from_logs(spec_folder, spec):
+    """Values of a row that values.csv leaves out because one of its runs printed nothing."""
+    bench, figure = spec["figure"].split(".")
+    pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)", re.MULTILINE)
+    records = []
+    for log in sorted(Path(spec_folder, bench).glob("*/run.log")):
+        where = log.parent.name
+        if ("_sample_" in where) != bool(spec.get("samples")):
+            continue
+        found = pattern.findall(log.read_text())
+        if found:
+            records.append({"row": spec["name"], "where": where.replace("_", " "),
+                            "value": found[-1], "netlist": "schematic"})
+    return records
+
+
+def verdicts(report):
+    """Row name to (status, rows not measured), from the spec check of report.json."""
+    with open(report) as handle:
+        data = json.load(handle)
+    checks = data["checks"]
+    spec = checks["spec"] if isinstance(checks, dict) else next(
+        check for check in checks if check.get("name") == "spec")
+    result = {}
+    for item in spec["items"]:
+        missing = re.findall(r"runs? gave no value: at ([^,;]+)", item["text"])
+        result[item["name"]] = (item["status"], missing)
+    return result
+
+
+def table(values, specs, run, judged=None, spec_folder=None):
     lines = ["| Row | Limit | Worst | Where | Status | From | Run |",
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]
-        records = [record for record in values.get(name, [])
+        records = values.get(name, [])
+        if not records and spec_folder and spec["figure"].split(".")[0] != "model":
+            records = from_logs(spec_folder, spec)
+        records = [record for record in records
                    if "corners" not in spec or record["where"].split()[0] in spec["corners"]]
         if not records:
             lines.append(f"| {name} | {limit_text(spec)} | not measured | | pending | | |")
@@ -54,6 +89,13 @@ def table(values, specs, run):
                 raise SystemExit(f"{name} at {record['where']}: value {record['value']!r} is not a number")
         value, record = min(numbers, key=lambda item: margin(spec, item[0]))
         status = "met" if margin(spec, value) >= 0 else "missed"
+        if judged is not None and name in judged:
+            verdict, missing = judged[name]
+            if missing:
+                status = (f"{'met where measured' if status == 'met' else status}, "
+                          f"not measured at {', '.join(missing)}")
+            elif verdict == "fail" and status == "met":
+                status = "failed"
         if spec.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | "
@@ -64,6 +106,7 @@ def table(values, specs, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="+", help="values.csv files")
+    parser.add_argument("--report", help="report.json of the same run")
     parser.add_argument("--run", default="signoff run signoff/jolt_tempo.toml")
     args = parser.parse_args(argv)
     with open(LIMITS, "rb") as handle:
@@ -71,7 +114,9 @@ def main(argv=None):
     missing = [path for path in args.values if not Path(path).is_file()]
     if missing:
         raise SystemExit(f"missing {', '.join(missing)}")
-    sys.stdout.write(table(read_values(args.values), specs, args.run))
+    judged = verdicts(args.report) if args.report else None
+    folder = Path(args.values[0]).parent
+    sys.stdout.write(table(read_values(args.values), specs, args.run, judged, folder))
     return 0
 
 
