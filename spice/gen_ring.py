@@ -2,20 +2,13 @@
 """Types out tempo_ring.spice, the rail, bias and five starved stages, beside this script."""
 from pathlib import Path
 
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+from netlist import NFET, PFET, mosfet
+
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 STAGES = 5
 STARVE_UNITS = 4
 FEED_UNITS = 120
 LOAD_SIDE = 15.7  # um, about 0.5 pF with fringe
-
-
-def mosfet(name, drain, gate, source, body, model, width, length):
-    area = 0.29 * width
-    perimeter = 2 * width + 0.58
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def node(stage):

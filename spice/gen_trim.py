@@ -2,18 +2,11 @@
 """Types out tempo_trim.spice, the cascoded 6-bit trim mirror, beside this script."""
 from pathlib import Path
 
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+from netlist import NFET, PFET, mosfet
+
 BASE_UNITS = 48
 BITS = 6
 PORTS = "vdd vss vbp vbc " + " ".join(f"trim{bit}" for bit in range(BITS)) + " iout"
-
-
-def mosfet(name, drain, gate, source, body, model, width, length):
-    area = 0.29 * width
-    perimeter = 2 * width + 0.58
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def units(group, output, count):
