@@ -1,13 +1,13 @@
 """Design runs of the reference core: the two-step choice of M and dR, and the broken loop."""
 import argparse
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from tempo import spice
 from tempo.corners import ROOT, load_corners, model_header
 
 CELL = ROOT / "spice" / "tempo_ref.spice"
@@ -46,12 +46,10 @@ def variant(text, width=None, r0_segments=None, r1_segments=None):
 
 def simulate(deck):
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "run.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        spice.run(deck, folder, "run")
         outputs = {file.name: np.loadtxt(file, ndmin=2) for file in Path(folder).glob("*.dat")}
     if not outputs:
-        raise RuntimeError("ngspice wrote no data:\n" + result.stdout[-2000:])
+        raise spice.SimulationError("ngspice wrote no data")
     return outputs
 
 
@@ -208,6 +206,10 @@ def main(argv=None):
                  "# corner temp_C core_ua i_dR_mV dVBE_mV ratio"]
         for corner in ("tt", "slow", "fast"):
             for temp, (current, drop, dvbe) in loop_voltages(corner, [-40, 27, 125]).items():
+                # An operating point at 5 V can land on the core's upper state.
+                if current > 2e-6:
+                    lines.append(f"{corner} {temp} upper state, {current * 1e6:.1f} uA")
+                    continue
                 lines.append(f"{corner} {temp} {current * 1e6:.4f} {drop * 1e3:.2f} {dvbe * 1e3:.2f} "
                              f"{drop / dvbe:.3f}")
     else:

@@ -1,12 +1,11 @@
 """Recorded runs of the ring alone: period against vdd, and against a forced vring."""
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tempo import spice
 from tempo.run import assemble
-from tempo.spice import read_values
 
 FIGURES = ["period_us", "duty_pct", "idd_ua", "ibias_ua", "vring_v"]
 SUPPLIES = [3.0, 3.3, 4.0, 5.0]
@@ -15,14 +14,8 @@ RAILS = [2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7]
 
 def simulate(job):
     deck, corner, vdd, params, folder = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(assemble(deck, corner, vdd=vdd, params=params))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return read_values(log, FIGURES)
+    result = spice.run(assemble(deck, corner, vdd=vdd, params=params), folder, "run")
+    return spice.read_values(result.log, FIGURES)
 
 
 def main(argv=None):
