@@ -7,14 +7,20 @@ APT_TOOLS = ngspice patch
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
+# The stamp keeps the installs to one pass per clone, however many targets ask for them.
 # A Debian system Python refuses plain pip installs, so the second form is tried there.
-setup:
+SETUP = build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
 	@missing=""; for tool in $(APT_TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
 	@command -v signoff >/dev/null || { echo "signoff is not installed; nothing can be signed off without it" >&2; exit 1; }
 	@$(PYTHON) -m pip --version >/dev/null 2>&1 || { apt-get update && apt-get install -y python3-pip; }
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt || \
 	  $(PYTHON) -m pip install --no-cache-dir -q --break-system-packages -r requirements.txt
+	@mkdir -p build && touch $@
 
 # WHOLE CIRCUIT AT ONE CORNER
 sim: setup
