@@ -24,7 +24,7 @@ First review
      - The stages and the Schmitt stage run from vring, a shunt rail fed by 120 cascoded units
        of 25 nA, and each delay is C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
      - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.45%
-       at typical, −0.49% at slow and −0.53% at fast, with vring at 2.53, 2.75 and 2.31 V.
+       at typical, −0.61% at slow and −0.53% at fast, with vring at 2.53, 2.75 and 2.31 V.
        ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
        The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.5 to
        2.7 V at slow and 2.3 to 2.4 V at fast, and the free-running vring (2.53, 2.75 and
@@ -36,14 +36,14 @@ First review
      - M and dR tuned together over both signs. R1 > R0 by three segments, as the first-order
        null needs. The conflict is stated in doc/reference.rst.
      - ``make ref-sign`` (doc/runs/ref_sign.txt) at typical: −3 to −1 segments give 1770 to
-       1379 ppm/°C, zero gives 1134, +3 gives 166 and +4 gives 701.
+       1379 ppm/°C, zero gives 1134, +3 gives 165 and +4 gives 701.
    * - R3
      - With R1 > R0 the loop crosses again at a higher current, and a kick or a fast ramp past
        it latches the core high.
      - high
      - The start-up pushes current into vg through one long PMOS and lets go once vg reaches
        its working level, so the core does not overshoot, and it is non-latching.
-       I·dR stays under dVBE/3 at typical from 27 to 125 °C and at fast, but not at −40 °C
+       I·dR stays under dVBE/3 at typical from 27 to 125 °C and at fast where measured, but not at −40 °C
        (0.313 at typical and 0.386 at slow).
      - ``make ref-broken`` (doc/runs/ref_broken.txt): one stable crossing near 1 µA and the
        unstable one at 8.1 to 32 µA. ``make ref-loop`` (doc/runs/ref_loop.txt) gives I·dR/dVBE.
@@ -81,7 +81,7 @@ First review
        brackets 250 kHz with adjacent codes, and fails beyond code 0 or 63.
      - tests/test_trim.py: power laws 0.8 and 1.2 started at −25% and +30% expect the nearest
        code, a target beyond code 63 or 0 must fail. One case is a listed miss, see below.
-       The clock bench prints code 31 at typical, 45 at slow and 20 at fast.
+       The clock bench prints code 31 at typical, 45 at slow and 21 at fast.
    * - R8
      - trim_range sat exactly on its limit.
      - medium

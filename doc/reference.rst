@@ -100,13 +100,13 @@ doc/runs/ref_sign.txt).
      - −8.27%
      - +10.44%
    * - +2
-     - 1.584
-     - 479
-     - −2.24%
-     - +5.66%
+     - 1.585
+     - 480
+     - −2.26%
+     - +5.67%
    * - +3
      - 1.643
-     - 166
+     - 165
      - +2.57%
      - +2.73%
    * - +4
@@ -119,7 +119,7 @@ Every negative dR makes the drift worse, so the sign follows the first-order nul
 second-order condition. Equations (13) and (15) ask for dR TC2 < 0, which with TC2 > 0 means
 R0 > R1. On this kit the two conditions conflict. Taking the sign from the second-order
 condition leaves 1400 to 1800 ppm/°C of linear drift, while the first-order null with R1 > R0
-leaves a residual bow of about 2.7%, both ends high, which sets the 166 ppm/°C at typical.
+leaves a residual bow of about 2.7%, both ends high, which sets the 165 ppm/°C at typical.
 
 The segment length then trims dR in finer steps. The run ``make ref-segment``
 (doc/runs/ref_segment.txt) gives the drift at each corner for 17, 18 and 19 µm segments, and
@@ -134,8 +134,10 @@ tied to vg and finds the operating crossing near 1 µA and the upper one at 8.1 
 to 32 µA (fast, 27 °C), and none below 40 µA at 125 °C at typical and fast. Only the lower
 crossing is stable.
 
-I dR stays under dVBE/3 at typical from 27 to 125 °C and at the fast corner, but not at −40 °C
-(``make ref-loop``, doc/runs/ref_loop.txt).
+I dR stays under dVBE/3 at typical from 27 to 125 °C and at the fast corner where it was
+measured, but not at −40 °C (``make ref-loop``, doc/runs/ref_loop.txt). At fast, −40 °C and
+5.0 V the operating point of that run lands on the core's upper state (33.5 µA), described
+below.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +155,7 @@ I dR stays under dVBE/3 at typical from 27 to 125 °C and at the fast corner, bu
      - 0.290
      - 0.233
    * - fast
-     - 0.249
+     - upper state
      - 0.199
      - 0.166
 
