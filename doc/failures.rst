@@ -58,6 +58,20 @@ Matching area too slow to start
    were cut to 400 µm² (MP0, MP1) and 3 × 8.3/20 and 3 × 13.64/20 (M0, M1). This departs from the
    1600 µm² of the mismatch budget, so ref_drift_mismatch carries the risk until the mismatch run.
 
+Operating point on the upper state
+   Symptom: at slow, 27 °C, 5.0 V the clock bench ran at 781 kHz with 73 µA of supply current,
+   and the tempco bench read +177% at fast, −40 °C, 5.0 V. The ref bench later printed 1436 %/V
+   at slow and 206,897 ppm/°C at fast.
+   Cause: at 5 V the core has a second stable state of 20 to 35 µA a branch, beyond its upper
+   crossing, where M0 leaves saturation under its NMOS cascode. When Newton fails, ngspice's gmin
+   stepping can land there, although no power-up from zero does. Nodesets near the working point
+   made Newton fail sooner and did not help, and neither did a higher iteration limit or source
+   stepping.
+   Fix: the clock, tempco and ring decks start at 3.0 V, where the operating point lands on the
+   working state at every corner and temperature, and step the supply to the run's value. The ref
+   bench prints no figure from a sweep that lands on the upper state. The state itself is still
+   open (ref_upper_state in signoff/pending).
+
 Trim mirror
 -----------
 
@@ -90,3 +104,13 @@ Vectors lost after a new analysis
    Cause: let vectors belong to the plot in which they were made, and a later analysis opens a new
    plot.
    Fix: figures are copied into control variables with set before the next analysis.
+
+Ring
+----
+
+Rail-feed devices written drain to vdd
+   Symptom: the rail-feed units of the first ring netlist had vdd on the drain pin and the
+   cascode node on the source pin.
+   Cause: a slip in the typed-out netlist. The model is symmetric, so the simulation was not
+   affected, but the netlist misread as drawn.
+   Fix: spice/gen_ring.py now types out the ring, with the source on vdd.
