@@ -24,14 +24,12 @@ def stage(index):
             "* C of about 0.5 pF sets 4 us at 2 uA.",
         ]
     output, previous = node(index), node(index - 1 if index > 1 else STAGES)
-    for unit in "abcd"[:STARVE_UNITS]:
-        lines.append(mosfet(f"xpstarve{index}{unit}", f"pstarve{index}", "pbias", "vring", "vring",
-                            PFET, 1, 4))
+    lines.append(mosfet(f"xpstarve{index}", f"pstarve{index}", "pbias", "vring", "vring",
+                        PFET, 1, 4, STARVE_UNITS))
     lines.append(mosfet(f"xpin{index}", output, previous, f"pstarve{index}", "vring", PFET, 0.5, 4))
     lines.append(mosfet(f"xnin{index}", output, previous, f"nstarve{index}", "vss", NFET, 0.7, 4))
-    for unit in "abcd"[:STARVE_UNITS]:
-        lines.append(mosfet(f"xnstarve{index}{unit}", f"nstarve{index}", "nbias", "vss", "vss",
-                            NFET, 1, 4))
+    lines.append(mosfet(f"xnstarve{index}", f"nstarve{index}", "nbias", "vss", "vss",
+                        NFET, 1, 4, STARVE_UNITS))
     lines.append(f"xload{index} {output} vss {MIM} w={LOAD_SIDE:g} l={LOAD_SIDE:g}")
     return lines
 
@@ -43,10 +41,10 @@ def netlist():
         "",
         "* NMOS BIAS",
         "* Four units in the diode, so one unit carries ibias/4 and a starving device of four units carries ibias.",
+        "* Parallel units are one kit instance with m and mult, which keeps the unit's W bin.",
         "* W=1 L=4 keeps VDsat near 0.15 V at 0.5 uA and the unit large enough to match.",
     ]
-    for unit in range(STARVE_UNITS):
-        lines.append(mosfet(f"xnbias{unit}", "ibias", "ibias", "vss", "vss", NFET, 1, 4))
+    lines.append(mosfet("xnbias", "ibias", "ibias", "vss", "vss", NFET, 1, 4, STARVE_UNITS))
     lines += [
         "* The resistor carries no current. It keeps the stages' gate kick off the diode node.",
         "xrnbias ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=20",
@@ -73,9 +71,8 @@ def netlist():
         f"* {FEED_UNITS} units of 25 nA give 3.0 uA into vring, about 1 uA above what the bias leg, the stages",
         "* and the Schmitt trigger draw. Each is the trim mirror's unit, so the feed follows vbp.",
     ]
-    for unit in range(FEED_UNITS):
-        lines.append(mosfet(f"xfeed{unit}", f"feed{unit}", "vbp", "vdd", "vdd", PFET, 1, 20))
-        lines.append(mosfet(f"xfeedcas{unit}", "vring", "vbc", f"feed{unit}", "vdd", PFET, 1, 2))
+    lines.append(mosfet("xfeed", "feed", "vbp", "vdd", "vdd", PFET, 1, 20, FEED_UNITS))
+    lines.append(mosfet("xfeedcas", "vring", "vbc", "feed", "vdd", PFET, 1, 2, FEED_UNITS))
 
     lines += ["", "* WIRE LOADS"]
     lines += [f"cwstage{index} stage{index} vss 5f" for index in range(1, STAGES)]

@@ -10,12 +10,9 @@ PORTS = "vdd vss vbp vbc " + " ".join(f"trim{bit}" for bit in range(BITS)) + " i
 
 
 def units(group, output, count):
-    lines = []
-    for index in range(count):
-        middle = f"mid_{group}_{index}"
-        lines.append(mosfet(f"xmirror_{group}_{index}", middle, "vbp", "vdd", "vdd", PFET, 1, 20))
-        lines.append(mosfet(f"xcascode_{group}_{index}", output, "vbc", middle, "vdd", PFET, 1, 2))
-    return lines
+    middle = f"mid_{group}"
+    return [mosfet(f"xmirror_{group}", middle, "vbp", "vdd", "vdd", PFET, 1, 20, count),
+            mosfet(f"xcascode_{group}", output, "vbc", middle, "vdd", PFET, 1, 2, count)]
 
 
 def netlist():
@@ -26,6 +23,8 @@ def netlist():
         "* BASE LEG",
         "* Each unit repeats the reference unit (mirror W=1 L=20, cascode W=1 L=2), so it carries",
         "* 25 nA, 1/40 of the reference branch. 48 units give 1.20 uA at code 0.",
+        "* A leg's units share one middle node and are one kit instance with m and mult, which keeps",
+        "* the unit's W bin and gives the leg the mismatch of its unit count.",
     ]
     lines += units("base", "base", BASE_UNITS)
 
