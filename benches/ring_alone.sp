@@ -1,47 +1,6 @@
 * ring alone: tempo_ring and tempo_schmitt fed by tempo_trim at code 32
 
-* SUPPLIES
-* The ring and the Schmitt trigger have their own sources so that their current can be read.
-* Every supply starts at 3.0 V and steps to vdd in 5 us, because at 5 V the operating point can
-* land on the core's upper state, which no power-up reaches.
-vdd vdd 0 pwl(0 3 5u {vdd})
-vddring vddring 0 pwl(0 3 5u {vdd})
-vddschmitt vddschmitt 0 pwl(0 3 5u {vdd})
-vss vss 0 0
-
-* TRIM CODE 32
-vtrim0 code0 0 0
-vtrim1 code1 0 0
-vtrim2 code2 0 0
-vtrim3 code3 0 0
-vtrim4 code4 0 0
-vtrim5 code5 0 {vdd}
-rtrim0 code0 trim0 1k
-rtrim1 code1 trim1 1k
-rtrim2 code2 trim2 1k
-rtrim3 code3 trim3 1k
-rtrim4 code4 trim4 1k
-rtrim5 code5 trim5 1k
-
-* DEVICE UNDER TEST
-xref vdd vss vbp vbc tempo_ref
-xtrim vdd vss vbp vbc trim0 trim1 trim2 trim3 trim4 trim5 iout tempo_trim
-viout iout ibias 0
-xring vddring vss vbp vbc ibias osc vring nbias pbias tempo_ring
-xschmitt vddschmitt vss vring nbias pbias osc clk tempo_schmitt
-cload clk vss 100f
-
-* WIRE LOADS
-cvbp vbp vss 20f
-cvbc vbc vss 20f
-ciout iout vss 15f
-cosc osc vss 10f
-cvring vring vss 15f
-cnbias nbias vss 10f
-cpbias pbias vss 10f
-
-* Start from an operating point with stage1 held low, so the ring leaves its balanced state at once.
-.ic v(xring.stage1)=0
+.include $ROOT/benches/ring_setup.sp
 
 .control
 set num_threads=1
