@@ -119,20 +119,4 @@ xmkg vg kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122
 xmk1 vbc kick2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmk2 vnc kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRE LOADS
-cw_vbpc vbpc vss 20f
-cw_vg vg vss 15f
-cw_vnc vnc vss 10f
-cw_nrep nrep vss 10f
-cw_kick kick vss 5f
-cw_kickb kickb vss 5f
-cw_kick2 kick2 vss 5f
-cw_s0 s0 vss 5f
-cw_s1 s1 vss 5f
-cw_e0 e0 vss 5f
-cw_e1 e1 vss 5f
-cw_p0 p0 vss 3f
-cw_p1 p1 vss 3f
-cw_m0d m0d vss 3f
-cw_m1d m1d vss 3f
 .ends tempo_ref

@@ -1,0 +1,481 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SIZES
+# Mirrors spice/tempo_ref.spice. MOS rows are "name": (type, w, l, drain, gate, source), in um.
+MOS = {
+    # core branch 0
+    "mp0": ("p", 20, 20, "p0", "vbpc", "vdd"),
+    "mpc0": ("p", 20, 8, "vbpc", "vbc", "p0"),
+    "mnc0": ("n", 10, 2, "vbpc", "vnc", "m0d"),
+    "m0a": ("n", 8.3, 20, "m0d", "vg", "m0s1"),
+    "m0b": ("n", 8.3, 20, "m0s1", "vg", "m0s2"),
+    "m0c": ("n", 8.3, 20, "m0s2", "vg", "s0"),
+    # core branch 1
+    "mp1": ("p", 20, 20, "p1", "vbpc", "vdd"),
+    "mpc1": ("p", 20, 8, "vg", "vbc", "p1"),
+    "mnc1": ("n", 10, 2, "vg", "vnc", "m1d"),
+    "m1a": ("n", 13.64, 20, "m1d", "vg", "m1s1"),
+    "m1b": ("n", 13.64, 20, "m1s1", "vg", "m1s2"),
+    "m1c": ("n", 13.64, 20, "m1s2", "vg", "s1"),
+    # replica
+    "mp2": ("p", 10, 20, "p2", "vbpc", "vdd"),
+    "mpc2": ("p", 10, 8, "nrep", "vbc", "p2"),
+    "mnda": ("n", 4, 20, "nrep", "nrep", "vss"),
+    "mndb": ("n", 4, 20, "nrep", "nrep", "vss"),
+    "mndc": ("n", 4, 20, "nrep", "nrep", "vss"),
+    "mndd": ("n", 4, 20, "nrep", "nrep", "vss"),
+    # exported mirror gate
+    "mns1a": ("n", 4, 20, "ns1", "nrep", "vss"),
+    "mns1b": ("n", 4, 20, "ns1", "nrep", "vss"),
+    "mns1c": ("n", 4, 20, "ns1", "nrep", "vss"),
+    "mns1d": ("n", 4, 20, "ns1", "nrep", "vss"),
+    "mnsc1": ("n", 5, 2, "vbp", "vnc", "ns1"),
+    # cascode bias
+    "mns2a": ("n", 4, 20, "ns2", "nrep", "vss"),
+    "mns2b": ("n", 4, 20, "ns2", "nrep", "vss"),
+    "mnsc2": ("n", 5, 2, "vbc", "vnc", "ns2"),
+    "mpb0": ("p", 1.2, 20, "mpbm", "vbc", "vdd"),
+    "mpb1": ("p", 1.2, 20, "vbc", "vbc", "mpbm"),
+    "mpn": ("p", 5, 20, "pn", "vbpc", "vdd"),
+    "mpnc": ("p", 2.5, 8, "vnc", "vbc", "pn"),
+    "mnb0": ("n", 2.5, 2, "vnc", "vnc", "nb0"),
+    "mnb1": ("n", 1, 20, "nb0", "nb0", "nb1"),
+    "mnb2": ("n", 1, 20, "nb1", "nb0", "vss"),
+    # start-up
+    "mla0": ("p", 0.42, 20, "su1", "vbc", "vdd"),
+    "mla1": ("p", 0.42, 20, "su2", "vbc", "su1"),
+    "mla2": ("p", 0.42, 20, "su3", "vbc", "su2"),
+    "mla3": ("p", 0.42, 20, "kick", "vbc", "su3"),
+    "mks": ("n", 4, 18, "kick", "vg", "ks"),
+    "mlb0": ("p", 0.42, 20, "sb1", "kick", "vdd"),
+    "mlb1": ("p", 0.42, 20, "sb2", "kick", "sb1"),
+    "mlb2": ("p", 0.42, 20, "sb3", "kick", "sb2"),
+    "mlb3": ("p", 0.42, 20, "kickb", "kick", "sb3"),
+    "mlbn": ("n", 1, 1, "kickb", "kick", "vss"),
+    "mlc": ("p", 0.42, 4, "kick2", "kickb", "vdd"),
+    "mlcn": ("n", 0.42, 4, "kick2", "kickb", "vss"),
+    "mkg": ("p", 0.42, 20, "vg", "kickb", "vdd"),
+    "mk1": ("n", 0.42, 10, "vbc", "kick2", "vss"),
+    "mk2": ("p", 0.42, 10, "vnc", "kickb", "vdd"),
+}
+for unit in range(20):
+    MOS[f"mpu{unit}"] = ("p", 1, 20, f"pu{unit}", "vbp", "vdd")
+    MOS[f"mpuc{unit}"] = ("p", 1, 2, "vbp", "vbc", f"pu{unit}")
+
+# res_high_po segments, "name": (w, body l, top net, bottom net)
+RESISTORS = {
+    "r1a": (1.41, 18.0, "r1n1", "s1"),
+    "r1b": (1.41, 18.0, "r1n1", "r1n2"),
+    "r0a": (1.41, 18.0, "e0", "s0"),
+    "r1c": (1.41, 18.0, "r1n3", "r1n2"),
+    "r1d": (1.41, 18.0, "r1n3", "e1"),
+}
+RESISTOR_ORDER = ["dummy", "r1a", "r1b", "r0a", "r1c", "r1d", "dummy"]
+
+# pnp_05v5_W3p40L3p40 emitters: the 3x3 array by rows from the bottom, then the start-up sense unit
+PNP_ARRAY = [["e0", "e0", "e0"], ["e0", "e1", "e0"], ["e0", "e0", "e0"]]
+PNP_SINGLE = ["ks"]
+
+# cap_mim_m3_1, "name": (w, l, top plate, bottom plate)
+CAPACITORS = {"cka": (8, 8, "vdd", "kick"), "ckb": (5, 5, "kickb", "vss")}
+
+# MOS rows from the bottom up. A trailing "*" puts the drain on the left, and "dummy" copies
+# its right neighbour (or the left one at the end of a row) with every terminal on the rail.
+ROWS = [
+    ["dummy", "m0a", "m1a", "m0b", "m1b", "m0c", "m1c", "dummy"],
+    ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mnb1", "mnb2", "mks", "mlbn", "mlcn", "mk1"],
+    ["mnda", "mndb", "mndc", "mndd", "mns1a", "mns1b", "mns1c", "mns1d", "mns2a", "mns2b"],
+    ["mp2", "dummy", "mp0*", "mp1", "dummy", "mpn"],
+    ["mpc2", "dummy", "mpc0*", "mpc1", "dummy", "mpnc", "mpb0", "mpb1"],
+    [name for unit in range(0, 7) for name in (f"mpu{unit}", f"mpuc{unit}")],
+    [name for unit in range(7, 14) for name in (f"mpu{unit}", f"mpuc{unit}")],
+    [name for unit in range(14, 20) for name in (f"mpu{unit}", f"mpuc{unit}")],
+    ["mla0", "mla1", "mla2", "mla3", "mkg"],
+    ["mlb0", "mlb1", "mlb2", "mlb3", "mlc", "mk2"],
+]
+
+PORTS = ["vdd", "vss", "vbp", "vbc"]
+RAIL = {"n": "vss", "p": "vdd"}
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "capm": (89, 44), "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+# RULES
+GRID = 0.005
+SD = 0.29              # diffusion beyond the gate, as in the schematic's ad and as
+GAP = 0.8              # between diffusion islands
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+SPINE_PITCH = 1.0
+SPINE_WIDTH = 0.4
+TAP_HEIGHT = 0.41
+HEAD_DEPTH = 0.57      # poly contacts 0.4 um from the diffusion, clear of the implant edge
+PNP_PITCH = 6.44       # collector rings of neighbouring units overlap exactly
+RESISTOR_PITCH = 2.41
+KIT_GDS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+KIT_PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.terminals = []  # (net, x, y, band side, layer)
+
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        (cell or self.top).shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts inside the box."""
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+        bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.square(layer, left + column * pitch, bottom + row * pitch, size)
+
+    # VIAS
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.square("met2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("met2", x, y, 0.37)
+        self.square("met3", x, y, 0.5)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, 0.5)
+        self.square("met4", x, y, 0.5)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.square("li", x, y, 0.33)
+        self.square("met1", x, y, 0.29)
+
+    # DEVICES
+    def mos(self, x, y, kind, w, l, left, gate, right):
+        """One transistor with its gate along y, diffusion from x, y. Returns the right edge."""
+        gate_x0, gate_x1 = x + SD, x + SD + l
+        right_x = gate_x1 + SD
+        self.box("diff", x, y, right_x, y + w)
+        self.box("poly", gate_x0, y - HEAD_DEPTH - 0.25, gate_x1, y + w + 0.2)
+
+        # source and drain strips
+        count = int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+        cut_y0 = y + w / 2 - ((count - 1) * 0.34 + 0.17) / 2
+        cut_y1 = y + w - (cut_y0 - y)
+        for strip_x, net in ((x + 0.06, left), (gate_x1 + 0.06, right)):
+            self.cuts("licon", strip_x, y + 0.06, strip_x + 0.17, y + w - 0.06, 0.17, 0.17)
+            self.box("li", strip_x, min(y, cut_y0 - 0.08), strip_x + 0.17, max(y + w, cut_y1 + 0.08))
+            self.cuts("mcon", strip_x, y + 0.06, strip_x + 0.17, y + w - 0.06, 0.17, 0.19)
+            self.box("met1", strip_x - 0.03, y, strip_x + 0.2, y + w)
+            self.terminals.append((net, strip_x + 0.085, y + w, "up", "met1"))
+
+        # gate head below the diffusion
+        head_y0, head_y1 = y - HEAD_DEPTH, y - HEAD_DEPTH + 0.17
+        self.cuts("licon", gate_x0 + 0.08, head_y0, gate_x1 - 0.08, head_y1, 0.17, 0.17)
+        self.box("li", gate_x0, head_y0, gate_x1, head_y1)
+        self.box("npc", gate_x0 + 0.035, head_y0 - 0.1, gate_x1 - 0.035, head_y1 + 0.1)
+        self.cuts("mcon", gate_x0 + 0.09, head_y0, gate_x1 - 0.09, head_y1, 0.17, 0.19)
+        self.box("met1", gate_x0 + 0.03, head_y0 - 0.03, gate_x1 - 0.03, head_y1 + 0.03)
+        self.terminals.append((gate, (gate_x0 + gate_x1) / 2, head_y0 - 0.03, "down", "met1"))
+        return right_x
+
+    def resistor(self, x, y, w, l, top, bottom):
+        """res_high_po segment, body from y to y + l, centred on x."""
+        half = w / 2
+        head = 2.08
+        self.box("poly", x - half, y - head, x + half, y + l + head)
+        self.box("polyres", x - half, y, x + half, y + l)
+        for sign, end, net in ((-1, y, bottom), (1, y + l, top)):
+            near, far = end, end + sign * 2.0
+            for slot in (-1, 1):
+                slot_x = x + slot * (half - 0.255 - 0.095)
+                self.box("licon", slot_x - 0.095, near, slot_x + 0.095, far)
+            outer = end + sign * head
+            self.box("li", x - half, end - sign * 0.08, x + half, outer)
+            self.cuts("mcon", x - half + 0.08, min(near, far) + 0.01, x + half - 0.08, max(near, far) - 0.01, 0.17, 0.19)
+            self.box("met1", x - half + 0.05, end - sign * 0.055, x + half - 0.05, outer - sign * 0.03)
+            self.terminals.append((net, x, outer - sign * 0.03, "up" if sign > 0 else "down", "met1"))
+
+    def capacitor(self, x, y, w, l, top, bottom):
+        """MIM cap_mim_m3_1 with capm from x, y. Both plates leave upwards on met3."""
+        self.box("capm", x, y, x + w, y + l)
+        self.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+        self.cuts("via3", x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 0.2)
+        self.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+
+        # top plate out on met4, then down to met3 above the bottom plate
+        post_x = x + w - 0.5
+        self.box("met4", post_x - 0.3, y + l - 1.0, post_x + 0.3, y + l + 2.2)
+        self.via3(post_x, y + l + 2.0)
+        self.terminals.append((top, post_x, y + l + 2.0, "up", "met3"))
+        self.terminals.append((bottom, x + 0.5, y + l + 0.2, "up", "met3"))
+
+    # WIRING
+    def vertical(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def kit_pnp(drawing, name):
+    """Copy of the kit's fixed pnp without its labels, with base and collector strapped to one met1 frame."""
+    source = db.Layout()
+    source.read(os.path.expandvars(KIT_GDS))
+    kit = source.cell(KIT_PNP)
+    if kit is None:
+        sys.exit(f"{KIT_PNP} is missing from {KIT_GDS}")
+    cell = drawing.layout.create_cell(name)
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        if info.datatype in (5, 16):
+            continue
+        target = drawing.layout.layer(info.layer, info.datatype)
+        for shape in kit.shapes(index).each():
+            cell.shapes(target).insert(shape)
+
+    # base and collector rings to vss
+    size = PNP_PITCH + 0.26
+    for ring in (0.3775, 1.125):
+        for along in [1.6 + 0.5 * step for step in range(8)]:
+            for x, y in ((ring, along), (size - ring, along), (along, ring), (along, size - ring)):
+                drawing.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, cell)
+    for x0, y0, x1, y1 in ((0.13, 0.13, 1.305, size - 0.13), (size - 1.305, 0.13, size - 0.13, size - 0.13),
+                           (0.13, 0.13, size - 0.13, 1.305), (0.13, size - 1.305, size - 0.13, size - 0.13)):
+        drawing.box("met1", x0, y0, x1, y1, cell)
+    return cell
+
+
+def rows_of_mos():
+    """Each row as a list of (name, type, w, l, left net, gate net, right net)."""
+    rows = []
+    for names in ROWS:
+        row = []
+        for position, entry in enumerate(names):
+            if entry == "dummy":
+                neighbour = names[position + 1] if position + 1 < len(names) else names[position - 1]
+                kind, w, l, *_ = MOS[neighbour.rstrip("*")]
+                rail = RAIL[kind]
+                row.append((entry, kind, w, l, rail, rail, rail))
+                continue
+            name = entry.rstrip("*")
+            kind, w, l, drain, gate, source = MOS[name]
+            left, right = (drain, source) if entry.endswith("*") else (source, drain)
+            row.append((name, kind, w, l, left, gate, right))
+        rows.append(row)
+    return rows
+
+
+def band(start, nets):
+    """Track heights for a band of horizontal met2 wires above start; returns them and the band's top."""
+    tracks = {net: start + 0.5 + index * TRACK_PITCH for index, net in enumerate(sorted(nets))}
+    return tracks, start + 0.5 + max(len(nets) - 1, 0) * TRACK_PITCH + 0.5
+
+
+def main(path):
+    drawing = Drawing("tempo_ref")
+    bands = []          # (tracks, terminals) per band
+    rail_taps = []      # (net, y) of tap strips to join on their spine
+    spine_order = list(PORTS)
+
+    def spine_x(net):
+        if net not in spine_order:
+            spine_order.append(net)
+        return -2.0 - spine_order.index(net) * SPINE_PITCH
+
+    # PASSIVES
+    passive_bottom = {bottom for *_, bottom in RESISTORS.values()} | {"vss"}
+    bottom_tracks, y = band(0.0, passive_bottom)
+    drawing.terminals = []
+    base_y = y + 3.0
+
+    # pnp array in its guard ring, then the start-up sense unit
+    unit = kit_pnp(drawing, "pnp_unit")
+    size = PNP_PITCH + 0.26
+    array_x, array_y = 1.5, base_y + 1.5
+    offsets = (-1.0, 0.0, 1.0)
+    for row, emitters in enumerate(PNP_ARRAY):
+        for column, net in enumerate(emitters):
+            x, y = array_x + column * PNP_PITCH, array_y + row * PNP_PITCH
+            drawing.top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
+            emitter_x, emitter_y = x + size / 2 + offsets[row], y + size / 2
+            drawing.via1(emitter_x, emitter_y)
+            drawing.via2(emitter_x, emitter_y)
+            drawing.terminals.append((net, emitter_x, emitter_y, "up", "met3"))
+    array_size = 2 * PNP_PITCH + size
+    guard_x0, guard_y0 = array_x - 1.0, array_y - 1.0
+    guard_x1, guard_y1 = array_x + array_size + 1.0, array_y + array_size + 1.0
+    for x0, y0, x1, y1 in ((guard_x0, guard_y0, guard_x0 + TAP_HEIGHT, guard_y1),
+                           (guard_x1 - TAP_HEIGHT, guard_y0, guard_x1, guard_y1),
+                           (guard_x0, guard_y0, guard_x1, guard_y0 + TAP_HEIGHT),
+                           (guard_x0, guard_y1 - TAP_HEIGHT, guard_x1, guard_y1)):
+        drawing.box("tap", x0, y0, x1, y1)
+        drawing.box("li", x0, y0, x1, y1)
+        drawing.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        inset_x, inset_y = (0.12, 0.6) if y1 - y0 > x1 - x0 else (0.6, 0.12)
+        drawing.cuts("licon", x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y, 0.17, 0.17)
+        drawing.cuts("mcon", x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y, 0.17, 0.19)
+    for x0, y0, x1, y1 in ((guard_x0, guard_y0, array_x + 0.5, guard_y1), (array_x + array_size - 0.5, guard_y0, guard_x1, guard_y1),
+                           (guard_x0, guard_y0, guard_x1, array_y + 0.5), (guard_x0, array_y + array_size - 0.5, guard_x1, guard_y1)):
+        drawing.box("met1", x0, y0, x1, y1)
+    drawing.terminals.append(("vss", guard_x0 + 0.5, guard_y1, "up", "met1"))
+
+    x = guard_x1 + 2.0
+    for net in PNP_SINGLE:
+        drawing.top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, array_y)))
+        drawing.via1(x + size / 2, array_y + size / 2)
+        drawing.via2(x + size / 2, array_y + size / 2)
+        drawing.terminals.append((net, x + size / 2, array_y + size / 2, "up", "met3"))
+        drawing.terminals.append(("vss", x + 0.6, array_y + size - 0.13, "up", "met1"))
+        x += size + 2.0
+
+    # interdigitated resistor segments with a dummy at each end
+    x += 1.0
+    resistor_x0 = x
+    for name in RESISTOR_ORDER:
+        if name == "dummy":
+            w, l, *_ = next(iter(RESISTORS.values()))
+            top = bottom = "vss"
+        else:
+            w, l, top, bottom = RESISTORS[name]
+        drawing.resistor(x, base_y + 2.5, w, l, top, bottom)
+        x += RESISTOR_PITCH
+    length = max(l for _, l, *_ in RESISTORS.values())
+    half = max(w for w, *_ in RESISTORS.values()) / 2
+    left, right = resistor_x0 - half, x - RESISTOR_PITCH + half
+    bottom, top = base_y + 2.5 - 2.08, base_y + 2.5 + length + 2.08
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        drawing.box(layer, left - margin, bottom - margin, right + margin, top + margin)
+    resistor_top = top + 0.4
+
+    # start-up capacitors
+    x += 2.0
+    for w, l, top, bottom in CAPACITORS.values():
+        drawing.capacitor(x, base_y, w, l, top, bottom)
+        x += w + 3.0
+
+    y = max(resistor_top, array_y + array_size + 1.5, base_y + max(l for _, l, *_ in CAPACITORS.values()) + 2.5)
+    top_tracks, y = band(y + 0.5, {t[0] for t in drawing.terminals if t[3] == "up"})
+    bands.append((bottom_tracks, [t for t in drawing.terminals if t[3] == "down"]))
+    bands.append((top_tracks, [t for t in drawing.terminals if t[3] == "up"]))
+    y += 1.5
+
+    # MOS ROWS
+    mos_bottom = y
+    for row in rows_of_mos():
+        kind = row[0][1]
+        gate_tracks, y = band(y, {gate for *_, gate, _ in row})
+        drawing.terminals = []
+        lower_tap_y = y + 0.4
+        device_y = lower_tap_y + TAP_HEIGHT + 0.6 + HEAD_DEPTH + 0.25
+        x = 0.0
+        for name, _, w, l, left, gate, right in row:
+            x = drawing.mos(x, device_y, kind, w, l, left, gate, right) + GAP
+        row_right = x - GAP
+        height = max(w for _, _, w, *_ in row)
+        implant = "nsdm" if kind == "n" else "psdm"
+        drawing.box(implant, -0.125, device_y - 0.125, row_right + 0.125, device_y + height + 0.125)
+        if kind == "n":
+            drawing.box("hvntm", -0.185, device_y - 0.185, row_right + 0.185, device_y + height + 0.185)
+
+        # tap strips below and above the row, tied to the rail spine
+        rail = RAIL[kind]
+        tap_y = device_y + height + 0.8
+        tap_x0 = spine_x(rail) - 0.3
+        for strip_y in (lower_tap_y, tap_y):
+            drawing.box("tap", tap_x0, strip_y, row_right, strip_y + TAP_HEIGHT)
+            drawing.box("li", tap_x0, strip_y, row_right, strip_y + TAP_HEIGHT)
+            drawing.cuts("licon", tap_x0 + 0.12, strip_y + 0.12, row_right - 0.12, strip_y + TAP_HEIGHT - 0.12, 0.17, 0.17)
+            drawing.box("psdm" if kind == "n" else "nsdm", tap_x0 - 0.125, strip_y - 0.125, row_right + 0.125, strip_y + TAP_HEIGHT + 0.125)
+            rail_taps.append((rail, strip_y + TAP_HEIGHT / 2))
+        if kind == "p":
+            drawing.box("nwell", tap_x0 - 0.5, lower_tap_y - 0.5, row_right + 1.0, tap_y + TAP_HEIGHT + 0.5)
+
+        source_tracks, y = band(tap_y + TAP_HEIGHT + 0.6, {t[0] for t in drawing.terminals if t[3] == "up"})
+        bands.append((gate_tracks, [t for t in drawing.terminals if t[3] == "down"]))
+        bands.append((source_tracks, [t for t in drawing.terminals if t[3] == "up"]))
+        y += 0.5
+    mos_top = y
+
+    # SPINES
+    count = {}
+    for tracks, _ in bands:
+        for net in tracks:
+            count[net] = count.get(net, 0) + 1
+    spined = [net for net in PORTS] + sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS)
+    for net in spined:
+        spine_x(net)
+    reach = {}
+    for tracks, terminals in bands:
+        for net, track_y in tracks.items():
+            xs = [x for name, x, *_ in terminals if name == net]
+            if net in spined:
+                xs.append(spine_x(net))
+                drawing.via2(spine_x(net), track_y)
+                reach.setdefault(net, []).append(track_y)
+            drawing.box("met2", min(xs) - 0.16, track_y - TRACK_WIDTH / 2, max(xs) + 0.16, track_y + TRACK_WIDTH / 2)
+        for net, x, y, side, layer in terminals:
+            track_y = tracks[net]
+            width = 0.32 if layer == "met1" else 0.4
+            drawing.vertical(layer, x, min(y, track_y), max(y, track_y), width)
+            if layer == "met1":
+                drawing.via1(x, track_y)
+            else:
+                drawing.via2(x, track_y)
+    for net, tap_y in rail_taps:
+        x = spine_x(net)
+        drawing.mcon(x, tap_y)
+        drawing.via1(x, tap_y)
+        drawing.via2(x, tap_y)
+        reach[net].append(tap_y)
+    for net in spined:
+        x = spine_x(net)
+        drawing.vertical("met3", x, min(reach[net]) - 0.25, max(reach[net]) + 0.25, SPINE_WIDTH)
+        label_y = (min(reach[net]) + max(reach[net])) / 2
+        drawing.top.shapes(drawing.index["met3_label"]).insert(db.DText(net, db.DTrans(x, snap(label_y))))
+        if net in PORTS:
+            drawing.box("met3_pin", x - SPINE_WIDTH / 2, label_y - 0.5, x + SPINE_WIDTH / 2, label_y + 0.5)
+
+    # WELLS AND MARKERS
+    right = max(box.right for box in [drawing.top.dbbox()])
+    drawing.box("hvi", spine_x(spined[-1]) - 1.0, mos_bottom, right + 1.0, mos_top)
+    for layer, margin in (("nwell", 1.5), ("hvntm", 0.5)):
+        index = drawing.index[layer]
+        region = db.Region(drawing.top.shapes(index))
+        step = int(margin / drawing.layout.dbu)
+        drawing.top.shapes(index).clear()
+        drawing.top.shapes(index).insert(region.sized(step).sized(-step))
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(path))
+    area = drawing.top.dbbox()
+    print(f"{path}: {area.width():.2f} x {area.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tempo_ref.gds"))
