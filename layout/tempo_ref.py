@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 # SIZES
-# Mirrors spice/tempo_ref.spice. MOS rows are "name": (type, w, l, drain, gate, source), in um.
+# Mirrors spice/tempo_ref.spice. MOS rows are "name": (type, w, l, drain, gate, source), in um, with
+# an optional copy count for an instance with m=N mult=N; its copies are drawn side by side.
 MOS = {
     # core branch 0
     "mp0": ("p", 20, 20, "p0", "vbpc", "vdd"),
@@ -83,12 +84,12 @@ PNP_SINGLE = ["ks"]
 # cap_mim_m3_1, "name": (w, l, top plate, bottom plate)
 CAPACITORS = {"cka": (8, 8, "vdd", "kick"), "ckb": (5, 5, "kickb", "vss")}
 
-# MOS rows from the bottom up. A trailing "*" puts the drain on the left, and "dummy" copies
-# its right neighbour (or the left one at the end of a row) with every terminal on the rail.
+# MOS rows from the bottom up, one device type a row. A trailing "*" puts the drain on the left, and
+# "dummy" copies its right neighbour (or the left one at the end of a row) with every terminal on the rail.
 ROWS = [
     ["dummy", "m0a", "m1a", "m0b", "m1b", "m0c", "m1c", "dummy"],
-    ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mnb1", "mnb2", "mks", "mlbn", "mlcn", "mk1"],
-    ["mnda", "mndb", "mndc", "mndd", "mns1a", "mns1b", "mns1c", "mns1d", "mns2a", "mns2b"],
+    ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mlbn", "mlcn", "mk1", "mnb1", "mnb2", "mks", "mns2a", "mns2b"],
+    ["mnda", "mndb", "mndc", "mndd", "mns1a", "mns1b", "mns1c", "mns1d"],
     ["mp2", "dummy", "mp0*", "mp1", "dummy", "mpn"],
     ["mpc2", "dummy", "mpc0*", "mpc1", "dummy", "mpnc", "mpb0", "mpb1"],
     [name for unit in range(0, 7) for name in (f"mpu{unit}", f"mpuc{unit}")],
@@ -274,6 +275,7 @@ def kit_pnp(drawing, name):
 def rows_of_mos():
     """Each row as a list of (name, type, w, l, left net, gate net, right net)."""
     rows = []
+    placed = set()
     for names in ROWS:
         row = []
         for position, entry in enumerate(names):
@@ -284,10 +286,15 @@ def rows_of_mos():
                 row.append((entry, kind, w, l, rail, rail, rail))
                 continue
             name = entry.rstrip("*")
-            kind, w, l, drain, gate, source = MOS[name]
+            kind, w, l, drain, gate, source, *copies = MOS[name]
             left, right = (drain, source) if entry.endswith("*") else (source, drain)
-            row.append((name, kind, w, l, left, gate, right))
+            row += [(name, kind, w, l, left, gate, right)] * (copies[0] if copies else 1)
+            placed.add(name)
+        if len({kind for _, kind, *_ in row}) != 1:
+            sys.exit(f"row {names} mixes nfet and pfet")
         rows.append(row)
+    if placed != set(MOS):
+        sys.exit(f"devices in no row: {sorted(set(MOS) - placed)}")
     return rows
 
 
