@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
-.PHONY: setup sim test signoff check pending results ring-alone ring-vring schmitt-trip ref-step1 ref-sign \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip ref-step1 ref-sign \
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
@@ -30,7 +31,7 @@ sim: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -46,10 +47,17 @@ results:
 	  --report build/signoff/jolt_tempo/report.json --run "CI of $$(date +%F)"
 
 # The pending list is printed whatever the verdict.
-check: setup
+check: setup gds
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# LAYOUT
+gds:
+	$(PYTHON_EXE) layout/tempo_ref.py build/gds/tempo_ref.gds
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/tempo_ref.gds doc/tempo_ref_layout.png
 
 # GENERATED NETLISTS
 gen:

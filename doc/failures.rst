@@ -114,3 +114,42 @@ Rail-feed devices written drain to vdd
    Cause: a slip in the typed-out netlist. The model is symmetric, so the simulation was not
    affected, but the netlist misread as drawn.
    Fix: spice/gen_ring.py now types out the ring, with the source on vdd.
+
+Layout
+------
+
+The first drawn cut of tempo_ref failed DRC under ``signoff run signoff/tempo_ref.toml --only drc``
+(a scratch run, not kept). LVS passed on that cut.
+
+Implant over the pnp bases
+   Symptom: Magic reported diff/tap.11 and licon.7 on every pnp unit.
+   Cause: the guard ring's psdm was drawn as one filled rectangle, which turned the base rings
+   (n-taps) of the kit pnp into p-taps.
+   Fix: the guard ring's psdm is drawn as a ring. The contacts on its sides also stop 0.6 µm short
+   of the corners, where overlapping cut arrays had made non-rectangular licon and mcon (licon.1,
+   ct.1).
+
+Marker spacing between resistor segments
+   Symptom: rpm.2 (0.84 µm) between every pair of neighbouring segments.
+   Cause: rpm, psdm and npc were drawn for each segment.
+   Fix: one rpm, psdm and npc rectangle covers the whole block of segments.
+
+Local interconnect on source and drain strips
+   Symptom: li.5 in KLayout and Magic on 1 µm wide transistors.
+   Cause: the li strip stopped at the diffusion edge, 0.075 µm past the last contact.
+   Fix: the strip extends 0.08 µm past the end contacts.
+
+Latch-up distance in the wide PMOS
+   Symptom: LU.3 (p-diffusion more than 15 µm from an n-tap) in MP0, MP1 and their cascodes.
+   Cause: each row had a tap strip on one side only, and these devices are 20 µm wide.
+   Fix: every MOS row has a tap strip below and above.
+
+Gate contacts near the implant edge
+   Symptom: licon.9 with psdm.5a on every PMOS gate contact.
+   Cause: the gate contacts sat 0.19 µm from the diffusion, 0.065 µm outside the psdm edge.
+   Fix: the gate contacts are 0.4 µm from the diffusion.
+
+Top-plate landing next to a MIM bottom plate
+   Symptom: capm.2b_a and capm.11 on both capacitors.
+   Cause: the via3 landing of the top plate was 0.95 µm from the bottom plate's met3.
+   Fix: the top plate leaves on met4 far enough to land 1.55 µm from the bottom plate.
