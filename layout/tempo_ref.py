@@ -180,7 +180,7 @@ class Drawing:
         self.square("met1", x, y, 0.29)
 
     # DEVICES
-    def mos(self, x, y, kind, w, l, left, gate, right):
+    def mos(self, x, y, w, l, left, gate, right):
         """One transistor with its gate along y, diffusion from x, y. Returns the right edge."""
         gate_x0, gate_x1 = x + SD, x + SD + l
         right_x = gate_x1 + SD
@@ -298,26 +298,42 @@ def rows_of_mos():
     return rows
 
 
-def band(start, nets):
-    """Track heights for a band of horizontal met2 wires above start; returns them and the band's top."""
-    tracks = {net: start + 0.5 + index * TRACK_PITCH for index, net in enumerate(sorted(nets))}
-    return tracks, start + 0.5 + max(len(nets) - 1, 0) * TRACK_PITCH + 0.5
+def pack(spans):
+    """Track number of each net. Nets whose spans lie 1 um apart or more share a track."""
+    ends, numbers = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        number = next((index for index, end in enumerate(ends) if low - end >= 1.0), len(ends))
+        if number == len(ends):
+            ends.append(high)
+        else:
+            ends[number] = high
+        numbers[net] = number
+    return numbers
 
 
-def main(path):
+def build(plan):
+    """Draws the cell. Without a plan every net gets a track of its own, which is enough to learn
+    each band's nets and spans for the second pass."""
     drawing = Drawing("tempo_ref")
     bands = []          # (tracks, terminals) per band
     rail_taps = []      # (net, y) of tap strips to join on their spine
-    spine_order = list(PORTS)
+    spine_order = list(plan["spined"] if plan else PORTS)
 
     def spine_x(net):
         if net not in spine_order:
             spine_order.append(net)
         return -2.0 - spine_order.index(net) * SPINE_PITCH
 
+    def band(start, nets):
+        """Track heights for the next band of horizontal met2 wires above start, and the band's top."""
+        numbers = pack(plan["spans"][len(bands)]) if plan else {net: index for index, net in enumerate(sorted(nets))}
+        tracks = {net: start + 0.5 + number * TRACK_PITCH for net, number in numbers.items()}
+        return tracks, start + 0.5 + max(numbers.values(), default=0) * TRACK_PITCH + 0.5
+
     # PASSIVES
     passive_bottom = {bottom for *_, bottom in RESISTORS.values()} | {"vss"}
     bottom_tracks, y = band(0.0, passive_bottom)
+    bands.append((bottom_tracks, None))
     drawing.terminals = []
     base_y = y + 3.0
 
@@ -325,7 +341,8 @@ def main(path):
     unit = kit_pnp(drawing, "pnp_unit")
     size = PNP_PITCH + 0.26
     array_x, array_y = 1.5, base_y + 1.5
-    offsets = (-1.0, 0.0, 1.0)
+    # Each row's emitters leave on met3 at their own offset, so that the lines up one column never meet.
+    offsets = [row - (len(PNP_ARRAY) - 1) / 2 for row in range(len(PNP_ARRAY))]
     for row, emitters in enumerate(PNP_ARRAY):
         for column, net in enumerate(emitters):
             x, y = array_x + column * PNP_PITCH, array_y + row * PNP_PITCH
@@ -387,8 +404,8 @@ def main(path):
         x += w + 3.0
 
     y = max(resistor_top, array_y + array_size + 1.5, base_y + max(l for _, l, *_ in CAPACITORS.values()) + 2.5)
+    bands[-1] = (bottom_tracks, [t for t in drawing.terminals if t[3] == "down"])
     top_tracks, y = band(y + 0.5, {t[0] for t in drawing.terminals if t[3] == "up"})
-    bands.append((bottom_tracks, [t for t in drawing.terminals if t[3] == "down"]))
     bands.append((top_tracks, [t for t in drawing.terminals if t[3] == "up"]))
     y += 1.5
 
@@ -397,12 +414,13 @@ def main(path):
     for row in rows_of_mos():
         kind = row[0][1]
         gate_tracks, y = band(y, {gate for *_, gate, _ in row})
+        bands.append((gate_tracks, None))
         drawing.terminals = []
         lower_tap_y = y + 0.4
         device_y = lower_tap_y + TAP_HEIGHT + 0.6 + HEAD_DEPTH + 0.25
         x = 0.0
         for name, _, w, l, left, gate, right in row:
-            x = drawing.mos(x, device_y, kind, w, l, left, gate, right) + GAP
+            x = drawing.mos(x, device_y, w, l, left, gate, right) + GAP
         row_right = x - GAP
         height = max(w for _, _, w, *_ in row)
         implant = "nsdm" if kind == "n" else "psdm"
@@ -423,8 +441,8 @@ def main(path):
         if kind == "p":
             drawing.box("nwell", tap_x0 - 0.5, lower_tap_y - 0.5, row_right + 1.0, tap_y + TAP_HEIGHT + 0.5)
 
+        bands[-1] = (gate_tracks, [t for t in drawing.terminals if t[3] == "down"])
         source_tracks, y = band(tap_y + TAP_HEIGHT + 0.6, {t[0] for t in drawing.terminals if t[3] == "up"})
-        bands.append((gate_tracks, [t for t in drawing.terminals if t[3] == "down"]))
         bands.append((source_tracks, [t for t in drawing.terminals if t[3] == "up"]))
         y += 0.5
     mos_top = y
@@ -434,9 +452,13 @@ def main(path):
     for tracks, _ in bands:
         for net in tracks:
             count[net] = count.get(net, 0) + 1
-    spined = [net for net in PORTS] + sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS)
-    for net in spined:
-        spine_x(net)
+    spined = list(PORTS) + sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS)
+    if not plan:
+        spine_order[:] = spined
+        spans = [{net: (spine_x(net) if net in spined else min(x for name, x, *_ in terminals if name == net),
+                        max(x for name, x, *_ in terminals if name == net))
+                  for net in tracks} for tracks, terminals in bands]
+        return {"spined": spined, "spans": spans}
     reach = {}
     for tracks, terminals in bands:
         for net, track_y in tracks.items():
@@ -469,8 +491,7 @@ def main(path):
             drawing.box("met3_pin", x - SPINE_WIDTH / 2, label_y - 0.5, x + SPINE_WIDTH / 2, label_y + 0.5)
 
     # WELLS AND MARKERS
-    right = max(box.right for box in [drawing.top.dbbox()])
-    drawing.box("hvi", spine_x(spined[-1]) - 1.0, mos_bottom, right + 1.0, mos_top)
+    drawing.box("hvi", spine_x(spined[-1]) - 1.0, mos_bottom, drawing.top.dbbox().right + 1.0, mos_top)
     for layer, margin in (("nwell", 1.5), ("hvntm", 0.5)):
         index = drawing.index[layer]
         region = db.Region(drawing.top.shapes(index))
@@ -478,6 +499,11 @@ def main(path):
         drawing.top.shapes(index).clear()
         drawing.top.shapes(index).insert(region.sized(step).sized(-step))
 
+    return drawing
+
+
+def main(path):
+    drawing = build(build(None))
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))
     area = drawing.top.dbbox()
