@@ -84,8 +84,9 @@ PNP_SINGLE = ["ks"]
 # cap_mim_m3_1, "name": (w, l, top plate, bottom plate)
 CAPACITORS = {"cka": (8, 8, "vdd", "kick"), "ckb": (5, 5, "kickb", "vss")}
 
-# MOS rows from the bottom up, one device type a row. A trailing "*" puts the drain on the left, and
-# "dummy" copies its right neighbour (or the left one at the end of a row) with every terminal on the rail.
+# MOS rows from the bottom up, one device type a row. A trailing "*" puts the drain on the left,
+# "name:N" places N of a device's copies (all of them by default), and "dummy" copies its right
+# neighbour (or the left one at the end of a row) with every terminal on the rail.
 ROWS = [
     ["dummy", "m0a", "m1a", "m0b", "m1b", "m0c", "m1c", "dummy"],
     ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mlbn", "mlcn", "mk1", "mnb1", "mnb2", "mks", "mns2a", "mns2b"],
@@ -275,26 +276,28 @@ def kit_pnp(drawing, name):
 def rows_of_mos():
     """Each row as a list of (name, type, w, l, left net, gate net, right net)."""
     rows = []
-    placed = set()
+    placed = {name: 0 for name in MOS}
     for names in ROWS:
         row = []
         for position, entry in enumerate(names):
             if entry == "dummy":
                 neighbour = names[position + 1] if position + 1 < len(names) else names[position - 1]
-                kind, w, l, *_ = MOS[neighbour.rstrip("*")]
+                kind, w, l, *_ = MOS[neighbour.rstrip("*").partition(":")[0]]
                 rail = RAIL[kind]
                 row.append((entry, kind, w, l, rail, rail, rail))
                 continue
-            name = entry.rstrip("*")
+            name, _, here = entry.rstrip("*").partition(":")
             kind, w, l, drain, gate, source, *copies = MOS[name]
             left, right = (drain, source) if entry.endswith("*") else (source, drain)
-            row += [(name, kind, w, l, left, gate, right)] * (copies[0] if copies else 1)
-            placed.add(name)
+            count = int(here) if here else (copies[0] if copies else 1)
+            row += [(name, kind, w, l, left, gate, right)] * count
+            placed[name] += count
         if len({kind for _, kind, *_ in row}) != 1:
             sys.exit(f"row {names} mixes nfet and pfet")
         rows.append(row)
-    if placed != set(MOS):
-        sys.exit(f"devices in no row: {sorted(set(MOS) - placed)}")
+    wrong = [name for name, entry in MOS.items() if placed[name] != (entry[6] if len(entry) > 6 else 1)]
+    if wrong:
+        sys.exit(f"devices placed other than their copy count: {wrong}")
     return rows
 
 
