@@ -3,7 +3,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
-.PHONY: setup sim test signoff check pending results ring-alone ring-vring schmitt-trip headroom ref-step1 ref-sign \
+.PHONY: setup sim test signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held ref-step1 ref-sign \
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
@@ -62,6 +62,9 @@ ring-alone: setup
 
 ring-vring: setup
 	$(PYTHON) -m tempo.ringruns rail --runs $(RUNS)
+
+ring-held: setup
+	$(PYTHON) -m tempo.ringtemp --runs $(RUNS)
 
 headroom: setup
 	$(PYTHON) -m tempo.headroom --corner slow --runs $(RUNS)

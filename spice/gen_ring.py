@@ -9,6 +9,8 @@ STAGES = 5
 STARVE_UNITS = 4
 FEED_UNITS = 120
 LOAD_SIDE = 15.7  # um, about 0.5 pF with fringe
+INPUT_N = (0.7, 4)  # W, L in um
+INPUT_P = (0.5, 4)
 
 
 def node(stage):
@@ -26,8 +28,8 @@ def stage(index):
     output, previous = node(index), node(index - 1 if index > 1 else STAGES)
     lines.append(mosfet(f"xpstarve{index}", f"pstarve{index}", "pbias", "vring", "vring",
                         PFET, 1, 4, STARVE_UNITS))
-    lines.append(mosfet(f"xpin{index}", output, previous, f"pstarve{index}", "vring", PFET, 0.5, 4))
-    lines.append(mosfet(f"xnin{index}", output, previous, f"nstarve{index}", "vss", NFET, 0.7, 4))
+    lines.append(mosfet(f"xpin{index}", output, previous, f"pstarve{index}", "vring", PFET, *INPUT_P))
+    lines.append(mosfet(f"xnin{index}", output, previous, f"nstarve{index}", "vss", NFET, *INPUT_N))
     lines.append(mosfet(f"xnstarve{index}", f"nstarve{index}", "nbias", "vss", "vss",
                         NFET, 1, 4, STARVE_UNITS))
     lines.append(f"xload{index} {output} vss {MIM} w={LOAD_SIDE:g} l={LOAD_SIDE:g}")

@@ -1,0 +1,61 @@
+* ring with the reference current held: tempo_trim, tempo_ring and tempo_schmitt on fixed bias
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddring vddring 0 {vdd}
+vddschmitt vddschmitt 0 {vdd}
+vss vss 0 0
+
+* HELD BIAS
+* vbp and vbc are made as in tempo_ref, from the same diode units, but fed by currents that do
+* not move with temperature. The period's temperature share is then the ring's alone.
+* hold_ua, the branch current to copy, has no default and must be given as a parameter.
+ihold vbp vss {0.5u * hold_ua}
+xholdmirror holdmid vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
+xholdcascode vbp vbc holdmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
+icascode vbc vss {0.25u * hold_ua}
+xholdbias0 holdbias vbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xholdbias1 vbc vbc holdbias vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* TRIM CODE 32
+rtrim0 vss trim0 1k
+rtrim1 vss trim1 1k
+rtrim2 vss trim2 1k
+rtrim3 vss trim3 1k
+rtrim4 vss trim4 1k
+rtrim5 vdd trim5 1k
+
+* DEVICE UNDER TEST
+xtrim vdd vss vbp vbc trim0 trim1 trim2 trim3 trim4 trim5 iout tempo_trim
+viout iout ibias 0
+xring vddring vss vbp vbc ibias osc vring nbias pbias tempo_ring
+xschmitt vddschmitt vss vring nbias pbias osc clk tempo_schmitt
+cload clk vss 100f
+
+* WIRE LOADS
+cvbp vbp vss 20f
+cvbc vbc vss 20f
+ciout iout vss 15f
+cosc osc vss 10f
+cvring vring vss 15f
+cnbias nbias vss 10f
+cpbias pbias vss 10f
+
+.ic v(xring.stage1)=0
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(vring) i(viout)
+tran 40n 60u
+meas tran vsup avg v(vdd) from=10u
+let half = vsup / 2
+meas tran clk_first when v(clk)=half rise=1 from=15u
+meas tran clk_last when v(clk)=half rise=9 from=15u
+let period_us = (clk_last - clk_first) / 8 * 1e6
+meas tran ibias_avg avg i(viout) from=clk_first to=clk_last
+meas tran vring_avg avg v(vring) from=clk_first to=clk_last
+let ibias_ua = ibias_avg * 1e6
+let vring_v = vring_avg
+print period_us ibias_ua vring_v
+.endc
+.end
