@@ -3,7 +3,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
-.PHONY: setup sim test signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held ref-step1 ref-sign \
+.PHONY: setup sim test signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings ref-step1 ref-sign \
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
@@ -65,6 +65,9 @@ ring-vring: setup
 
 ring-held: setup
 	$(PYTHON) -m tempo.ringtemp --runs $(RUNS)
+
+crossings: setup
+	$(PYTHON) -m tempo.crossings --runs $(RUNS)
 
 headroom: setup
 	$(PYTHON) -m tempo.headroom --corner slow --runs $(RUNS)
