@@ -17,7 +17,10 @@ def simulate(job):
                              "--out", str(folder)], capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines()
              if line.startswith("row ") or line.startswith(f"{bench} ")]
-    if result.returncode != 0 or not lines:
+    # signoff sim also exits 1 when a row is missed, so a run counts as failed only when it
+    # printed no figure or a row was not measured.
+    measured = any(line.startswith(f"{bench} {corner}") for line in lines)
+    if not measured or any("not measured" in line for line in lines):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         lines.append(f"{bench} {corner}: signoff sim failed (exit {result.returncode}): "
                      + " | ".join(tail))
