@@ -4,7 +4,8 @@ CORNER ?= tt
 RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
-.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip ref-step1 ref-sign \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
+	ref-step1 ref-sign \
 	ref-segment ref-loop ref-broken ref-corners trim-corners gen clean
 
 # SET-UP
@@ -70,6 +71,15 @@ ring-alone: setup
 
 ring-vring: setup
 	$(PYTHON) -m tempo.ringruns rail --runs $(RUNS)
+
+ring-held: setup
+	$(PYTHON) -m tempo.ringtemp --runs $(RUNS)
+
+crossings: setup
+	$(PYTHON) -m tempo.crossings --runs $(RUNS)
+
+headroom: setup
+	$(PYTHON) -m tempo.headroom --corner slow --runs $(RUNS)
 
 schmitt-trip: setup
 	$(PYTHON) -m tempo.ringruns schmitt --runs $(RUNS)
