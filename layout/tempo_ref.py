@@ -315,8 +315,8 @@ def pack(spans):
 
 
 def build(plan):
-    """Draws the cell. Without a plan every net gets a track of its own, which is enough to learn
-    each band's nets and spans for the second pass."""
+    """Draws the cell from a plan and returns the drawing. Without a plan every net gets a track of
+    its own, and the nets and spans of each band come back as the plan for the second pass."""
     drawing = Drawing("tempo_ref")
     bands = []          # (tracks, terminals) per band
     rail_taps = []      # (net, y) of tap strips to join on their spine
