@@ -31,11 +31,14 @@ sim: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration runs on one core, because KLayout's DRC takes the cores that
+# signoff is given and must run on one thread.
 signoff: setup gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cores=""; case $$config in signoff/tempo_ref.toml) cores="-j 1";; esac; \
+	  echo "== signoff run $$config $$cores"; \
+	  signoff run $$config $$cores || status=1; \
 	done; exit $$status
 
 pending:
