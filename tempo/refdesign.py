@@ -1,5 +1,6 @@
-"""Design runs of the reference core: the two-step choice of M and dR, and the broken loop."""
+"""Design runs of the reference core: the two-step choice of M and dR, the loop and its operating point."""
 import argparse
+import math
 import re
 import sys
 import tempfile
@@ -8,10 +9,34 @@ from pathlib import Path
 import numpy as np
 
 from tempo import spice
-from tempo.corners import ROOT, load_corners, model_header
+from tempo.corners import ROOT, leaf_netlist, load_corners, model_header
 
 CELL = ROOT / "spice" / "tempo_ref.spice"
+TOP = ROOT / "spice" / "jolt_tempo.spice"
 SEGMENT = r"sky130_fd_pr__res_high_po w=1.41 l=(\S+)"
+CORE_PROBE = "@m.xref.xmp0.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+# The working branch current stays below 1.6 uA at every corner, temperature and supply.
+# Anything above UPPER_STATE is taken as a landing on the core's upper state.
+UPPER_STATE = 2e-6
+LOOP_SUPPLIES = (3.0, 5.0)
+LOOP_TEMPS = (-40, 27, 125)
+
+
+class UpperState(spice.SimulationError):
+    pass
+
+
+def check_working(current, where):
+    current = np.atleast_1d(np.asarray(current, dtype=float))
+    if not np.all(np.isfinite(current)):
+        raise spice.SimulationError(f"{where}: branch current is not finite")
+    if current.max() > UPPER_STATE:
+        raise UpperState(f"{where}: branch current {current.max() * 1e6:.2f} uA, "
+                         f"the operating point is on the upper state")
+    if current.min() < 0.2e-6:
+        raise spice.SimulationError(f"{where}: branch current {current.min() * 1e9:.1f} nA, "
+                                    f"the reference did not start")
 
 
 def cell_text():
@@ -22,6 +47,32 @@ def m1_width(text):
     return float(re.search(r"^xm1a \S+ \S+ \S+ \S+ \S+ w=(\S+)", text, re.M).group(1))
 
 
+def chain_name(index):
+    """Instance suffix of the index-th segment of a chain: a to z, then aa, ab and on."""
+    name = ""
+    index += 1
+    while index:
+        index, rest = divmod(index - 1, 26)
+        name = chr(97 + rest) + name
+    return name
+
+
+def resistor_chain(text, branch, count, length, width=1.41):
+    """The cell with R0 or R1 replaced by count equal res_high_po segments, in the old place."""
+    lines = text.splitlines()
+    pattern = re.compile(rf"xr{branch}[a-z]+ ")
+    places = [k for k, line in enumerate(lines) if pattern.match(line)]
+    start, end = ("s0", "e0") if branch == "0" else ("s1", "e1")
+    nodes = [start] + [f"r{branch}n{k}" for k in range(1, count)] + [end]
+    chain = [f"xr{branch}{chain_name(k)} {nodes[k]} {nodes[k + 1]} vss "
+             f"sky130_fd_pr__res_high_po w={width} l={length:.2f}" for k in range(count)]
+    if not places:
+        raise ValueError(f"the cell holds no R{branch} segment")
+    kept = [line for k, line in enumerate(lines) if k not in places]
+    kept[places[0]:places[0]] = chain
+    return "\n".join(kept) + "\n"
+
+
 def variant(text, width=None, r0_segments=None, r1_segments=None):
     """The reference cell with another M1 width or other segment counts for R0 and R1."""
     if width is not None:
@@ -30,17 +81,10 @@ def variant(text, width=None, r0_segments=None, r1_segments=None):
         text = re.sub(r"^(xm1[abc] \S+ \S+ \S+ \S+ \S+) w=\S+ l=20 ad=\S+ as=\S+ pd=\S+ ps=\S+",
                       rf"\1 w={width:.3f} l=20 ad={area} as={area} pd={perimeter} ps={perimeter}",
                       text, flags=re.M)
-    length = re.search(SEGMENT, text).group(1)
     for branch, count in (("0", r0_segments), ("1", r1_segments)):
-        if count is None:
-            continue
-        text = "\n".join(line for line in text.splitlines()
-                         if not re.match(rf"x r{branch}[a-z] ".replace(" ", ""), line)) + "\n"
-        start, end = (("s0", "e0") if branch == "0" else ("s1", "e1"))
-        nodes = [start] + [f"r{branch}n{k}" for k in range(1, count)] + [end]
-        lines = [f"xr{branch}{chr(97 + k)} {nodes[k]} {nodes[k + 1]} vss "
-                 f"sky130_fd_pr__res_high_po w=1.41 l={length}" for k in range(count)]
-        text = text.replace(".ends tempo_ref", "\n".join(lines) + "\n.ends tempo_ref")
+        if count is not None:
+            length = float(re.search(rf"^xr{branch}[a-z]+ .*{SEGMENT}", text, re.M).group(1))
+            text = resistor_chain(text, branch, count, length)
     return text
 
 
@@ -65,7 +109,7 @@ def temperature_curve(text, corner="tt", vdd=None):
     """Core branch current against temperature, swept outwards from 27 C."""
     settings = load_corners()[corner]
     vdd = settings["vdd"] if vdd is None else vdd
-    probe = "@m.xref.xmp0.msky130_fd_pr__pfet_g5v0d10v5[id]"
+    probe = CORE_PROBE
     deck = (f"reference temperature curve\n{model_header(settings, 27, vdd)}{text}\n"
             f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc tempo_ref\n{unit_load()}"
             f".control\nset num_threads=1\noptran 1 1 1 0 0 0\nsave {probe}\n"
@@ -75,6 +119,7 @@ def temperature_curve(text, corner="tt", vdd=None):
     hot, cold = data["hot.dat"], data["cold.dat"]
     temp = np.concatenate([cold[::-1, 0], hot[1:, 0]])
     current = np.concatenate([cold[::-1, 1], hot[1:, 1]])
+    check_working(current, f"temperature curve at {corner}, {vdd:g} V")
     return temp, current
 
 
@@ -112,28 +157,30 @@ def sign_sweep(pairs):
     return rows
 
 
-def broken_loop(corner, temps, text=None):
-    """Gate voltage each branch needs at a forced current, for the loop cut at vg."""
-    text = text or cell_text()
-    keep = [line for line in text.splitlines() if re.match(r"x(m0[abc]|m1[abc]|r0[a-z]|r1[a-z]|q0[a-h]|q1) ", line)]
-    body = "\n".join(keep).replace(" vg ", " GATE ")
-    body = "\n".join(line.replace("GATE", "g0") if line.startswith(("xm0", "xr0", "xq0")) else line.replace("GATE", "g1")
-                     for line in body.splitlines())
-    body = body.replace("xm0a m0d", "xm0a g0").replace("xm1a m1d", "xm1a g1")
+def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3):
+    """Current that the cell pushes into vg when vg is forced, swept over 0 V to the supply.
+
+    The whole cell is kept, with its cascodes, bias, start-up, and eight trim
+    units load vbp and vbc. Swept upwards from 0 V the start-up kick is active until it releases,
+    swept downwards from the supply it stays released until vg is near zero.
+    """
+    text = (text or cell_text()).replace(".subckt tempo_ref vdd vss vbp vbc",
+                                         ".subckt tempo_ref vdd vss vbp vbc vg", 1)
     settings = load_corners()[corner]
-    deck = [f"broken loop\n{model_header(settings, 27)}", ".subckt core g0 g1 vss", body, ".ends core",
-            "xcore g0 g1 0 core", "iforce 0 x0 1u", "vcopy x0 g0 0", "fcopy 0 g1 vcopy 1",
-            ".control", "set num_threads=1"]
-    for temp in temps:
-        deck += [f"option temp={temp}", "dc iforce 10n 40u 10n", "let error = v(g0) - v(g1)",
-                 f"wrdata t{int(temp) + 100}.dat error"]
-    deck += [".endc", ".end"]
-    data = simulate("\n".join(deck) + "\n")
-    curves = {}
-    for temp in temps:
-        table = data[f"t{int(temp) + 100}.dat"]
-        curves[temp] = (table[:, 0], table[:, 1])
-    return curves
+    sweep = f"dc vcut {vdd} 0 {-step}" if downward else f"dc vcut 0 {vdd} {step}"
+    deck = (f"reference loop cut at vg\n{model_header(settings, temp, vdd)}{text}\n"
+            f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc vg tempo_ref\n{unit_load()}vcut vg 0 0\n"
+            f".control\nset num_threads=1\noption temp={temp}\n"
+            f"save vcut#branch {CORE_PROBE} v(xref.kickb)\n{sweep}\n"
+            f"let error = vcut#branch\nlet core = abs({CORE_PROBE})\nlet released = v(xref.kickb)\n"
+            f"wrdata cut.dat error core released\n.endc\n.end\n")
+    table = simulate(deck)["cut.dat"]
+    if table.shape[1] != 6 or table.shape[0] < vdd / step:
+        raise spice.SimulationError(f"loop cut at {corner}, {vdd:g} V, {temp:g} C: "
+                                    f"{table.shape[0]} points of {table.shape[1] // 2} vectors")
+    if downward:
+        table = table[::-1]
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5] > vdd / 2
 
 
 def segment_variant(text, length):
@@ -144,33 +191,183 @@ def loop_voltages(corner, temps, text=None):
     """I, I*dR and dVBE of the closed loop at each temperature, at the corner's supply."""
     text = text or cell_text()
     settings = load_corners()[corner]
+    keeper = "@m.xref.xmla15.msky130_fd_pr__pfet_g5v0d10v5[id]"
     lines = [f"reference loop voltages\n{model_header(settings, 27)}{text}",
              f"vdd vdd 0 {settings['vdd']}", "xref vdd 0 vbp vbc tempo_ref", unit_load(),
              ".control", "set num_threads=1", "optran 1 1 1 0 0 0"]
-    probe = "@m.xref.xmp0.msky130_fd_pr__pfet_g5v0d10v5[id]"
     for temp in temps:
         lines += [f"option temp={temp}", "op",
-                  f"let core = abs({probe})",
+                  f"let core = abs({CORE_PROBE})",
                   "let drop = v(xref.s1) - v(xref.e1) - v(xref.s0) + v(xref.e0)",
                   "let dvbe = v(xref.e1) - v(xref.e0)",
-                  f"wrdata v{int(temp) + 100}.dat core drop dvbe"]
+                  f"let keeper = abs({keeper})",
+                  f"wrdata v{int(temp) + 100}.dat core drop dvbe keeper"]
     lines += [".endc", ".end"]
     data = simulate("\n".join(lines) + "\n")
     rows = {}
     for temp in temps:
-        values = data[f"v{int(temp) + 100}.dat"][0]
-        rows[temp] = values[1::2]
+        values = data[f"v{int(temp) + 100}.dat"][0][1::2]
+        check_working(values[0], f"loop at {corner}, {settings['vdd']:g} V, {temp} C")
+        rows[temp] = values
     return rows
 
 
-def crossings(current, error):
-    index = np.where(np.diff(np.sign(error)) != 0)[0]
-    return [current[k] - error[k] * (current[k + 1] - current[k]) / (error[k + 1] - error[k]) for k in index]
+def whole_circuit_op(corner, temp, vdd, code=32):
+    """Branch current and clock-path levels of the whole circuit from a plain operating point."""
+    settings = load_corners()[corner]
+    pins = [f"vdd vdd 0 {vdd}"]
+    for bit in range(6):
+        pins.append(f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k")
+    probe = CORE_PROBE.replace("xref", "xdut.xref")
+    deck = (f"whole circuit operating point\n{model_header(settings, temp, vdd)}{leaf_netlist()}"
+            f"{TOP.read_text()}\n" + "\n".join(pins) + "\ncload clk 0 100f\n"
+            f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk jolt_tempo\n"
+            f".control\nset num_threads=1\noption temp={temp}\noptran 1 1 1 0 0 0\nop\n"
+            f"let core = abs({probe})\nlet supply = -vdd#branch\n"
+            f"wrdata op.dat core supply v(xdut.vring)\n.endc\n.end\n")
+    values = simulate(deck)["op.dat"][0][1::2]
+    return values
+
+
+def crossings(gate, error, current, released):
+    """Zero crossings of the loop error as (vg, branch current, kind).
+
+    kind is stable or unstable from the slope, or switch where the start-up kick turns on or
+    off between the two points, since the error there jumps instead of crossing.
+    """
+    found = []
+    for k in np.flatnonzero(np.sign(error[1:]) != np.sign(error[:-1])):
+        if error[k] == 0 and k > 0:
+            continue
+        fraction = error[k] / (error[k] - error[k + 1])
+        where = gate[k] + fraction * (gate[k + 1] - gate[k])
+        current_there = current[k] + fraction * (current[k + 1] - current[k])
+        if released[k] != released[k + 1]:
+            kind = "switch"
+        else:
+            kind = "stable" if error[k + 1] < error[k] else "unstable"
+        found.append((where, current_there, kind))
+    return found
+
+
+HEAD_LENGTH = 0.5
+ANCHOR_LENGTH = 19.0
+
+
+def segment_ohms(length, width=1.41):
+    """Nominal res_high_po segment at 30 C: a head with no TC and a body of l + 0.247 um."""
+    return 345.8 / (width + 0.156) + 325.0 * (length + 0.247) / width
+
+
+def head_shape(text, heads, r0_segments, r0_length):
+    """R1 as a chain of short head-rich segments against R0 of long body-rich ones."""
+    text = resistor_chain(text, "1", heads, HEAD_LENGTH)
+    return resistor_chain(text, "0", r0_segments, r0_length)
+
+
+def anchor_count(heads, drop=6e3):
+    """Fewest R0 segments of at most ANCHOR_LENGTH that leave dR near drop."""
+    return max(1, math.ceil((heads * segment_ohms(HEAD_LENGTH) - drop) / segment_ohms(ANCHOR_LENGTH)))
+
+
+def ends(temp, current):
+    i27, drift = box_drift(temp, current)
+    return i27, drift, current[0] / i27 - 1, current[-1] / i27 - 1
+
+
+def level_length(heads, r0_segments, low=15.0, high=21.0, text=None):
+    """R0 segment length that levels the two ends at typical, M1 retuned to 1 uA each time."""
+    text = text or cell_text()
+
+    def tilt(length):
+        shape = head_shape(text, heads, r0_segments, length)
+        width = tune_width(shape)
+        i27, drift, cold, hot = ends(*temperature_curve(variant(shape, width)))
+        return cold - hot, width
+
+    (tilt_low, _), (tilt_high, width) = tilt(low), tilt(high)
+    for _ in range(6):
+        length = high - tilt_high * (high - low) / (tilt_high - tilt_low)
+        low, tilt_low = high, tilt_high
+        high = length
+        tilt_high, width = tilt(high)
+        if abs(tilt_high) < 1e-3:
+            break
+    return high, width
+
+
+def cold_ratio(text, corner):
+    """I dR / dVBE at -40 C, or None when the operating point lands on the upper state."""
+    try:
+        current, drop, dvbe, _ = loop_voltages(corner, [-40], text)[-40]
+    except UpperState:
+        return None
+    return drop / dvbe
+
+
+# KIT MISMATCH PARAMETERS (models_global.spice of the combined model set)
+SIGMA_VTH_NFET = 8.2e-3   # V um, sw_mm_vth0 of nfet_g5v0d10v5
+SIGMA_VTH_PFET = 12.0e-3  # V um, sw_mm_vth0 of pfet_g5v0d10v5
+SIGMA_IS_PNP = 0.13 * 1.662e-2  # mm_is of one pnp_05v5_W3p40L3p40 unit
+SIGMA_HEAD = 6.3e-2       # res_high_po head, over sqrt(w)
+SIGMA_BODY = 2.06e-2      # res_high_po body, over sqrt(w l)
+BODY_TC = "tc1=0.514e-3 tc2=1.22e-6"
+
+
+def devices(text, pattern):
+    """(w, l) of every instance whose name matches pattern."""
+    found = []
+    for line in text.splitlines():
+        if re.match(pattern, line):
+            found.append((float(re.search(r" w=(\S+)", line).group(1)), float(re.search(r" l=(\S+)", line).group(1))))
+    return found
+
+
+def pair_sigmas(text):
+    """One sigma of each core pair, from the kit's mismatch parameters and the drawn sizes."""
+    def stack(units):
+        # A series stack of equal units averages their threshold draws.
+        return math.sqrt(sum((SIGMA_VTH_NFET / math.sqrt(w * l)) ** 2 for w, l in units)) / len(units)
+
+    nmos = math.hypot(stack(devices(text, r"xm0[a-z]+ ")), stack(devices(text, r"xm1[a-z]+ ")))
+    (wp0, lp0), = devices(text, r"xmp0 ")
+    (wp1, lp1), = devices(text, r"xmp1 ")
+    pmos = math.hypot(SIGMA_VTH_PFET / math.sqrt(wp0 * lp0), SIGMA_VTH_PFET / math.sqrt(wp1 * lp1))
+    units0 = len(re.findall(r"^xq0[a-z]+ ", text, re.M))
+    units1 = len(re.findall(r"^xq1[a-z]* ", text, re.M))
+    pnp = SIGMA_IS_PNP * math.sqrt(1 / units0 + 1 / units1)
+    segments = devices(text, r"xr[01][a-z]+ ")
+    head = math.sqrt(sum((SIGMA_HEAD / math.sqrt(w) * 345.8 / (w + 0.156)) ** 2 for w, l in segments))
+    body = math.sqrt(sum((SIGMA_BODY / math.sqrt(w * l) * 325.0 * (l + 0.247) / w) ** 2 for w, l in segments))
+    return {"nmos": nmos, "pmos": pmos, "pnp": pnp, "head": head, "body": body}
+
+
+def offset(text, source, sign, sigmas):
+    """The cell with one pair moved by sign times its sigma, in the direction that raises branch 1."""
+    lines = text.splitlines()
+    value = sign * sigmas[source]
+    if source == "nmos":
+        lines = [re.sub(r"^(xm1[a-z]+ \S+) vg ", r"\1 vgoff ", line) for line in lines]
+        extra = [f"voffn vgoff vg {value:.6e}"]
+    elif source == "pmos":
+        lines = [re.sub(r"^(xmp1 \S+) vbpc ", r"\1 vbpcoff ", line) for line in lines]
+        extra = [f"voffp vbpcoff vbpc {-value:.6e}"]
+    elif source == "pnp":
+        lines = [re.sub(r"^(xq1 \S+ \S+) e1 ", r"\1 e1off ", line) for line in lines]
+        extra = [f"boffq e1 e1off v = 8.617333e-5 * (temper + 273.15) * ln(1 + {value:.6e})"]
+    else:
+        # The +sigma step goes into R1 and the -sigma step into R0, so no resistor is negative.
+        branch, node = ("1", "e1") if sign > 0 else ("0", "e0")
+        lines = [re.sub(rf"^(xr{branch}[a-z]+ \S+) {node} ", rf"\1 {node}off ", line) for line in lines]
+        model = "" if source == "head" else f" {BODY_TC}"
+        extra = [f"roff {node}off {node} {abs(value):.4f}{model}"]
+    text = "\n".join(lines) + "\n"
+    return text.replace(".ends tempo_ref", "\n".join(extra) + "\n.ends tempo_ref")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=["step1", "sign", "segment", "loop", "broken"])
+    parser.add_argument("run", choices=["step1", "sign", "segment", "loop", "broken", "heads", "single"])
     parser.add_argument("--out", default="doc/runs")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -202,23 +399,68 @@ def main(argv=None):
                 lines.append(f"{length:.0f} {corner} {i27 * 1e6:.4f} {drift:.0f} "
                              f"{(current[0] / i27 - 1) * 100:+.2f} {(current[-1] / i27 - 1) * 100:+.2f}")
     elif args.run == "loop":
-        lines = ["# closed loop as drawn, each corner's supply, schematic",
-                 "# corner temp_C core_ua i_dR_mV dVBE_mV ratio"]
+        lines = ["# closed loop as drawn, core with eight trim units, each corner's supply, schematic",
+                 "# corner temp_C core_ua i_dR_mV dVBE_mV ratio keeper_nA"]
         for corner in ("tt", "slow", "fast"):
-            for temp, (current, drop, dvbe) in loop_voltages(corner, [-40, 27, 125]).items():
-                # An operating point at 5 V can land on the core's upper state.
-                if current > 2e-6:
-                    lines.append(f"{corner} {temp} upper state, {current * 1e6:.1f} uA")
-                    continue
+            for temp, (current, drop, dvbe, keeper) in loop_voltages(corner, list(LOOP_TEMPS)).items():
                 lines.append(f"{corner} {temp} {current * 1e6:.4f} {drop * 1e3:.2f} {dvbe * 1e3:.2f} "
-                             f"{drop / dvbe:.3f}")
-    else:
-        lines = ["# broken loop at vg, forced equal branch currents, schematic",
-                 "# corner temp_C crossings_uA (the lower one is the operating point)"]
+                             f"{drop / dvbe:.3f} {keeper * 1e9:.1f}")
+        lines += ["# whole circuit (jolt_tempo, trim code 32), plain operating point, no supply stepping",
+                  "# corner vdd_V temp_C core_ua idd_ua vring_V"]
         for corner in ("tt", "slow", "fast"):
-            for temp, (current, error) in broken_loop(corner, [-40, 27, 125]).items():
-                found = " ".join(f"{value * 1e6:.3f}" for value in crossings(current, error) if value > 20e-9)
-                lines.append(f"{corner} {temp} {found}")
+            for temp in (-40, 125):
+                current, supply, vring = whole_circuit_op(corner, temp, 5.0)
+                check_working(current, f"whole circuit at {corner}, 5 V, {temp} C")
+                lines.append(f"{corner} 5.0 {temp} {current * 1e6:.4f} {supply * 1e6:.2f} {vring:.3f}")
+    elif args.run == "heads":
+        lines = [f"# head-rich R1 of N segments l={HEAD_LENGTH} against R0 of long segments, R0 length levelled at tt "
+                 "and M1 retuned to 1 uA at 27 C, schematic, each corner's supply",
+                 "# heads r0_seg r0_length_um m1_width_um M corner core_ua_27C box_drift_ppm end_-40C_pct "
+                 "end_125C_pct i_dR_over_dVBE_-40C"]
+        for heads in (40, 80, 120, 160, 200):
+            count = anchor_count(heads)
+            length, width = level_length(heads, count)
+            shape = variant(head_shape(cell_text(), heads, count, length), width)
+            for corner in ("tt", "slow", "fast"):
+                i27, drift, cold, hot = ends(*temperature_curve(shape, corner))
+                ratio = cold_ratio(shape, corner)
+                ratio = "upper" if ratio is None else f"{ratio:.3f}"
+                lines.append(f"{heads} {count} {length:.2f} {width:.3f} {width / 8.3:.3f} {corner} "
+                             f"{i27 * 1e6:.4f} {drift:.0f} {cold * 100:+.2f} {hot * 100:+.2f} {ratio}")
+                sys.stdout.write(lines[-1] + "\n")
+    elif args.run == "single":
+        text = cell_text()
+        sigmas = pair_sigmas(text)
+        i27, drift, cold, hot = ends(*temperature_curve(text))
+        lines = ["# one sigma of one core pair at a time, cell as drawn, schematic, tt, 3.3 V",
+                 "# sigma from the kit: nfet 8.2 mV um and pfet 12 mV um over sqrt(W L), a stack of n "
+                 "units averaging their draws; pnp IS 0.216% a unit; res_high_po head 6.3% over sqrt(w) "
+                 "(no TC), body 2.06% over sqrt(w l) (body TC); pairs add in quadrature",
+                 "# nmos and pmos are gate offsets on m1 and mp1, pnp a PTAT step of VT ln(1 + sigma) on q1, "
+                 "head and body a resistor in r1 (+) or r0 (-)",
+                 "# source sigma sign core_ua_27C box_drift_ppm shift_ppm end_-40C_pct end_125C_pct",
+                 f"none 0 0 {i27 * 1e6:.4f} {drift:.0f} 0 {cold * 100:+.2f} {hot * 100:+.2f}"]
+        units = {"nmos": (1e3, "mV"), "pmos": (1e3, "mV"), "pnp": (1e2, "%"), "head": (1, "ohm"),
+                 "body": (1, "ohm")}
+        for source, sigma in sigmas.items():
+            scale, unit = units[source]
+            for sign in (1, -1):
+                moved = ends(*temperature_curve(offset(text, source, sign, sigmas)))
+                lines.append(f"{source} {sigma * scale:.4g}{unit} {sign:+d} {moved[0] * 1e6:.4f} {moved[1]:.0f} "
+                             f"{moved[1] - drift:+.0f} {moved[2] * 100:+.2f} {moved[3] * 100:+.2f}")
+    else:
+        lines = ["# loop cut at vg, whole reference cell with eight trim units, schematic",
+                 "# each crossing is vg_V:branch_uA:kind; stable and unstable follow the slope of the",
+                 "# current into vg, switch marks the start-up kick turning on or off",
+                 "# corner vdd_V temp_C sweep crossings"]
+        for corner in ("tt", "slow", "fast"):
+            for vdd in LOOP_SUPPLIES:
+                for temp in (-40, 125):
+                    for downward, name in ((False, "up"), (True, "down")):
+                        found = crossings(*broken_loop(corner, temp, vdd, downward=downward))
+                        text = " ".join(f"{gate:.3f}:{current * 1e6:.3f}:{kind}"
+                                        for gate, current, kind in found)
+                        lines.append(f"{corner} {vdd:.1f} {temp} {name} {text}")
     lines.insert(0, f"# generated by python3 -m tempo.refdesign {args.run} (make ref-{args.run})")
     text = "\n".join(lines) + "\n"
     (out / f"ref_{args.run}.txt").write_text(text)

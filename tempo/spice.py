@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import resource
 import subprocess
@@ -41,6 +42,10 @@ def run(deck, folder, name, temperature=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        # Design runs read the kit's compatibility mode as a signoff bench does, so that an
+        # operating point found here is the one that the bench finds.
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
     before = _cpu_of_children()
     try:
