@@ -5,7 +5,7 @@ RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
-	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-corners trim-corners gen clean
+	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-corners trim-corners gen clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -86,7 +86,7 @@ headroom: setup
 schmitt-trip: setup
 	$(PYTHON) -m tempo.ringruns schmitt --runs $(RUNS)
 
-ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single: setup
+ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget: setup
 	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
 
 ref-corners trim-corners: setup

@@ -20,6 +20,10 @@ if iref lt 0.1e-6
   echo ref: reference current is $&iref A, only leakage
   quit 1
 end
+if iref gt 2e-6
+  echo ref: reference current is $&iref A, above the working state
+  quit 1
+end
 echo iref_ua = $&iref_ua
 
 * DRIFT AT THE RUN SUPPLY
@@ -30,6 +34,10 @@ if $sim_status ne 0
   quit 1
 end
 let hot = i(vsense) / 2
+if vecmax(hot) gt 2e-6
+  echo ref: the hot sweep leaves the working state
+  quit 1
+end
 let hotmax = vecmax(hot)
 let hotmin = vecmin(hot)
 let i27 = hot[0]
@@ -44,6 +52,10 @@ if $sim_status ne 0
   quit 1
 end
 let cold = i(vsense) / 2
+if vecmax(cold) gt 2e-6
+  echo ref: the cold sweep leaves the working state
+  quit 1
+end
 let i27 = $i27
 let imax = $hotmax
 let imin = $hotmin

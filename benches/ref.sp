@@ -21,17 +21,24 @@ if iref lt 0.1e-6
   echo ref: reference current is $&iref A, only leakage
   quit 1
 end
+if iref gt 2e-6
+  echo ref: reference current is $&iref A, above the working state
+  quit 1
+end
 echo iref_ua = $&iref_ua
 
 * LINE REGULATION AT THE RUN TEMPERATURE
-* Steps of 0.1 V put 3.3 V at index 3. A sweep that lands above the working state reads as a
-* large figure, so its row fails.
+* Steps of 0.1 V put 3.3 V at index 3.
 dc vsupply 3.0 5.0 0.1
 if $sim_status ne 0
   echo ref: supply sweep failed
   quit 1
 end
 let line = i(vsense) / 2
+if vecmax(line) gt 2e-6
+  echo ref: the supply sweep leaves the working state
+  quit 1
+end
 let line_pct_v = (vecmax(line) - vecmin(line)) / (line[3] * 2) * 100
 echo line_pct_v = $&line_pct_v
 
@@ -43,6 +50,10 @@ if $sim_status ne 0
   quit 1
 end
 let hot = i(vsense) / 2
+if vecmax(hot) gt 2e-6
+  echo ref: the hot sweep leaves the working state
+  quit 1
+end
 let hotmax = vecmax(hot)
 let hotmin = vecmin(hot)
 let i27 = hot[0]
@@ -57,6 +68,10 @@ if $sim_status ne 0
   quit 1
 end
 let cold = i(vsense) / 2
+if vecmax(cold) gt 2e-6
+  echo ref: the cold sweep leaves the working state
+  quit 1
+end
 let i27 = $i27
 let imax = $hotmax
 let imin = $hotmin

@@ -2,11 +2,9 @@
 
 * SUPPLIES
 * The ring and the Schmitt trigger have their own sources so that their current can be read.
-* Every supply starts at 3.0 V and steps to vdd in 5 us, because at 5 V the operating point can
-* land on the core's upper state, which no power-up reaches.
-vdd vdd 0 pwl(0 3 5u {vdd})
-vddring vddring 0 pwl(0 3 5u {vdd})
-vddschmitt vddschmitt 0 pwl(0 3 5u {vdd})
+vdd vdd 0 {vdd}
+vddring vddring 0 {vdd}
+vddschmitt vddschmitt 0 {vdd}
 vss vss 0 0
 
 * TRIM CODE 32

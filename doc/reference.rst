@@ -123,47 +123,132 @@ leaves a residual bow of about 2.7%, both ends high, which sets the 165 ppm/°C 
 
 The segment length then trims dR in finer steps. The run ``make ref-segment``
 (doc/runs/ref_segment.txt) gives the drift at each corner for 17, 18 and 19 µm segments, and
-18 µm was kept as the best at typical.
+18 µm was kept as the best at typical. Those two runs and step 1 were made on the cell with one
+and four 18 µm segments (commit 7e31ed8); on the present cell their targets no longer apply.
 
-Loop margin
------------
+Step 3, a head-rich dR
+----------------------
 
-The loop crosses zero a second time at a higher current. The broken-loop run (``make
-ref-broken``, doc/runs/ref_broken.txt) forces equal currents into both halves with the drains
-tied to vg and finds the operating crossing near 1 µA and the upper one at 8.1 µA (slow, −40 °C)
-to 32 µA (fast, 27 °C), and none below 40 µA at 125 °C at typical and fast. Only the lower
-crossing is stable.
+With R0 and R1 built from the same 18 µm segments, dR follows the resistor corner by about
+±13%, and I dR moves with it. At slow the current then rose 6.2% towards −40 °C (410 ppm/°C),
+and at fast it rose 4.5% towards 125 °C (309 ppm/°C), although the typical corner sat at 166.
 
-I dR stays under dVBE/3 at typical from 27 to 125 °C and at the fast corner where it was
-measured, but not at −40 °C (``make ref-loop``, doc/runs/ref_loop.txt). At fast, −40 °C and
-5.0 V the operating point of that run lands on the core's upper state (33.5 µA), described
-below.
+The kit models each res_high_po segment as a head of 345.8 Ω·µm/(w + 0.156), about 221 Ω at
+w = 1.41 µm with no temperature coefficient, in series with a body of l + 0.247 µm that carries
+TC1 and TC2. A resistor of many short segments is mostly head, and one of a few long segments is
+mostly body. We built R1 from short segments and R0 from long ones, so that dR is the difference
+of a large head term and a slightly smaller body term:
+
+.. code-block:: text
+
+   dR = 184 heads (40.6 kΩ, no TC) − 36.8 kΩ of body (TC1 0.514e-3 /K)
+      = about 3.8 kΩ with a TC near −5000 ppm/K
+
+The steep negative TC of dR does the work that the NMOS pair's mobility could not do on its own,
+and because heads and bodies move alike at the resistor corner, the corner now scales a dR
+whose share of the loop voltage is small (I dR / dVBE of 0.02 to 0.13, ``make ref-loop``).
+``make ref-heads`` (doc/runs/ref_heads.txt) sweeps the count of 0.5 µm R1 segments, with the R0
+segment length levelled at typical and M1 retuned to 1 µA each time:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - −40 °C
-     - 27 °C
-     - 125 °C
-   * - tt, I dR / dVBE
-     - 0.313
-     - 0.244
-     - 0.199
-   * - slow
-     - 0.386
-     - 0.290
-     - 0.233
-   * - fast
-     - upper state
-     - 0.199
-     - 0.166
+   * - R1 segments
+     - R0 segments
+     - tt (ppm/°C)
+     - slow
+     - fast
+   * - 40
+     - 3 × 4.63 µm
+     - 130
+     - 323
+     - 248
+   * - 80
+     - 6 × 14.51 µm
+     - 95
+     - 226
+     - 188
+   * - 120
+     - 9 × 17.77 µm
+     - 63
+     - 157
+     - 129
+   * - 160
+     - 13 × 17.82 µm
+     - 37
+     - 96
+     - 80
+   * - 200
+     - 16 × 19.04 µm
+     - 12
+     - 63
+     - 33
 
-The whole circuit also has a stable state at 20 to 35 µA a branch at 5 V, beyond the upper
-crossing, where M0 leaves saturation under its NMOS cascode. No start-up from zero in the
-refstart and startup runs reaches it, but an operating point at 5 V can, so the benches that
-start from an operating point start at 3.0 V and step the supply to the run's value. Removing
-that state is an open item.
+We kept 200 and 16 segments, with M1 of 12.632 µm. This is the third recorded attempt on
+ref_drift, after the sign sweep and the segment length. Its cost is mismatch, because a small dR
+made of two large resistors takes the mismatch of every head (see the mismatch section).
+
+Drift by cause
+--------------
+
+``make ref-budget`` (doc/runs/ref_budget.txt) runs the present cell at 3.3 V with the
+transistor corner and the resistor corner set apart. The bow is the mean of the two ends and
+the tilt is the hot end less the cold end, both against 27 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Resistors nominal
+     - Resistors high
+     - Resistors low
+   * - tt
+     - 12 ppm/°C, tilt +0.09%
+     - 106, tilt −1.75%
+     - 73, tilt +1.21%
+   * - ss
+     - 49, tilt +0.82%
+     - 61, tilt −1.00%
+     - 117, tilt +1.93%
+   * - ff
+     - 37, tilt −0.60%
+     - 150, tilt −2.47%
+     - 34, tilt +0.50%
+
+The bow stays between +0.07% and +0.28% everywhere, against +2.7% with the previous dR, so the
+drift left is tilt. The resistor corner gives about −1.7% (high) and +1.2% (low) of it, and
+the transistor corner about +0.8% (ss) and −0.6% (ff). The two act in opposite senses at the
+sign-off corners, ss with high resistors and ff with low, which is why slow and fast stay near
+60 and 35 ppm/°C. The crossings of transistors against passives add them instead, and ff with
+high resistors reaches 150 ppm/°C at 3.3 V.
+
+Loop margin
+-----------
+
+The loop is cut at vg with the rest of the cell in place, vg is swept from 0 V to the supply
+and back, and the current that the cell pushes into vg is recorded (``make ref-broken``,
+doc/runs/ref_broken.txt). This is done at 3.0 and 5.0 V, −40 and 125 °C, for tt, slow, fast,
+ss with low passives, ff with high passives and ff with nominal passives. Each sweep crosses zero
+once with a falling slope, at the working point near 1 µA. The downward sweeps, which keep the
+kick released, also show the unstable crossing at 0.15 to 0.3 µA that every self-biased loop
+has between zero and its working point, and the kick turning back on just below it. There is
+no crossing above the working point up to vg at the supply, so the 20 to 35 µA state of the
+previous cell is gone. About 75 kΩ now sits in series with each branch, and above a few
+microamperes its drop holds the loop gain below one.
+
+With vg forced and the kick released, the cut cell's own cascode bias can also rest at zero
+current, which shows up as isolated points of zero branch current in some sweeps. Those points
+are counted in the record and left out of the crossing search. The closed cell has no such
+state, as the held-state runs below show.
+
+``make ref-loop`` (doc/runs/ref_loop.txt) gives the closed loop's I dR and dVBE at each corner,
+and plain operating points of the cell at 3.0 and 5.0 V and of the whole circuit at 5.0 V, every
+process and passives setting above and −40, 27 and 125 °C, with no supply stepping. It also
+finds each operating point with the cell's nodes held on the previous cell's upper state or on
+the zero state, and reads the current 100 µs after release. Every one of the 126 points lands
+on the working state, and the benches now start at the run's own supply. On the previous cell
+the same held-state runs stayed at 33.6 µA (slow, 5.0 V, −40 °C) and at zero (ff devices,
+nominal passives, 3.0 V, 125 °C), so the method does find those states where they exist.
 
 Start-up
 --------

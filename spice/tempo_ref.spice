@@ -7,22 +7,22 @@ xmnc0 vbpc vnc m0d vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20
 xm0a m0d vg m0s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ W/L 8.3/60, strong inversion gave the least curvature
 xm0b m0s1 vg m0s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
 xm0c m0s2 vg s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
-xr0a s0 r0n1 vss sky130_fd_pr__res_high_po w=1.41 l=19.04 $ sixteen long segments, mostly body (TC1 0.514e-3): the body-rich side of dR
-xr0b r0n1 r0n2 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0c r0n2 r0n3 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0d r0n3 r0n4 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0e r0n4 r0n5 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0f r0n5 r0n6 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0g r0n6 r0n7 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0h r0n7 r0n8 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0i r0n8 r0n9 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0j r0n9 r0n10 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0k r0n10 r0n11 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0l r0n11 r0n12 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0m r0n12 r0n13 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0n r0n13 r0n14 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0o r0n14 r0n15 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
-xr0p r0n15 e0 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
+xr0a s0 r0n1 vss sky130_fd_pr__res_high_po w=1.41 l=19.165 $ sixteen long segments, mostly body (TC1 0.514e-3): the body-rich side of dR
+xr0b r0n1 r0n2 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0c r0n2 r0n3 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0d r0n3 r0n4 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0e r0n4 r0n5 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0f r0n5 r0n6 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0g r0n6 r0n7 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0h r0n7 r0n8 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0i r0n8 r0n9 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0j r0n9 r0n10 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0k r0n10 r0n11 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0l r0n11 r0n12 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0m r0n12 r0n13 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0n r0n13 r0n14 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0o r0n14 r0n15 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
+xr0p r0n15 e0 vss sky130_fd_pr__res_high_po w=1.41 l=19.165
 xq0a vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units against q1
 xq0b vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq0c vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -36,209 +36,209 @@ xq0h vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xmp1 p1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpc1 vg vbc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmnc1 vg vnc m1d vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1a m1d vg m1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844 $ M = 12.632/8.3 sets 1 uA with dR
-xm1b m1s1 vg m1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844
-xm1c m1s2 vg s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844
-xr1a s1 r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=0.50 $ 200 short segments, 56% head (no TC): dR = 184 heads less 36.8 kOhm of body, so its TC is near -5000 ppm/C and cancels the pair's bow and tilt at every corner
-xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1j r1n9 r1n10 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1k r1n10 r1n11 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1l r1n11 r1n12 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1m r1n12 r1n13 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1n r1n13 r1n14 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1o r1n14 r1n15 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1p r1n15 r1n16 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1q r1n16 r1n17 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1r r1n17 r1n18 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1s r1n18 r1n19 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1t r1n19 r1n20 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1u r1n20 r1n21 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1v r1n21 r1n22 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1w r1n22 r1n23 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1x r1n23 r1n24 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1y r1n24 r1n25 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1z r1n25 r1n26 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1aa r1n26 r1n27 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ab r1n27 r1n28 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ac r1n28 r1n29 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ad r1n29 r1n30 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ae r1n30 r1n31 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1af r1n31 r1n32 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ag r1n32 r1n33 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ah r1n33 r1n34 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ai r1n34 r1n35 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1aj r1n35 r1n36 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ak r1n36 r1n37 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1al r1n37 r1n38 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1am r1n38 r1n39 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1an r1n39 r1n40 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ao r1n40 r1n41 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ap r1n41 r1n42 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1aq r1n42 r1n43 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ar r1n43 r1n44 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1as r1n44 r1n45 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1at r1n45 r1n46 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1au r1n46 r1n47 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1av r1n47 r1n48 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1aw r1n48 r1n49 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ax r1n49 r1n50 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ay r1n50 r1n51 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1az r1n51 r1n52 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ba r1n52 r1n53 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bb r1n53 r1n54 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bc r1n54 r1n55 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bd r1n55 r1n56 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1be r1n56 r1n57 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bf r1n57 r1n58 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bg r1n58 r1n59 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bh r1n59 r1n60 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bi r1n60 r1n61 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bj r1n61 r1n62 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bk r1n62 r1n63 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bl r1n63 r1n64 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bm r1n64 r1n65 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bn r1n65 r1n66 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bo r1n66 r1n67 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bp r1n67 r1n68 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bq r1n68 r1n69 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1br r1n69 r1n70 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bs r1n70 r1n71 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bt r1n71 r1n72 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bu r1n72 r1n73 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bv r1n73 r1n74 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bw r1n74 r1n75 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bx r1n75 r1n76 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1by r1n76 r1n77 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1bz r1n77 r1n78 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ca r1n78 r1n79 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cb r1n79 r1n80 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cc r1n80 r1n81 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cd r1n81 r1n82 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ce r1n82 r1n83 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cf r1n83 r1n84 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cg r1n84 r1n85 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ch r1n85 r1n86 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ci r1n86 r1n87 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cj r1n87 r1n88 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ck r1n88 r1n89 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cl r1n89 r1n90 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cm r1n90 r1n91 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cn r1n91 r1n92 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1co r1n92 r1n93 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cp r1n93 r1n94 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cq r1n94 r1n95 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cr r1n95 r1n96 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cs r1n96 r1n97 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ct r1n97 r1n98 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cu r1n98 r1n99 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cv r1n99 r1n100 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cw r1n100 r1n101 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cx r1n101 r1n102 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cy r1n102 r1n103 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1cz r1n103 r1n104 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1da r1n104 r1n105 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1db r1n105 r1n106 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dc r1n106 r1n107 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dd r1n107 r1n108 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1de r1n108 r1n109 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1df r1n109 r1n110 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dg r1n110 r1n111 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dh r1n111 r1n112 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1di r1n112 r1n113 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dj r1n113 r1n114 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dk r1n114 r1n115 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dl r1n115 r1n116 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dm r1n116 r1n117 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dn r1n117 r1n118 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1do r1n118 r1n119 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dp r1n119 r1n120 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dq r1n120 r1n121 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dr r1n121 r1n122 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ds r1n122 r1n123 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dt r1n123 r1n124 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1du r1n124 r1n125 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dv r1n125 r1n126 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dw r1n126 r1n127 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dx r1n127 r1n128 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dy r1n128 r1n129 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1dz r1n129 r1n130 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ea r1n130 r1n131 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eb r1n131 r1n132 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ec r1n132 r1n133 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ed r1n133 r1n134 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ee r1n134 r1n135 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ef r1n135 r1n136 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eg r1n136 r1n137 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eh r1n137 r1n138 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ei r1n138 r1n139 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ej r1n139 r1n140 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ek r1n140 r1n141 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1el r1n141 r1n142 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1em r1n142 r1n143 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1en r1n143 r1n144 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eo r1n144 r1n145 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ep r1n145 r1n146 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eq r1n146 r1n147 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1er r1n147 r1n148 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1es r1n148 r1n149 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1et r1n149 r1n150 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1eu r1n150 r1n151 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ev r1n151 r1n152 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ew r1n152 r1n153 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ex r1n153 r1n154 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ey r1n154 r1n155 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ez r1n155 r1n156 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fa r1n156 r1n157 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fb r1n157 r1n158 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fc r1n158 r1n159 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fd r1n159 r1n160 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fe r1n160 r1n161 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ff r1n161 r1n162 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fg r1n162 r1n163 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fh r1n163 r1n164 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fi r1n164 r1n165 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fj r1n165 r1n166 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fk r1n166 r1n167 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fl r1n167 r1n168 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fm r1n168 r1n169 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fn r1n169 r1n170 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fo r1n170 r1n171 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fp r1n171 r1n172 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fq r1n172 r1n173 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fr r1n173 r1n174 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fs r1n174 r1n175 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ft r1n175 r1n176 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fu r1n176 r1n177 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fv r1n177 r1n178 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fw r1n178 r1n179 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fx r1n179 r1n180 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fy r1n180 r1n181 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1fz r1n181 r1n182 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ga r1n182 r1n183 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gb r1n183 r1n184 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gc r1n184 r1n185 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gd r1n185 r1n186 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1ge r1n186 r1n187 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gf r1n187 r1n188 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gg r1n188 r1n189 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gh r1n189 r1n190 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gi r1n190 r1n191 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gj r1n191 r1n192 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gk r1n192 r1n193 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gl r1n193 r1n194 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gm r1n194 r1n195 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gn r1n195 r1n196 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1go r1n196 r1n197 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gp r1n197 r1n198 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gq r1n198 r1n199 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
-xr1gr r1n199 e1 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
+xm1a m1d vg m1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.63 l=20 ad=3.663 as=3.663 pd=25.84 ps=25.84 $ M = 12.63/8.3 sets 1 uA with dR
+xm1b m1s1 vg m1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.63 l=20 ad=3.663 as=3.663 pd=25.84 ps=25.84
+xm1c m1s2 vg s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.63 l=20 ad=3.663 as=3.663 pd=25.84 ps=25.84
+xr1a s1 r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=0.51 $ 200 short segments, 56% head with no TC, so dR = 184 heads less 36.8 kOhm of body has a TC near -5000 ppm/C; 0.51 um is the shortest body that Magic's rules take
+xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1j r1n9 r1n10 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1k r1n10 r1n11 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1l r1n11 r1n12 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1m r1n12 r1n13 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1n r1n13 r1n14 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1o r1n14 r1n15 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1p r1n15 r1n16 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1q r1n16 r1n17 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1r r1n17 r1n18 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1s r1n18 r1n19 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1t r1n19 r1n20 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1u r1n20 r1n21 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1v r1n21 r1n22 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1w r1n22 r1n23 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1x r1n23 r1n24 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1y r1n24 r1n25 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1z r1n25 r1n26 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1aa r1n26 r1n27 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ab r1n27 r1n28 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ac r1n28 r1n29 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ad r1n29 r1n30 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ae r1n30 r1n31 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1af r1n31 r1n32 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ag r1n32 r1n33 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ah r1n33 r1n34 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ai r1n34 r1n35 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1aj r1n35 r1n36 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ak r1n36 r1n37 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1al r1n37 r1n38 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1am r1n38 r1n39 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1an r1n39 r1n40 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ao r1n40 r1n41 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ap r1n41 r1n42 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1aq r1n42 r1n43 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ar r1n43 r1n44 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1as r1n44 r1n45 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1at r1n45 r1n46 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1au r1n46 r1n47 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1av r1n47 r1n48 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1aw r1n48 r1n49 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ax r1n49 r1n50 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ay r1n50 r1n51 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1az r1n51 r1n52 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ba r1n52 r1n53 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bb r1n53 r1n54 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bc r1n54 r1n55 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bd r1n55 r1n56 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1be r1n56 r1n57 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bf r1n57 r1n58 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bg r1n58 r1n59 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bh r1n59 r1n60 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bi r1n60 r1n61 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bj r1n61 r1n62 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bk r1n62 r1n63 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bl r1n63 r1n64 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bm r1n64 r1n65 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bn r1n65 r1n66 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bo r1n66 r1n67 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bp r1n67 r1n68 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bq r1n68 r1n69 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1br r1n69 r1n70 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bs r1n70 r1n71 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bt r1n71 r1n72 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bu r1n72 r1n73 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bv r1n73 r1n74 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bw r1n74 r1n75 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bx r1n75 r1n76 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1by r1n76 r1n77 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1bz r1n77 r1n78 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ca r1n78 r1n79 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cb r1n79 r1n80 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cc r1n80 r1n81 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cd r1n81 r1n82 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ce r1n82 r1n83 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cf r1n83 r1n84 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cg r1n84 r1n85 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ch r1n85 r1n86 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ci r1n86 r1n87 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cj r1n87 r1n88 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ck r1n88 r1n89 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cl r1n89 r1n90 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cm r1n90 r1n91 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cn r1n91 r1n92 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1co r1n92 r1n93 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cp r1n93 r1n94 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cq r1n94 r1n95 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cr r1n95 r1n96 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cs r1n96 r1n97 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ct r1n97 r1n98 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cu r1n98 r1n99 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cv r1n99 r1n100 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cw r1n100 r1n101 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cx r1n101 r1n102 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cy r1n102 r1n103 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1cz r1n103 r1n104 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1da r1n104 r1n105 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1db r1n105 r1n106 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dc r1n106 r1n107 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dd r1n107 r1n108 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1de r1n108 r1n109 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1df r1n109 r1n110 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dg r1n110 r1n111 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dh r1n111 r1n112 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1di r1n112 r1n113 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dj r1n113 r1n114 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dk r1n114 r1n115 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dl r1n115 r1n116 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dm r1n116 r1n117 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dn r1n117 r1n118 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1do r1n118 r1n119 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dp r1n119 r1n120 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dq r1n120 r1n121 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dr r1n121 r1n122 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ds r1n122 r1n123 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dt r1n123 r1n124 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1du r1n124 r1n125 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dv r1n125 r1n126 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dw r1n126 r1n127 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dx r1n127 r1n128 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dy r1n128 r1n129 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1dz r1n129 r1n130 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ea r1n130 r1n131 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eb r1n131 r1n132 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ec r1n132 r1n133 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ed r1n133 r1n134 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ee r1n134 r1n135 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ef r1n135 r1n136 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eg r1n136 r1n137 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eh r1n137 r1n138 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ei r1n138 r1n139 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ej r1n139 r1n140 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ek r1n140 r1n141 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1el r1n141 r1n142 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1em r1n142 r1n143 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1en r1n143 r1n144 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eo r1n144 r1n145 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ep r1n145 r1n146 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eq r1n146 r1n147 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1er r1n147 r1n148 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1es r1n148 r1n149 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1et r1n149 r1n150 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1eu r1n150 r1n151 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ev r1n151 r1n152 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ew r1n152 r1n153 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ex r1n153 r1n154 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ey r1n154 r1n155 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ez r1n155 r1n156 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fa r1n156 r1n157 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fb r1n157 r1n158 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fc r1n158 r1n159 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fd r1n159 r1n160 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fe r1n160 r1n161 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ff r1n161 r1n162 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fg r1n162 r1n163 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fh r1n163 r1n164 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fi r1n164 r1n165 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fj r1n165 r1n166 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fk r1n166 r1n167 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fl r1n167 r1n168 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fm r1n168 r1n169 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fn r1n169 r1n170 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fo r1n170 r1n171 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fp r1n171 r1n172 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fq r1n172 r1n173 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fr r1n173 r1n174 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fs r1n174 r1n175 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ft r1n175 r1n176 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fu r1n176 r1n177 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fv r1n177 r1n178 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fw r1n178 r1n179 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fx r1n179 r1n180 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fy r1n180 r1n181 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1fz r1n181 r1n182 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ga r1n182 r1n183 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gb r1n183 r1n184 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gc r1n184 r1n185 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gd r1n185 r1n186 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1ge r1n186 r1n187 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gf r1n187 r1n188 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gg r1n188 r1n189 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gh r1n189 r1n190 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gi r1n190 r1n191 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gj r1n191 r1n192 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gk r1n192 r1n193 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gl r1n193 r1n194 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gm r1n194 r1n195 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gn r1n195 r1n196 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1go r1n196 r1n197 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gp r1n197 r1n198 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gq r1n198 r1n199 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xr1gr r1n199 e1 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * REPLICA

@@ -132,18 +132,10 @@ def pins(code, supply):
 
 # CLOCK AT ONE CONDITION
 
-# The core has a second stable state of 20 to 35 uA a branch at 5 V, which the operating point
-# can land on although no power-up from zero reaches it. At the bottom of the supply range the
-# operating point finds the working state at every corner and temperature, so each run starts
-# there and moves the supply to the run's value, as the supply of a running chip would.
-START_SUPPLY = 3.0
-SUPPLY_STEP = 5e-6
-
-
 def clock_deck(setting, code, vdd, temp, stop):
     return (preamble(f"jolt_tempo clock at code {code}, {vdd:g} V, {temp:g} C",
                      setting.header, setting.netlist, vdd)
-            + "\n" + pins(code, f"pwl(0 {START_SUPPLY:g} {SUPPLY_STEP:g} {{vdd}})")
+            + "\n" + pins(code, "{vdd}")
             + ".ic v(xdut.xring.stage1)=0\n\n"
             + control(temp, f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}", "clock.txt",
                       ["v(clk)", "i(vsupply)"]))
@@ -154,7 +146,7 @@ def measure_clock(setting, code, vdd, temp, guess, name, slack=0.9):
 
     The run is long enough for MEASURED_PERIODS at slack times the guessed frequency.
     """
-    skip = SUPPLY_STEP + SKIP_PERIODS / guess
+    skip = SKIP_PERIODS / guess
     stop = skip + (MEASURED_PERIODS + 1) / (slack * guess)
     folder = setting.folder / name
     result = spice.run(clock_deck(setting, code, vdd, temp, stop), folder, name, temperature=temp)

@@ -21,17 +21,37 @@ CORE_PROBE = "@m.xref.xmp0.msky130_fd_pr__pfet_g5v0d10v5[id]"
 UPPER_STATE = 2e-6
 LOOP_SUPPLIES = (3.0, 5.0)
 LOOP_TEMPS = (-40, 27, 125)
+LOOP_STEP = 0.05
+ZERO_BIAS = 20e-9
+
+# Process and passives of the loop runs: the three sign-off corners, the crossings of
+# transistors against passives, and ff devices with nominal passives.
+LOOP_PROCESSES = {
+    "tt": {},
+    "slow": {},
+    "fast": {},
+    "ss_low": {"process": "ss", "res": "low", "cap": "low"},
+    "ff_high": {"process": "ff", "res": "high", "cap": "high"},
+    "ff_nominal": {"process": "ff", "res": "nom", "cap": "nom"},
+}
+
+
+def loop_corner(name):
+    base = {"ss_low": "slow", "ff_high": "fast", "ff_nominal": "fast"}.get(name, name)
+    settings = dict(load_corners()[base])
+    settings.update(LOOP_PROCESSES[name])
+    return settings
 
 
 class UpperState(spice.SimulationError):
     pass
 
 
-def check_working(current, where):
+def check_working(current, where, upper=UPPER_STATE):
     current = np.atleast_1d(np.asarray(current, dtype=float))
     if not np.all(np.isfinite(current)):
         raise spice.SimulationError(f"{where}: branch current is not finite")
-    if current.max() > UPPER_STATE:
+    if upper is not None and current.max() > upper:
         raise UpperState(f"{where}: branch current {current.max() * 1e6:.2f} uA, "
                          f"the operating point is on the upper state")
     if current.min() < 0.2e-6:
@@ -105,9 +125,13 @@ def unit_load(count=8):
     return "\n".join(lines) + "\nvout iout 0 1.3\n"
 
 
-def temperature_curve(text, corner="tt", vdd=None):
-    """Core branch current against temperature, swept outwards from 27 C."""
-    settings = load_corners()[corner]
+def temperature_curve(text, corner="tt", vdd=None, settings=None, upper=UPPER_STATE):
+    """Core branch current against temperature, swept outwards from 27 C.
+
+    A search that passes through untuned variants gives upper=None, since their working current
+    can lie well above 1 uA.
+    """
+    settings = settings or load_corners()[corner]
     vdd = settings["vdd"] if vdd is None else vdd
     probe = CORE_PROBE
     deck = (f"reference temperature curve\n{model_header(settings, 27, vdd)}{text}\n"
@@ -119,7 +143,7 @@ def temperature_curve(text, corner="tt", vdd=None):
     hot, cold = data["hot.dat"], data["cold.dat"]
     temp = np.concatenate([cold[::-1, 0], hot[1:, 0]])
     current = np.concatenate([cold[::-1, 1], hot[1:, 1]])
-    check_working(current, f"temperature curve at {corner}, {vdd:g} V")
+    check_working(current, f"temperature curve at {corner}, {vdd:g} V", upper)
     return temp, current
 
 
@@ -131,10 +155,10 @@ def box_drift(temp, current):
 def tune_width(text, target=1e-6, corner="tt"):
     """M1 width that gives the target core current at 27 C, by a secant in log-log."""
     width_a = m1_width(text)
-    current_a = box_drift(*temperature_curve(variant(text, width_a), corner))[0]
+    current_a = box_drift(*temperature_curve(variant(text, width_a), corner, upper=None))[0]
     width_b = width_a * 0.97
     for _ in range(8):
-        current_b = box_drift(*temperature_curve(variant(text, width_b), corner))[0]
+        current_b = box_drift(*temperature_curve(variant(text, width_b), corner, upper=None))[0]
         if abs(current_b / target - 1) < 0.002:
             break
         slope = (np.log(current_b) - np.log(current_a)) / (np.log(width_b) - np.log(width_a))
@@ -166,7 +190,7 @@ def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3):
     """
     text = (text or cell_text()).replace(".subckt tempo_ref vdd vss vbp vbc",
                                          ".subckt tempo_ref vdd vss vbp vbc vg", 1)
-    settings = load_corners()[corner]
+    settings = loop_corner(corner)
     sweep = f"dc vcut {vdd} 0 {-step}" if downward else f"dc vcut 0 {vdd} {step}"
     deck = (f"reference loop cut at vg\n{model_header(settings, temp, vdd)}{text}\n"
             f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc vg tempo_ref\n{unit_load()}vcut vg 0 0\n"
@@ -212,21 +236,59 @@ def loop_voltages(corner, temps, text=None):
     return rows
 
 
+def held_state(state, vdd, port="vbc"):
+    """An .ic line that holds the cell's nodes on the old upper state or on the zero state."""
+    if state == "upper":
+        levels = {"vg": vdd - 0.9, "vbpc": vdd - 2.46, "vbc": 0.23, "vnc": vdd - 0.5, "m0d": 2.46,
+                  "m1d": 2.67, "s0": 0.98, "s1": 1.4, "kick": 0.8, "kickb": vdd, "kick2": 0}
+    else:
+        levels = {"vg": 0.36, "vbpc": vdd - 0.5, "vbc": vdd - 0.5, "vnc": 0.8, "m0d": 0, "m1d": 0,
+                  "s0": 0, "s1": 0, "kick": 0.3, "kickb": vdd, "kick2": 0}
+    names = {node: port if node == "vbc" else f"xref.{node}" for node in levels}
+    return ".ic " + " ".join(f"v({names[node]})={level:.3f}" for node, level in levels.items()) + "\n"
+
+
+def core_ops(corner, vdd, temps, state=None, text=None):
+    """Branch current of the cell with eight trim units at each temperature.
+
+    With no state this is a plain operating point. Otherwise the operating point is found with
+    the cell's nodes held on that state, and the current is read 100 us after release.
+    """
+    text = text or cell_text()
+    lines = [f"reference operating points\n{model_header(loop_corner(corner), 27, vdd)}{text}",
+             f"vdd vdd 0 {vdd}", "xref vdd 0 vbp vbc tempo_ref", unit_load(),
+             held_state(state, vdd) if state else "", ".control", "set num_threads=1",
+             f"save {CORE_PROBE}"]
+    for temp in temps:
+        lines.append(f"option temp={temp}")
+        if state:
+            lines += ["tran 100n 100u", f"let trace = abs({CORE_PROBE})",
+                      "let core = trace[length(trace) - 1]", f"echo held {temp} $&core"]
+        else:
+            lines += ["op", f"let core = abs({CORE_PROBE})", f"echo held {temp} $&core"]
+    lines += [".endc", ".end"]
+    with tempfile.TemporaryDirectory() as folder:
+        log = spice.run("\n".join(lines) + "\n", folder, "run").log
+    found = dict(re.findall(r"^held (\S+) (\S+)$", log, re.M))
+    missing = [temp for temp in temps if str(temp) not in found]
+    if missing:
+        raise spice.SimulationError(f"operating points at {corner}, {vdd:g} V: none at {missing}")
+    return [float(found[str(temp)]) for temp in temps]
+
+
 def whole_circuit_op(corner, temp, vdd, code=32):
-    """Branch current and clock-path levels of the whole circuit from a plain operating point."""
-    settings = load_corners()[corner]
+    """Branch current, supply current and vring of the whole circuit from a plain operating point."""
     pins = [f"vdd vdd 0 {vdd}"]
     for bit in range(6):
         pins.append(f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k")
     probe = CORE_PROBE.replace("xref", "xdut.xref")
-    deck = (f"whole circuit operating point\n{model_header(settings, temp, vdd)}{leaf_netlist()}"
+    deck = (f"whole circuit operating point\n{model_header(loop_corner(corner), temp, vdd)}{leaf_netlist()}"
             f"{TOP.read_text()}\n" + "\n".join(pins) + "\ncload clk 0 100f\n"
             f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk jolt_tempo\n"
-            f".control\nset num_threads=1\noption temp={temp}\noptran 1 1 1 0 0 0\nop\n"
+            f".control\nset num_threads=1\noption temp={temp}\nop\n"
             f"let core = abs({probe})\nlet supply = -vdd#branch\n"
             f"wrdata op.dat core supply v(xdut.vring)\n.endc\n.end\n")
-    values = simulate(deck)["op.dat"][0][1::2]
-    return values
+    return simulate(deck)["op.dat"][0][1::2]
 
 
 def crossings(gate, error, current, released):
@@ -365,13 +427,26 @@ def offset(text, source, sign, sigmas):
     return text.replace(".ends tempo_ref", "\n".join(extra) + "\n.ends tempo_ref")
 
 
+def call(item):
+    function, arguments = item
+    return function(*arguments)
+
+
+def run_parallel(jobs, workers):
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(call, jobs))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=["step1", "sign", "segment", "loop", "broken", "heads", "single"])
+    parser.add_argument("run", choices=["step1", "sign", "segment", "loop", "broken", "heads", "single", "budget"])
     parser.add_argument("--out", default="doc/runs")
+    parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    status = 0
 
     if args.run == "step1":
         shape = variant(cell_text(), r0_segments=1, r1_segments=1)
@@ -405,13 +480,45 @@ def main(argv=None):
             for temp, (current, drop, dvbe, keeper) in loop_voltages(corner, list(LOOP_TEMPS)).items():
                 lines.append(f"{corner} {temp} {current * 1e6:.4f} {drop * 1e3:.2f} {dvbe * 1e3:.2f} "
                              f"{drop / dvbe:.3f} {keeper * 1e9:.1f}")
-        lines += ["# whole circuit (jolt_tempo, trim code 32), plain operating point, no supply stepping",
-                  "# corner vdd_V temp_C core_ua idd_ua vring_V"]
-        for corner in ("tt", "slow", "fast"):
-            for temp in (-40, 125):
-                current, supply, vring = whole_circuit_op(corner, temp, 5.0)
-                check_working(current, f"whole circuit at {corner}, 5 V, {temp} C")
-                lines.append(f"{corner} 5.0 {temp} {current * 1e6:.4f} {supply * 1e6:.2f} {vring:.3f}")
+        lines += ["# operating points with no supply stepping: plain, or found with the nodes held on the",
+                  "# previous cell's upper state (upper) or on the zero state (zero) and read 100 us after",
+                  "# release; the working state is 0.2 to 2 uA a branch",
+                  "# cell: core with eight trim units, branch current in uA at -40, 27 and 125 C",
+                  "# corner vdd_V start core_ua_-40C core_ua_27C core_ua_125C"]
+        jobs = [(core_ops, (corner, vdd, LOOP_TEMPS, state))
+                for corner in LOOP_PROCESSES for vdd in LOOP_SUPPLIES for state in (None, "upper", "zero")]
+        jobs += [(whole_circuit_op, (corner, temp, 5.0))
+                 for corner in LOOP_PROCESSES for temp in LOOP_TEMPS]
+        results = run_parallel(jobs, args.workers)
+        landed = []
+        for (function, job), values in zip(jobs, results):
+            if function is not core_ops:
+                continue
+            corner, vdd, _, state = job
+            landed += values
+            lines.append(f"{corner} {vdd:.1f} {state or 'plain'} " + " ".join(f"{value * 1e6:.4f}" for value in values))
+        lines += ["# whole circuit (jolt_tempo, trim code 32), plain operating point at 5.0 V",
+                  "# corner temp_C core_ua idd_ua vring_V"]
+        for (function, job), values in zip(jobs, results):
+            if function is not whole_circuit_op:
+                continue
+            corner, temp, _ = job
+            landed.append(values[0])
+            lines.append(f"{corner} {temp} {values[0] * 1e6:.4f} {values[1] * 1e6:.2f} {values[2]:.3f}")
+        off = sum(1 for value in landed if not 0.2e-6 <= value <= UPPER_STATE)
+        lines.append(f"# {len(landed)} operating points, {off} off the working state")
+        status = 1 if off else 0
+    elif args.run == "budget":
+        lines = ["# cell as drawn, transistor corner against resistor corner, 3.3 V, schematic",
+                 "# bow is the mean of the two ends and tilt the hot end less the cold end, both against 27 C",
+                 "# process res core_ua_27C box_drift_ppm end_-40C_pct end_125C_pct bow_pct tilt_pct"]
+        text = cell_text()
+        for process in ("tt", "ss", "ff"):
+            for res in ("nom", "high", "low"):
+                settings = dict(load_corners()["tt"], process=process, res=res, cap=res)
+                i27, drift, cold, hot = ends(*temperature_curve(text, vdd=3.3, settings=settings))
+                lines.append(f"{process} {res} {i27 * 1e6:.4f} {drift:.0f} {cold * 100:+.2f} {hot * 100:+.2f} "
+                             f"{(cold + hot) * 50:+.2f} {(hot - cold) * 100:+.2f}")
     elif args.run == "heads":
         lines = [f"# head-rich R1 of N segments l={HEAD_LENGTH} against R0 of long segments, R0 length levelled at tt "
                  "and M1 retuned to 1 uA at 27 C, schematic, each corner's supply",
@@ -449,23 +556,33 @@ def main(argv=None):
                 lines.append(f"{source} {sigma * scale:.4g}{unit} {sign:+d} {moved[0] * 1e6:.4f} {moved[1]:.0f} "
                              f"{moved[1] - drift:+.0f} {moved[2] * 100:+.2f} {moved[3] * 100:+.2f}")
     else:
-        lines = ["# loop cut at vg, whole reference cell with eight trim units, schematic",
+        lines = ["# loop cut at vg, whole reference cell with eight trim units, schematic, vg swept in "
+                 f"{LOOP_STEP * 1e3:.0f} mV steps",
                  "# each crossing is vg_V:branch_uA:kind; stable and unstable follow the slope of the",
                  "# current into vg, switch marks the start-up kick turning on or off",
-                 "# corner vdd_V temp_C sweep crossings"]
-        for corner in ("tt", "slow", "fast"):
-            for vdd in LOOP_SUPPLIES:
-                for temp in (-40, 125):
-                    for downward, name in ((False, "up"), (True, "down")):
-                        found = crossings(*broken_loop(corner, temp, vdd, downward=downward))
-                        text = " ".join(f"{gate:.3f}:{current * 1e6:.3f}:{kind}"
-                                        for gate, current, kind in found)
-                        lines.append(f"{corner} {vdd:.1f} {temp} {name} {text}")
+                 "# with vg held and the kick released, the cascode bias can also rest at zero current;",
+                 f"# such points (branch below {ZERO_BIAS * 1e9:.0f} nA) are counted and left out of the search",
+                 "# corner vdd_V temp_C sweep zero_bias_points crossings"]
+        jobs = [(broken_loop, (corner, temp, vdd, None, downward, LOOP_STEP))
+                for corner in LOOP_PROCESSES for vdd in LOOP_SUPPLIES for temp in (-40, 125)
+                for downward in (False, True)]
+        results = run_parallel(jobs, args.workers)
+        extra = 0
+        for (_, job), (gate, error, current, released) in zip(jobs, results):
+            corner, temp, vdd, _, downward, _ = job
+            zero = (current < ZERO_BIAS) & released
+            found = crossings(gate[~zero], error[~zero], current[~zero], released[~zero])
+            stable = [item for item in found if item[2] == "stable"]
+            extra += max(len(stable) - 1, 0)
+            text = " ".join(f"{gate:.3f}:{value * 1e6:.3f}:{kind}" for gate, value, kind in found)
+            lines.append(f"{corner} {vdd:.1f} {temp} {'down' if downward else 'up'} {zero.sum()} {text}")
+        lines.append(f"# {len(jobs)} sweeps, {extra} stable crossings besides the working one")
+        status = 1 if extra else 0
     lines.insert(0, f"# generated by python3 -m tempo.refdesign {args.run} (make ref-{args.run})")
     text = "\n".join(lines) + "\n"
     (out / f"ref_{args.run}.txt").write_text(text)
     sys.stdout.write(text)
-    return 0
+    return status
 
 
 if __name__ == "__main__":
