@@ -1,4 +1,5 @@
 import os
+import string
 import sys
 from pathlib import Path
 
@@ -9,19 +10,11 @@ import klayout.db as db
 # an optional copy count for an instance with m=N mult=N; its copies are drawn side by side.
 MOS = {
     # core branch 0
-    "mp0": ("p", 20, 20, "p0", "vbpc", "vdd"),
     "mpc0": ("p", 20, 8, "vbpc", "vbc", "p0"),
     "mnc0": ("n", 10, 2, "vbpc", "vnc", "m0d"),
-    "m0a": ("n", 8.3, 20, "m0d", "vg", "m0s1"),
-    "m0b": ("n", 8.3, 20, "m0s1", "vg", "m0s2"),
-    "m0c": ("n", 8.3, 20, "m0s2", "vg", "s0"),
     # core branch 1
-    "mp1": ("p", 20, 20, "p1", "vbpc", "vdd"),
     "mpc1": ("p", 20, 8, "vg", "vbc", "p1"),
     "mnc1": ("n", 10, 2, "vg", "vnc", "m1d"),
-    "m1a": ("n", 13.64, 20, "m1d", "vg", "m1s1"),
-    "m1b": ("n", 13.64, 20, "m1s1", "vg", "m1s2"),
-    "m1c": ("n", 13.64, 20, "m1s2", "vg", "s1"),
     # replica
     "mp2": ("p", 10, 20, "p2", "vbpc", "vdd"),
     "mpc2": ("p", 10, 8, "nrep", "vbc", "p2"),
@@ -47,15 +40,7 @@ MOS = {
     "mnb1": ("n", 1, 20, "nb0", "nb0", "nb1"),
     "mnb2": ("n", 1, 20, "nb1", "nb0", "vss"),
     # start-up
-    "mla0": ("p", 0.42, 20, "su1", "vbc", "vdd"),
-    "mla1": ("p", 0.42, 20, "su2", "vbc", "su1"),
-    "mla2": ("p", 0.42, 20, "su3", "vbc", "su2"),
-    "mla3": ("p", 0.42, 20, "kick", "vbc", "su3"),
     "mks": ("n", 4, 18, "kick", "vg", "ks"),
-    "mlb0": ("p", 0.42, 20, "sb1", "kick", "vdd"),
-    "mlb1": ("p", 0.42, 20, "sb2", "kick", "sb1"),
-    "mlb2": ("p", 0.42, 20, "sb3", "kick", "sb2"),
-    "mlb3": ("p", 0.42, 20, "kickb", "kick", "sb3"),
     "mlbn": ("n", 1, 1, "kickb", "kick", "vss"),
     "mlc": ("p", 0.42, 4, "kick2", "kickb", "vdd"),
     "mlcn": ("n", 0.42, 4, "kick2", "kickb", "vss"),
@@ -67,37 +52,69 @@ for unit in range(20):
     MOS[f"mpu{unit}"] = ("p", 1, 20, f"pu{unit}", "vbp", "vdd")
     MOS[f"mpuc{unit}"] = ("p", 1, 2, "vbp", "vbc", f"pu{unit}")
 
-# res_high_po segments, "name": (w, body l, top net, bottom net)
-RESISTORS = {
-    "r1a": (1.41, 18.0, "r1n1", "s1"),
-    "r1b": (1.41, 18.0, "r1n1", "r1n2"),
-    "r0a": (1.41, 18.0, "e0", "s0"),
-    "r1c": (1.41, 18.0, "r1n3", "r1n2"),
-    "r1d": (1.41, 18.0, "r1n3", "e1"),
+# Series stacks, "name": (type, w, l, depth, drain, gate, source). The units are name + a, b, ... from
+# the drain, joined by nets name + s1, s2, ...; a stack of depth 1 is the device name itself.
+STACKS = {
+    "mp0": ("p", 20, 20, 1, "p0", "vbpc", "vdd"),
+    "mp1": ("p", 20, 20, 1, "p1", "vbpc", "vdd"),
+    "m0": ("n", 8.3, 20, 3, "m0d", "vg", "s0"),
+    "m1": ("n", 12.632, 20, 3, "m1d", "vg", "s1"),
+    "mla": ("p", 0.42, 20, 16, "kick", "vss", "vdd"),
+    "mlb": ("p", 0.42, 20, 4, "kickb", "kick", "vdd"),
 }
-RESISTOR_ORDER = ["dummy", "r1a", "r1b", "r0a", "r1c", "r1d", "dummy"]
+for stack, (kind, w, l, depth, drain, gate, source) in STACKS.items():
+    nets = [drain] + [f"{stack}s{step}" for step in range(1, depth)] + [source]
+    for step in range(depth):
+        MOS[stack if depth == 1 else stack + string.ascii_lowercase[step]] = (kind, w, l, nets[step], gate, nets[step + 1])
+
+# res_high_po chains, "name": (w, body l, segments, segments a column, first net, last net)
+RESISTORS = {
+    "r0": (1.41, 19.04, 16, 1, "s0", "e0"),
+    "r1": (1.41, 0.5, 200, 5, "s1", "e1"),
+}
 
 # pnp_05v5_W3p40L3p40 emitters: the 3x3 array by rows from the bottom, then the start-up sense unit
 PNP_ARRAY = [["e0", "e0", "e0"], ["e0", "e1", "e0"], ["e0", "e0", "e0"]]
 PNP_SINGLE = ["ks"]
 
 # cap_mim_m3_1, "name": (w, l, top plate, bottom plate)
-CAPACITORS = {"cka": (8, 8, "vdd", "kick"), "ckb": (5, 5, "kickb", "vss")}
+CAPACITORS = {"ckb": (5, 5, "kickb", "vss")}
+
+
+def units(stack, mirrored=False):
+    """Row entries of a stack from its source to its drain, or drain first and flipped when mirrored."""
+    depth = STACKS[stack][3]
+    names = [stack] if depth == 1 else [stack + string.ascii_lowercase[step] for step in range(depth)]
+    return [name + "*" for name in names] if mirrored else names[::-1]
+
+
+def split(names, most):
+    """Names in the fewest rows of at most most entries, the rows as even as they can be."""
+    count = -(-len(names) // most)
+    edges = [round(index * len(names) / count) for index in range(count + 1)]
+    return [names[edges[index]:edges[index + 1]] for index in range(count)]
+
+
+def pair_rows(first, second, most=4):
+    """Units of two matched stacks taken in turn, each row between two dummies."""
+    turns = [name for pair in zip(units(first), units(second)) for name in pair]
+    return [["dummy", *row, "dummy"] for row in split(turns, 2 * most)]
+
 
 # MOS rows from the bottom up, one device type a row. A trailing "*" puts the drain on the left,
-# "name:N" places N of a device's copies (all of them by default), and "dummy" copies its right
-# neighbour (or the left one at the end of a row) with every terminal on the rail.
+# "name:N" places N of a device's copies (all of them by default), and "dummy" copies the larger of
+# its neighbours with every terminal on the rail.
 ROWS = [
-    ["dummy", "m0a", "m1a", "m0b", "m1b", "m0c", "m1c", "dummy"],
+    *pair_rows("m0", "m1"),
     ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mlbn", "mlcn", "mk1", "mnb1", "mnb2", "mks", "mns2a", "mns2b"],
     ["mnda", "mndb", "mndc", "mndd", "mns1a", "mns1b", "mns1c", "mns1d"],
-    ["mp2", "dummy", "mp0*", "mp1", "dummy", "mpn"],
+    ["mp2", "dummy", *units("mp0", mirrored=True), *units("mp1"), "dummy", "mpn"],
     ["mpc2", "dummy", "mpc0*", "mpc1", "dummy", "mpnc", "mpb0", "mpb1"],
     [name for unit in range(0, 7) for name in (f"mpu{unit}", f"mpuc{unit}")],
     [name for unit in range(7, 14) for name in (f"mpu{unit}", f"mpuc{unit}")],
     [name for unit in range(14, 20) for name in (f"mpu{unit}", f"mpuc{unit}")],
-    ["mla0", "mla1", "mla2", "mla3", "mkg"],
-    ["mlb0", "mlb1", "mlb2", "mlb3", "mlc", "mk2"],
+    *split(units("mla"), 8),
+    [*units("mlb"), "mlc", "mk2", "mkg"],
 ]
 
 PORTS = ["vdd", "vss", "vbp", "vbc"]
@@ -124,6 +141,8 @@ TAP_HEIGHT = 0.41
 HEAD_DEPTH = 0.57      # poly contacts 0.4 um from the diffusion, clear of the implant edge
 PNP_PITCH = 6.44       # collector rings of neighbouring units overlap exactly
 RESISTOR_PITCH = 2.41
+RESISTOR_HEAD = 2.08   # poly beyond the body, around the 2 um contact slots
+RESISTOR_GAP = 0.6     # between segments in a column, poly.9 asks 0.48
 KIT_GDS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 KIT_PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
@@ -210,9 +229,9 @@ class Drawing:
         return right_x
 
     def resistor(self, x, y, w, l, top, bottom):
-        """res_high_po segment, body from y to y + l, centred on x."""
+        """res_high_po segment, body from y to y + l, centred on x. A head whose net is None gets no terminal."""
         half = w / 2
-        head = 2.08
+        head = RESISTOR_HEAD
         self.box("poly", x - half, y - head, x + half, y + l + head)
         self.box("polyres", x - half, y, x + half, y + l)
         for sign, end, net in ((-1, y, bottom), (1, y + l, top)):
@@ -224,7 +243,8 @@ class Drawing:
             self.box("li", x - half, end - sign * 0.08, x + half, outer)
             self.cuts("mcon", x - half + 0.08, min(near, far) + 0.01, x + half - 0.08, max(near, far) - 0.01, 0.17, 0.19)
             self.box("met1", x - half + 0.05, end - sign * 0.055, x + half - 0.05, outer - sign * 0.03)
-            self.terminals.append((net, x, outer - sign * 0.03, "up" if sign > 0 else "down", "met1"))
+            if net is not None:
+                self.terminals.append((net, x, outer - sign * 0.03, "up" if sign > 0 else "down", "met1"))
 
     def capacitor(self, x, y, w, l, top, bottom):
         """MIM cap_mim_m3_1 with capm from x, y. Both plates leave upwards on met3."""
@@ -281,8 +301,9 @@ def rows_of_mos():
         row = []
         for position, entry in enumerate(names):
             if entry == "dummy":
-                neighbour = names[position + 1] if position + 1 < len(names) else names[position - 1]
-                kind, w, l, *_ = MOS[neighbour.rstrip("*").partition(":")[0]]
+                neighbours = [MOS[names[side].rstrip("*").partition(":")[0]] for side in (position - 1, position + 1)
+                              if 0 <= side < len(names) and names[side] != "dummy"]
+                kind, w, l, *_ = max(neighbours, key=lambda entry: entry[1] * entry[2])
                 rail = RAIL[kind]
                 row.append((entry, kind, w, l, rail, rail, rail))
                 continue
@@ -299,6 +320,37 @@ def rows_of_mos():
     if wrong:
         sys.exit(f"devices placed other than their copy count: {wrong}")
     return rows
+
+
+def resistor_columns():
+    """Columns of the resistor array from the left, each a list of (w, l, bottom net, top net) from the
+    bottom. The chain with fewer columns is spread evenly through the other, and a dummy column that
+    copies its neighbour closes each end."""
+    columns = {}
+    for name, (w, l, segments, stack, first, last) in RESISTORS.items():
+        if segments % stack:
+            sys.exit(f"{name}: {segments} segments do not fill columns of {stack}")
+        nets = [first] + [f"{name}n{node}" for node in range(1, segments)] + [last]
+        columns[name] = []
+        for column in range(segments // stack):
+            steps = range(column * stack, (column + 1) * stack)
+            if column % 2 == 0:
+                columns[name].append([(w, l, nets[step], nets[step + 1]) for step in steps])
+            else:
+                columns[name].append([(w, l, nets[step + 1], nets[step]) for step in reversed(steps)])
+    if len(columns) != 2:
+        sys.exit("the resistor array interleaves exactly two chains")
+
+    few, many = sorted(columns, key=lambda name: len(columns[name]))
+    total = len(columns[few]) + len(columns[many])
+    spots = {int((index + 0.5) * total / len(columns[few])) for index in range(len(columns[few]))}
+    kinds = [few if spot in spots else many for spot in range(total)]
+    if kinds != kinds[::-1]:
+        sys.exit(f"resistor columns {kinds} are not mirror symmetric; change a column depth")
+    order = {name: iter(columns[name]) for name in columns}
+    array = [next(order[kind]) for kind in kinds]
+    dummy = [[(w, l, "vss", "vss") for w, l, *_ in column] for column in (array[0], array[-1])]
+    return [dummy[0], *array, dummy[1]]
 
 
 def pack(spans):
@@ -334,7 +386,7 @@ def build(plan):
         return tracks, start + 0.5 + max(numbers.values(), default=0) * TRACK_PITCH + 0.5
 
     # PASSIVES
-    passive_bottom = {bottom for *_, bottom in RESISTORS.values()} | {"vss"}
+    passive_bottom = {bottom for column in resistor_columns() for *_, bottom, _ in column[:1]} | {"vss"}
     bottom_tracks, y = band(0.0, passive_bottom)
     bands.append((bottom_tracks, None))
     drawing.terminals = []
@@ -381,21 +433,26 @@ def build(plan):
         drawing.terminals.append(("vss", x + 0.6, array_y + size - 0.13, "up", "met1"))
         x += size + 2.0
 
-    # interdigitated resistor segments with a dummy at each end
+    # interdigitated resistor array, columns centred on one line
     x += 1.0
     resistor_x0 = x
-    for name in RESISTOR_ORDER:
-        if name == "dummy":
-            w, l, *_ = next(iter(RESISTORS.values()))
-            top = bottom = "vss"
-        else:
-            w, l, top, bottom = RESISTORS[name]
-        drawing.resistor(x, base_y + 2.5, w, l, top, bottom)
+    columns = resistor_columns()
+    heights = [sum(l + 2 * RESISTOR_HEAD + RESISTOR_GAP for _, l, *_ in column) - RESISTOR_GAP for column in columns]
+    middle = base_y + 0.5 + max(heights) / 2
+    for column, height in zip(columns, heights):
+        y = middle - height / 2
+        for index, (w, l, bottom, top) in enumerate(column):
+            inner = index < len(column) - 1
+            drawing.resistor(x, y + RESISTOR_HEAD, w, l, None if inner else top, None if index else bottom)
+            y += l + 2 * RESISTOR_HEAD
+            if inner:
+                # heads of neighbours in a column share a net, or are both on vss in a dummy
+                drawing.box("met1", x - w / 2 + 0.05, y - 0.5, x + w / 2 - 0.05, y + RESISTOR_GAP + 0.5)
+                y += RESISTOR_GAP
         x += RESISTOR_PITCH
-    length = max(l for _, l, *_ in RESISTORS.values())
     half = max(w for w, *_ in RESISTORS.values()) / 2
     left, right = resistor_x0 - half, x - RESISTOR_PITCH + half
-    bottom, top = base_y + 2.5 - 2.08, base_y + 2.5 + length + 2.08
+    bottom, top = middle - max(heights) / 2, middle + max(heights) / 2
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
         drawing.box(layer, left - margin, bottom - margin, right + margin, top + margin)
     resistor_top = top + 0.4
