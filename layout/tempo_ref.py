@@ -65,7 +65,10 @@ STACKS = {
 for stack, (kind, w, l, depth, drain, gate, source) in STACKS.items():
     nets = [drain] + [f"{stack}s{step}" for step in range(1, depth)] + [source]
     for step in range(depth):
-        MOS[stack if depth == 1 else stack + string.ascii_lowercase[step]] = (kind, w, l, nets[step], gate, nets[step + 1])
+        name = stack if depth == 1 else stack + string.ascii_lowercase[step]
+        if name in MOS:
+            sys.exit(f"stack unit {name} is already a device")
+        MOS[name] = (kind, w, l, nets[step], gate, nets[step + 1])
 
 # res_high_po chains, "name": (w, body l, segments, segments a column, first net, last net)
 RESISTORS = {
