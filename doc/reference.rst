@@ -225,21 +225,26 @@ high resistors reaches 150 ppm/°C at 3.3 V.
 Loop margin
 -----------
 
-The loop is cut at vg with the rest of the cell in place, vg is swept from 0 V to the supply
-and back, and the current that the cell pushes into vg is recorded (``make ref-broken``,
-doc/runs/ref_broken.txt). This is done at 3.0 and 5.0 V, −40 and 125 °C, for tt, slow, fast,
-ss with low passives, ff with high passives and ff with nominal passives. Each sweep crosses zero
-once with a falling slope, at the working point near 1 µA. The downward sweeps, which keep the
-kick released, also show the unstable crossing at 0.15 to 0.3 µA that every self-biased loop
-has between zero and its working point, and the kick turning back on just below it. There is
-no crossing above the working point up to vg at the supply, so the 20 to 35 µA state of the
-previous cell is gone. About 75 kΩ now sits in series with each branch, and above a few
-microamperes its drop holds the loop gain below one.
+The loop is cut at vg with the rest of the cell in place, vg is swept in 50 mV steps from 0 V
+to the supply and back, and the current that the cell pushes into vg is recorded (``make
+ref-broken``, doc/runs/ref_broken.txt). This is done at 3.0 and 5.0 V, −40 and 125 °C, for tt,
+slow, fast, ss with low passives, ff with high passives and ff with nominal passives. All 48
+sweeps cross zero with a falling slope only once, at the working point near 1 µA, and none
+crosses above it up to vg at the supply, so the 20 to 35 µA state of the previous cell is gone.
+We read this as the drop across the 75 kΩ or so that now sits in series with each branch, which
+grows faster than the pair's dVGS once the current leaves the working point.
 
-With vg forced and the kick released, the cut cell's own cascode bias can also rest at zero
-current, which shows up as isolated points of zero branch current in some sweeps. Those points
-are counted in the record and left out of the crossing search. The closed cell has no such
-state, as the held-state runs below show.
+The downward sweeps keep the kick released until vg is low. Two of them (slow and ff with
+nominal passives, 3.0 V, 125 °C) show the unstable crossing near 0.18 µA that a self-biased loop
+has between zero and its working point, just above the point where the kick turns back on.
+
+The upward sweeps are less clean. With vg forced and the kick released, the cut cell's cascode
+bias can rest at zero current, and the DC sweep lands there at isolated points. Those points are
+counted in the record and left out of the crossing search, and where they flank the working
+point the interpolated crossing moves by up to 0.12 V. Below the working point the gaps also
+produce one spurious unstable crossing (ss with low passives, 5.0 V, −40 °C), which a 10 mV
+sweep of the same case (a scratch run, not kept) does not show. The closed cell has no such state, as the held-state runs
+below show, and the start-up itself is judged by the refstart and startup transients.
 
 ``make ref-loop`` (doc/runs/ref_loop.txt) gives the closed loop's I dR and dVBE at each corner,
 and plain operating points of the cell at 3.0 and 5.0 V and of the whole circuit at 5.0 V, every

@@ -58,7 +58,7 @@ STACKS = {
     "mp0": ("p", 20, 20, 1, "p0", "vbpc", "vdd"),
     "mp1": ("p", 20, 20, 1, "p1", "vbpc", "vdd"),
     "m0": ("n", 8.3, 20, 3, "m0d", "vg", "s0"),
-    "m1": ("n", 12.632, 20, 3, "m1d", "vg", "s1"),
+    "m1": ("n", 12.63, 20, 3, "m1d", "vg", "s1"),
     "mla": ("p", 0.42, 20, 16, "kick", "vss", "vdd"),
     "mlb": ("p", 0.42, 20, 4, "kickb", "kick", "vdd"),
 }
@@ -72,8 +72,8 @@ for stack, (kind, w, l, depth, drain, gate, source) in STACKS.items():
 
 # res_high_po chains, "name": (w, body l, segments, segments a column, first net, last net)
 RESISTORS = {
-    "r0": (1.41, 19.04, 16, 1, "s0", "e0"),
-    "r1": (1.41, 0.5, 200, 5, "s1", "e1"),
+    "r0": (1.41, 19.165, 16, 1, "s0", "e0"),
+    "r1": (1.41, 0.51, 200, 5, "s1", "e1"),
 }
 
 # pnp_05v5_W3p40L3p40 emitters: the 3x3 array by rows from the bottom, then the start-up sense unit

@@ -6,7 +6,7 @@
 xpstarve0 pstarve pbias vring vring sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpstarve1 pstarve pbias vring vring sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Narrow long NMOS and wide short PMOS against the keeper put the trip points at 65% and 34% of vring
-* at typical, 63 to 69% and 33 to 35% over the corners (make schmitt-trip).
+* at typical, 62 to 69% and 33 to 35% over the corners (make schmitt-trip).
 xpin trigger in pstarve vring sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xnin trigger in nstarve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnstarve0 nstarve nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,7 +21,7 @@ xnkeep trigger held nkeep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 
 xnkeepstarve nkeep nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INVERTERS ON VRING
-* Minimum devices. The trigger node's edge takes 41 to 69 ns (10 to 90%) over the corners, and these
+* Minimum devices. The trigger node's edge takes 45 to 63 ns (10 to 90%) over the corners, and these
 * inverters conduct through it, which costs little at 250 kHz.
 xpheld held trigger vring vring sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnheld held trigger vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -49,8 +49,10 @@ def run(deck, folder, name, temperature=None):
 
     before = _cpu_of_children()
     try:
+        # Decks include the project's benches as $ROOT/benches/..., also from included files.
+        environment = dict(os.environ, ROOT=str(Path(__file__).resolve().parent.parent))
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True)
+                                text=True, env=environment)
     except OSError as error:
         raise SimulationError(f"{name}: ngspice did not start: {error}") from None
     cpu = _cpu_of_children() - before
