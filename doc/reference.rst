@@ -168,14 +168,20 @@ that state is an open item.
 Start-up
 --------
 
-The start-up is non-latching. The node kick is pulled up by four W=0.42 L=20 devices with their
-gates on vbc, which conduct hard at zero current and about 40 nA once the core runs, and pulled
-down by MKS, whose gate is on vg and whose source sits on its own pnp, so it carries a copy of the
-branch current. While kick is high, MKG pushes current into vg, MK1 pulls vbc down so that the
-cascodes conduct, and MK2 pulls vnc up. The core then pulls vbpc down itself, and MKS releases
-the kick once vg reaches its working level, so the core does not overshoot. A latching start-up
-was tried first and left the zero state as a valid DC solution once it let go. A kick into vbpc
-was used next and was slow at 3.0 V (see the design failures).
+The start-up is non-latching. The node kick is pulled up by sixteen W=0.42 L=20 PMOS in series
+with their gates on vss, which pass 55 to 365 nA over the corners and 3.0 to 5.0 V whether or not
+the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
+through the small diode MSD. While kick is high, MKGA and MKGB push 0.55 to 0.82 µA into vg at 3.0 V (2.3 µA at fast, 5.0 V),
+MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc up. M0 then pulls vbpc down,
+MPS finds current in the p side, and MKG is off 0.5 to 1.5 µs after MKS starts to conduct.
+
+The sense sits on the p side on purpose. An earlier sense (MKS on vg, over its own pnp) read the
+vg that MKG itself drives, so the kick let go before vbpc had moved and before the replica had
+charged nrep. The core then sat at 5 to 10% of its current with vbc near the supply and MP0 and MP1
+in triode, and refstart read 79.6 µs at slow, 125 °C (see the design failures). Near its working
+point the loop settles with a time constant of 8 to 10 µs at the slow corner, so the start-up can
+only shorten the time to get there. A stronger injection into vg overshoots at −40 °C, and a
+weaker one lets go too early at 125 °C, and the sizes above balance the two.
 
 The core devices were cut from the 1600 µm² of the mismatch budget to 400 µm² (MP0, MP1) and
 about 500 and 820 µm² (M0, M1), and the trim and rail-feed gates were moved onto vbp, which a

@@ -310,7 +310,7 @@ xmnb1 nb0 nb0 nb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2
 xmnb2 nb1 nb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP
-* kick is pulled up unless branch current flows in mks, so the core cannot rest at zero
+* kick is pulled up unless mps finds current in the p side of the core, so the core cannot rest at zero
 xmla0 su1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss, 16 in series (L 320 um): 55 to 365 nA over corners and 3 to 5 V, on whether or not the core runs, and well below what mks sinks once it does
 xmla1 su2 vss su1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmla2 su3 vss su2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -327,8 +327,9 @@ xmla12 su13 vss su12 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.
 xmla13 su14 vss su13 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmla14 su15 vss su14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmla15 kick vss su15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmks kick vg ks vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of m1 over its own pnp, senses branch current
-xqks vss vss ks sky130_fd_pr__pnp_05v5_W3p40L3p40
+xmps sense vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of mp0: senses what the p side carries, not the vg that mkg drives
+xmsd sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gates on sense, so it follows mps within a microsecond
+xmks kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 19 times msd's, so kick falls fast once mps conducts
 xmlb0 sb1 kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlb1 sb2 kick sb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlb2 sb3 kick sb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -336,8 +337,8 @@ xmlb3 kickb kick sb3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.
 xmlbn kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlc kick2 kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ full rails on the kick gates
 xmlcn kick2 kickb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xckb kickb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ small, so kick2 falls soon after the core runs and the core overshoots less
-xmkg vg kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges vg while kick is high, the core then pulls vbpc down itself
+xmkga kg1 kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two L16 in series, 0.55 to 0.82 uA into vg at 3.0 V: more overshoots at -40 C, less lets go too early at 125 C
+xmkgb vg kickb kg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmk1 vbc kick2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmk2 vnc kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
