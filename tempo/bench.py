@@ -225,6 +225,29 @@ def startup_deck(setting, code, vdd, temp):
                       "startup.txt", ["v(clk)"]))
 
 
+# SUPPLY STEP
+
+STEP_LOW = 3.0
+STEP_HIGH = 5.0
+STEP_EDGE = 100e-9
+STEP_TIMES = (20e-6, 80e-6)  # up, then down
+STEP_LENGTH = 140e-6
+STEP_DELAY = 10e-6
+STEP_SETTLED_PERIODS = 4
+
+
+def step_deck(setting, code, temp):
+    up, down = STEP_TIMES
+    supply = (f"pwl(0 {STEP_LOW:g} {up:g} {STEP_LOW:g} {up + STEP_EDGE:g} {STEP_HIGH:g} "
+              f"{down:g} {STEP_HIGH:g} {down + STEP_EDGE:g} {STEP_LOW:g})")
+    return (preamble(f"jolt_tempo supply step at code {code}, {STEP_LOW:g} to {STEP_HIGH:g} V, "
+                     f"{temp:g} C", setting.header, setting.netlist, STEP_LOW)
+            + "\n" + pins(code, supply)
+            + ".ic v(xdut.xring.stage1)=0\n\n"
+            + control(temp, f"tran {MAX_STEP:g} {STEP_LENGTH:g} 0 {MAX_STEP:g}", "supplystep.txt",
+                      ["v(clk)"]))
+
+
 # ENTRY
 
 def main(bench):

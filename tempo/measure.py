@@ -228,3 +228,45 @@ def box_drift(temperatures, currents, reference=27.0):
 def line_regulation(supplies, currents, reference=3.3):
     """(Imax - Imin) / (I(reference) * supply span), in %/V."""
     return float(_span_figure(supplies, currents, reference) * 100)
+
+
+# SUPPLY STEP
+
+def step_errors(rising, steps, stop, delay=10e-6, settled=4):
+    """Worst period error, in percent with its sign, after each supply step.
+
+    The window of a step runs from delay after it to the next step, or to stop after the last.
+    Every whole period that begins inside the window is compared with the window's settled
+    period, the mean of its last settled periods.
+    Raises ClockFault when a window holds fewer than settled + 1 periods, or when clk is
+    missing for more than two settled periods at either end of it.
+    """
+    rising = np.asarray(rising, dtype=float)
+    (steps,) = _series(steps, minimum=1)
+    stop, delay = float(stop), float(delay)
+    if not (np.isfinite(stop) and np.isfinite(delay) and delay >= 0):
+        raise MeasureError(f"bad stop {stop} or delay {delay}")
+    if np.any(np.diff(steps) <= 0) or steps[0] < 0 or steps[-1] + delay >= stop:
+        raise MeasureError(f"steps {steps.tolist()} with a delay of {delay:g} s do not fit "
+                           f"before {stop:g} s in order")
+    if not (isinstance(settled, int) and settled >= 1):
+        raise MeasureError(f"settled must be a whole number of periods, got {settled!r}")
+    if rising.size and np.any(np.diff(rising) <= 0):
+        raise MeasureError("rising edges are not in time order")
+
+    ends = np.append(steps[1:], stop)
+    worst = []
+    for step, end in zip(steps, ends):
+        edges = rising[(rising >= step + delay) & (rising <= end)]
+        if edges.size < settled + 2:
+            raise ClockFault(f"{max(edges.size - 1, 0)} whole periods of clk between "
+                             f"{(step + delay) * 1e6:g} and {end * 1e6:g} us, at least "
+                             f"{settled + 1} needed")
+        values = np.diff(edges)
+        reference = values[-settled:].mean()
+        if end - edges[-1] > 2 * reference or edges[0] - (step + delay) > 2 * reference:
+            raise ClockFault(f"clk missing between {(step + delay) * 1e6:.1f} and "
+                             f"{end * 1e6:.1f} us")
+        errors = (values / reference - 1) * 100
+        worst.append(float(errors[np.argmax(np.abs(errors))]))
+    return worst

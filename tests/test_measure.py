@@ -212,3 +212,74 @@ def test_reference_figures_reject_bad_sweeps():
         measure.line_regulation([3.0, 5.0], [0.0, 0.0])
     with pytest.raises(measure.MeasureError):
         measure.line_regulation([], [])
+
+
+# SUPPLY STEP
+
+STEPS = [20e-6, 80e-6]
+STOP = 140e-6
+
+
+def stepped_clock(low=4.0e-6, high=3.9e-6, disturb=None):
+    """Rising edges of a clock that runs at the low-supply period, then high, then low again.
+
+    disturb maps a step index to (from, to, factor): periods that begin between from and to
+    microseconds after that step are scaled by factor.
+    """
+    edges, time = [], 1e-6
+    while time < STOP:
+        edges.append(time)
+        period = low if time < STEPS[0] or time >= STEPS[1] else high
+        for index, (begin, end, factor) in (disturb or {}).items():
+            if STEPS[index] + begin * 1e-6 <= time < STEPS[index] + end * 1e-6:
+                period *= factor
+        time += period
+    return np.array(edges)
+
+
+def test_step_errors_of_a_steady_clock_are_zero():
+    assert measure.step_errors(stepped_clock(), STEPS, STOP) == pytest.approx([0, 0], abs=1e-9)
+
+
+def test_step_errors_ignore_the_first_ten_microseconds():
+    rising = stepped_clock(disturb={0: (0, 9, 0.5), 1: (0, 4, 1.5)})
+    assert measure.step_errors(rising, STEPS, STOP) == pytest.approx([0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("index, factor", [(0, 1 / 1.6), (1, 1 / 1.6), (1, 1.1)],
+                         ids=["fast-after-rise", "fast-after-fall", "slow-after-fall"])
+def test_step_errors_catch_a_late_disturbance(index, factor):
+    # A re-fired start-up runs the clock fast for tens of microseconds after the step.
+    rising = stepped_clock(disturb={index: (12, 30, factor)})
+    errors = measure.step_errors(rising, STEPS, STOP)
+    assert errors[index] == pytest.approx((factor - 1) * 100, rel=1e-6)
+    assert errors[1 - index] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_errors_compare_each_level_with_its_own_settled_period():
+    errors = measure.step_errors(stepped_clock(low=4.0e-6, high=3.0e-6), STEPS, STOP)
+    assert errors == pytest.approx([0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("rising", [
+    np.array([]),
+    np.arange(1e-6, 70e-6, 4e-6),
+    np.concatenate([np.arange(1e-6, 100e-6, 4e-6), np.arange(100e-6, 121e-6, 4e-6)]),
+    np.arange(95e-6, 141e-6, 4e-6),
+    np.concatenate([np.arange(1e-6, 85e-6, 4e-6), np.arange(110e-6, 141e-6, 4e-6)]),
+], ids=["no-clock", "stops-before-fall", "stops-at-end", "starts-late", "stalls-at-window"])
+def test_step_errors_fault_a_missing_clock(rising):
+    with pytest.raises(measure.ClockFault):
+        measure.step_errors(rising, STEPS, STOP)
+
+
+def test_step_errors_reject_bad_steps():
+    rising = stepped_clock()
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors(rising, [80e-6, 20e-6], STOP)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors(rising, [20e-6, 135e-6], STOP)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors(rising, [], STOP)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors(rising, STEPS, STOP, settled=0)

@@ -81,7 +81,7 @@ of 10 s. The whole CI run (.ci/run on a clean clone, 8 cores, empty HOME) took 2
 | Path | Holds |
 |---|---|
 | spice/ | one subcircuit a file, and jolt_tempo.spice, the top |
-| benches/ | ngspice decks (ref, refstart, trim, ring_alone, ring_vring) and the command benches (clock, tempco, startup) |
+| benches/ | ngspice decks (ref, refstart, trim, ring_alone, ring_vring) and the command benches (clock, tempco, startup, supplystep) |
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
 | signoff/ | jolt_tempo.toml, its locked limits and the pending list |
