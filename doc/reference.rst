@@ -171,9 +171,10 @@ Start-up
 The start-up is non-latching. The node kick is pulled up by sixteen W=0.42 L=20 PMOS in series
 with their gates on vss, which pass 55 to 365 nA over the corners and 3.0 to 5.0 V whether or not
 the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
-through the small diode MSD. While kick is high, MKGA and MKGB push 0.55 to 0.82 µA into vg at 3.0 V (2.3 µA at fast, 5.0 V),
-MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc up. M0 then pulls vbpc down,
-MPS finds current in the p side, and MKG is off 0.5 to 1.5 µs after MKS starts to conduct.
+through the small diode MSD. While kick is high, MKGA and MKGB push 0.72 to 1.0 µA into vg at
+3.0 V (2.5 µA at fast, 5.0 V), MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc
+up. M0 then pulls vbpc down, MPS finds current in the p side, and MKG is off 0.2 to 0.4 µs after
+MKS starts to conduct, because the inverter that drives kickb has a single L=20 pull-up.
 
 The sense sits on the p side on purpose. An earlier sense (MKS on vg, over its own pnp) read the
 vg that MKG itself drives, so the kick let go before vbpc had moved and before the replica had
