@@ -5,7 +5,7 @@ RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
-	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-corners trim-corners gen clean
+	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-landing ref-corners trim-corners gen clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -88,6 +88,9 @@ schmitt-trip: setup
 
 ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single: setup
 	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
+
+ref-landing: setup
+	$(PYTHON) -m tempo.landing
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \
