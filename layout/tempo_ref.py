@@ -40,11 +40,12 @@ MOS = {
     "mnb1": ("n", 1, 20, "nb0", "nb0", "nb1"),
     "mnb2": ("n", 1, 20, "nb1", "nb0", "vss"),
     # start-up
-    "mks": ("n", 4, 18, "kick", "vg", "ks"),
+    "mps": ("p", 2, 20, "sense", "vbpc", "vdd"),
+    "msd": ("n", 0.42, 4, "sense", "sense", "vss"),
+    "mks": ("n", 4, 4, "kick", "sense", "vss"),
     "mlbn": ("n", 1, 1, "kickb", "kick", "vss"),
     "mlc": ("p", 0.42, 4, "kick2", "kickb", "vdd"),
     "mlcn": ("n", 0.42, 4, "kick2", "kickb", "vss"),
-    "mkg": ("p", 0.42, 20, "vg", "kickb", "vdd"),
     "mk1": ("n", 0.42, 10, "vbc", "kick2", "vss"),
     "mk2": ("p", 0.42, 10, "vnc", "kickb", "vdd"),
 }
@@ -60,7 +61,8 @@ STACKS = {
     "m0": ("n", 8.3, 20, 3, "m0d", "vg", "s0"),
     "m1": ("n", 12.63, 20, 3, "m1d", "vg", "s1"),
     "mla": ("p", 0.42, 20, 16, "kick", "vss", "vdd"),
-    "mlb": ("p", 0.42, 20, 4, "kickb", "kick", "vdd"),
+    "mlb": ("p", 0.42, 20, 1, "kickb", "kick", "vdd"),
+    "mkg": ("p", 0.42, 12, 2, "vg", "kickb", "vdd"),
 }
 for stack, (kind, w, l, depth, drain, gate, source) in STACKS.items():
     nets = [drain] + [f"{stack}s{step}" for step in range(1, depth)] + [source]
@@ -78,10 +80,10 @@ RESISTORS = {
 
 # pnp_05v5_W3p40L3p40 emitters: the 3x3 array by rows from the bottom, then the start-up sense unit
 PNP_ARRAY = [["e0", "e0", "e0"], ["e0", "e1", "e0"], ["e0", "e0", "e0"]]
-PNP_SINGLE = ["ks"]
+PNP_SINGLE = []
 
 # cap_mim_m3_1, "name": (w, l, top plate, bottom plate)
-CAPACITORS = {"ckb": (5, 5, "kickb", "vss")}
+CAPACITORS = {}
 
 
 def units(stack, mirrored=False):
@@ -109,7 +111,7 @@ def pair_rows(first, second, most=4):
 # its neighbours with every terminal on the rail.
 ROWS = [
     *pair_rows("m0", "m1"),
-    ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mlbn", "mlcn", "mk1", "mnb1", "mnb2", "mks", "mns2a", "mns2b"],
+    ["dummy", "mnc0*", "mnc1", "dummy", "mnsc1", "mnsc2", "mnb0", "mlbn", "mlcn", "mk1", "mnb1", "mnb2", "mks", "msd", "mns2a", "mns2b"],
     ["mnda", "mndb", "mndc", "mndd", "mns1a", "mns1b", "mns1c", "mns1d"],
     ["mp2", "dummy", *units("mp0", mirrored=True), *units("mp1"), "dummy", "mpn"],
     ["mpc2", "dummy", "mpc0*", "mpc1", "dummy", "mpnc", "mpb0", "mpb1"],
@@ -117,7 +119,7 @@ ROWS = [
     [name for unit in range(7, 14) for name in (f"mpu{unit}", f"mpuc{unit}")],
     [name for unit in range(14, 20) for name in (f"mpu{unit}", f"mpuc{unit}")],
     *split(units("mla"), 8),
-    [*units("mlb"), "mlc", "mk2", "mkg"],
+    [*units("mlb"), "mlc", "mk2", *units("mkg"), "mps"],
 ]
 
 PORTS = ["vdd", "vss", "vbp", "vbc"]
@@ -466,7 +468,7 @@ def build(plan):
         drawing.capacitor(x, base_y, w, l, top, bottom)
         x += w + 3.0
 
-    y = max(resistor_top, array_y + array_size + 1.5, base_y + max(l for _, l, *_ in CAPACITORS.values()) + 2.5)
+    y = max(resistor_top, array_y + array_size + 1.5, base_y + max((l for _, l, *_ in CAPACITORS.values()), default=-2.5) + 2.5)
     bands[-1] = (bottom_tracks, [t for t in drawing.terminals if t[3] == "down"])
     top_tracks, y = band(y + 0.5, {t[0] for t in drawing.terminals if t[3] == "up"})
     bands.append((top_tracks, [t for t in drawing.terminals if t[3] == "up"]))

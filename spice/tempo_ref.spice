@@ -311,7 +311,7 @@ xmnb2 nb1 nb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2
 
 * START-UP
 * kick is pulled up unless mps finds current in the p side of the core, so the core cannot rest at zero
-xmla0 su1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss, 16 in series (L 320 um): 55 to 365 nA over corners and 3 to 5 V, on whether or not the core runs, and well below what mks sinks once it does
+xmla0 su1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss, 16 in series: 54 to 364 nA at the corners (make ref-loop) whether or not the core runs, far below what mks sinks once it does
 xmla1 su2 vss su1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmla2 su3 vss su2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmla3 su4 vss su3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
