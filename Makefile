@@ -5,7 +5,7 @@ RUNS ?= build/runs
 APT_TOOLS = ngspice patch
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
-	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-landing ref-corners trim-corners gen clean
+	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-corners trim-corners gen clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -46,8 +46,9 @@ pending:
 
 # README results table from the last signoff run
 results:
-	$(PYTHON) -m tempo.results build/signoff/jolt_tempo/spec/values.csv \
-	  --report build/signoff/jolt_tempo/report.json --run "CI of $$(date +%F)"
+	$(PYTHON) -m tempo.results build/signoff/jolt_tempo/spec/values.csv build/signoff/tempo_ref/spec/values.csv \
+	  --report build/signoff/jolt_tempo/report.json --report build/signoff/tempo_ref/report.json \
+	  --run "CI of $$(date +%F)"
 
 # The pending list is printed whatever the verdict.
 check: setup gds
@@ -88,9 +89,6 @@ schmitt-trip: setup
 
 ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget: setup
 	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
-
-ref-landing: setup
-	$(PYTHON) -m tempo.landing
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the requirements before design work started, and again in a second
 reading of the plan and the specification. Each finding below keeps its ID. The second reading's
-cases are S1 and S2. Every result names its run, and every figure comes from the schematic.
+cases are S1 and S2. A third review ran scratch copies of the landed cells and found V1 to V8.
+Every result names its run, and every figure comes from the schematic unless it says extracted.
 Where a row of the specification is still open it is also listed in signoff/pending.
 
 First review
@@ -23,12 +24,12 @@ First review
      - high
      - The stages and the Schmitt stage run from vring, a shunt rail fed by 120 cascoded units
        of 25 nA, and each delay is C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
-     - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.45%
-       at typical, −0.61% at slow and −0.53% at fast, with vring at 2.53, 2.75 and 2.31 V.
+     - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.17%
+       at typical, −0.29% at slow and −0.29% at fast, with vring at 2.53, 2.68 and 2.34 V.
        ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
-       The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.5 to
-       2.7 V at slow and 2.3 to 2.4 V at fast, and the free-running vring (2.53, 2.75 and
-       2.31 V) lies in or at the edge of that window at each corner.
+       The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.4 to
+       2.7 V at slow and 2.3 to 2.5 V at fast, and the free-running vring lies in that window at
+       each corner.
        freq_supply is met at every corner, see the README.
    * - R2
      - The second-order condition asks for R0 > R1, which leaves 1000 ppm/°C or more.
@@ -48,32 +49,27 @@ First review
      - ``make ref-broken`` (doc/runs/ref_broken.txt): one stable crossing near 1 µA and the
        unstable one at 8.1 to 32 µA. ``make ref-loop`` (doc/runs/ref_loop.txt) gives I·dR/dVBE.
        ref_startup at fast, 5.0 V, both temperature ends and both ramps, see the README.
-       The whole circuit has a second stable state of 20 to 35 µA a branch at 5 V, found by the
-       operating point at slow and fast. No start-up from zero reached it, and the benches that
-       start from an operating point start at 3.0 V. The state itself is open
-       (ref_upper_state in signoff/pending).
+       The second stable state at 5 V that this row left open was removed under V1.
    * - R4
      - The resistor corner moves dR by ±14% and breaks ref_drift at slow and fast.
      - high
      - None within the specification, as planned. dR is centred for typical in this cut.
        The corners step owns the three recorded attempts.
      - ``make ref-segment`` (doc/runs/ref_segment.txt): 17, 18 and 19 µm segments give 377, 410
-       and 633 ppm/°C at the worst corner. ref_drift is missed at typical and slow, and at fast
-       the ref bench's cold sweep lands on the upper state (R3), so it is listed.
+       and 633 ppm/°C at the worst corner. The head-rich dR of V3 closed ref_drift at every
+       corner.
    * - R5
      - An uncascoded mirror gives 6 to 19 %/V, and the slow corner leaves little headroom.
      - high
      - Cascodes on MP0, MP1, MNC0 and MNC1 with low-voltage bias, 8 µm PMOS cascodes.
-     - ref_line is met at typical and fast. At slow the supply sweep at −40 °C lands on the
-       upper state (R3), so it is listed. The headroom operating point at slow, 3.0 V, with
-       VDS − VDsat for every device, belongs to the corners step and is not run yet.
+     - ref_line is met at every corner, see the README. The headroom run is V6.
    * - R6
      - The mismatch budget left out the PMOS mirror and the pnp.
      - high
      - Budget of about 75 ppm/°C per σ with 1600 µm² devices. This cut uses 400 to 820 µm²
        for start-up speed (S2), which puts the budget at risk.
-     - Belongs to the mismatch step. ref_drift_mismatch runs its 30 samples in the sign-off run.
-       The single-source runs are not run yet.
+     - ref_drift_mismatch runs its 30 samples in the sign-off run. The single-source runs and
+       the area attempts are V5.
    * - R7
      - A search that assumes f ∝ iout picks a code several percent off.
      - high
@@ -131,6 +127,88 @@ Second review
        M1 were cut to 400 to 820 µm². The start-up pushes current into vg and lets go near the
        working point. The mismatch budget moves to the mismatch step (R6).
      - ref_startup and startup at every corner and both temperature ends, see the README.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - V1
+     - At 5 V the core and the whole circuit had a second stable state of 20 to 35 µA a branch,
+       which the operating point found at fast and at slow, −40 °C. The benches worked round it
+       by starting at 3.0 V, so ref_line at slow and ref_drift at fast went unmeasured.
+     - high
+     - The head-rich dR of V3 puts about 75 kΩ in series with each branch, and the loop no
+       longer crosses above its working point. The benches start at the run's own supply, the
+       ref and core benches fail when any point lies above 2 µA, and the design runs raise an
+       error on such a landing.
+     - ``make ref-broken`` (doc/runs/ref_broken.txt): 48 sweeps of the loop cut at vg (tt, slow,
+       fast, ss with low passives, ff with high and with nominal passives, 3.0 and 5.0 V, −40
+       and 125 °C, both directions), one stable crossing each, at the working point.
+       ``make ref-loop`` (doc/runs/ref_loop.txt): plain operating points of the cell at 3.0 and
+       5.0 V and of the whole circuit at 5.0 V, and operating points held on the old upper state
+       and on the zero state, all on the working state. ref_upper_state left signoff/pending.
+   * - V2
+     - A 3.0 to 5.0 V step in 100 ns coupled through CKA into kick, fired the start-up again and
+       ran clk 144 to 182% fast for about 30 µs.
+     - high
+     - CKA removed. The kick is held high on a ramp by a keeper, and the start-up senses the
+       p side through MPS and MSD so that it releases on the core's real current.
+     - Row supply_step of the project's configuration (benches/supplystep.py): both directions,
+       period within 5% of its settled value from 10 µs after each step, every corner, see the
+       README. The same row read 13.7% at tt on the old cell (a scratch copy). A dip to 2.0 V is
+       described in doc/failures.rst.
+   * - V3
+     - ref_drift missed 150 ppm/°C at typical (164) and more at slow and fast, where the
+       resistor corner moves dR.
+     - high
+     - R1 of 200 short segments (mostly head, no TC) against R0 of 16 long ones (mostly body),
+       so dR has a TC near −5000 ppm/K. Third recorded attempt, after the sign sweep and the
+       segment length.
+     - ``make ref-heads`` (doc/runs/ref_heads.txt), ``make ref-budget`` (doc/runs/ref_budget.txt)
+       and the analysis in doc/reference.rst. ref_drift is met at every corner, see the README.
+   * - V4
+     - freq_temperature read +6.8% at slow, −40 °C and +5.7% at fast, 125 °C.
+     - high
+     - The reference tilt of V3 was the larger share. The ring's own share was measured with the
+       reference current held, and four input-size variants were run. The drawn ring was kept.
+     - ``make ring-held`` (doc/runs/ring_held.txt), first on the old reference and again on the
+       new one. freq_temperature at every corner, see the README.
+   * - V5
+     - The 30 tt mismatch samples spanned 163 to 678 ppm/°C with 9 above 300, and a 1 mV offset
+       on M1 moved the drift by about 100 ppm/°C.
+     - high
+     - V5_FIX
+     - V5_COVER
+   * - V6
+     - The headroom operating point at slow, 3.0 V, −40 °C had not been run.
+     - medium
+     - Recorded. Four devices sit below the architecture's 50 mV, listed in doc/failures.rst and
+       signoff/pending.
+     - ``make headroom`` (doc/runs/headroom.txt). ref_line is measured and met at every corner.
+   * - V7
+     - A whole-circuit transient took 26 s against 10 s, and each ref mismatch sample about 4
+       CPU-minutes.
+     - medium
+     - Parallel trim, feed and starving units are single kit instances with m=N mult=N (never on
+       the project's own subcircuits, and not in tempo_ref, which LVS compares). The ref bench
+       holds tempo_ref with its next stage's gates as load (benches/refload.sp).
+     - ``make ring-alone`` before and after the change gave equal figures to the last digit at
+       the three corners (commit 9c4fdc4). The trimmed clock run at tt went from 74 to 13 s, one
+       transient from 33 to 4.1 s, and one ref sample to about 13 s. CI time, see the README.
+   * - V8
+     - tempo_schmitt claimed trip points near 58% and 41% of vring and a trigger edge of a few ns.
+     - low
+     - Comments now give the measured trip points and edges.
+     - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.7% and 33.7% at typical, 62 to 69%
+       and 33 to 35% over the corners, edges of 45 to 63 ns.
 
 Listed misses
 -------------

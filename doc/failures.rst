@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut on the schematic, with its symptom,
+Each entry is a failure met while building the design, with its symptom,
 its cause and the fix that went in. The figures come from scratch runs of earlier cuts, which
 were not kept, except where a run is named.
 
@@ -62,15 +62,72 @@ Operating point on the upper state
    Symptom: at slow, 27 °C, 5.0 V the clock bench ran at 781 kHz with 73 µA of supply current,
    and the tempco bench read +177% at fast, −40 °C, 5.0 V. The ref bench later printed 1436 %/V
    at slow and 206,897 ppm/°C at fast.
-   Cause: at 5 V the core has a second stable state of 20 to 35 µA a branch, beyond its upper
-   crossing, where M0 leaves saturation under its NMOS cascode. When Newton fails, ngspice's gmin
-   stepping can land there, although no power-up from zero does. Nodesets near the working point
-   made Newton fail sooner and did not help, and neither did a higher iteration limit or source
-   stepping.
-   Fix: the clock, tempco and ring decks start at 3.0 V, where the operating point lands on the
-   working state at every corner and temperature, and step the supply to the run's value. The ref
-   bench prints no figure from a sweep that lands on the upper state. The state itself is still
-   open (ref_upper_state in signoff/pending).
+   Cause: at 5 V the core with one and four 18 µm segments had a second stable state of 20 to
+   35 µA a branch, beyond its upper crossing, where M0 left saturation under its NMOS cascode.
+   When Newton fails, ngspice's gmin stepping can land there, although no power-up from zero does.
+   Fix: the benches first started at 3.0 V and stepped the supply. The head-rich dR of the corners
+   step then put about 75 kΩ in series with each branch, and the loop cut at vg no longer crosses
+   above its working point at any process, passives setting, supply or temperature end (``make
+   ref-broken``). The benches now start at the run's own supply, and the ref bench fails instead
+   of printing a figure when any point lies above 2 µA.
+
+Zero state at ff and 125 °C
+   Symptom: in a mismatch sample of the ref bench at ff, low passives, 3.0 V and 125 °C the
+   reference rested at 0.6 nA, and a plain operating point with ff devices and nominal passives
+   at 3.0 V and 125 °C did the same without mismatch.
+   Cause: the kick pull-up had its gates on vbc. With the core off, vbc floats near the supply, so
+   the pull-up passed less than the leakage of MKS at 125 °C, kick stayed low, MK1 never pulled
+   vbc down, and the off state held itself.
+   Fix: the pull-up is a keeper of sixteen W=0.42 L=20 devices with their gates on vss. The
+   held-state runs of ``make ref-loop`` now return to the working state from the zero state at
+   every process, passives setting, supply and temperature.
+
+Supply step fired the start-up again
+   Symptom: a 3.0 to 5.0 V step in 100 ns lifted the branch current to about 4 µA and ran clk up to
+   twice as fast for some 30 µs (a scratch run at tt, −49% on the period).
+   Cause: the 64 µm² MIM from vdd to kick (CKA) coupled the step into kick and fired the kick.
+   Fix: CKA was removed, since the keeper holds kick high through a ramp by itself. The supply_step
+   row of the project's configuration now judges both step directions at every corner.
+
+Start-up released by its own injection
+   Symptom: with the keeper and without CKA, refstart read 55.3 µs (tt), 79.6 µs (slow) and
+   48.7 µs (fast) at 125 °C with a 10 µs ramp.
+   Cause: MKS sensed vg, which MKG drives itself, so the kick let go before vbpc moved. The replica
+   had not charged nrep, vbc sat near the supply, MP0 and MP1 were in triode, and the core stalled
+   at 60 to 100 nA for about 20 µs.
+   Fix: the start-up senses the p side through MPS (a tenth of MP0), the diode MSD and MKS. A sense
+   node on nrep or on an L=20 diode released about 3 µs late and let the core overshoot to 2 to
+   8 µA, so MSD is W=0.42 L=4. The injection is two W=0.42 L=12 devices in series and kickb has a
+   single L=20 pull-up, which balances overshoot at −40 °C against an early release at 125 °C.
+
+Supply dip to 2.0 V
+   A dip from 3.3 to 2.0 V for 20 µs with 100 ns edges (a scratch run at tt, 27 °C, code 31, not
+   kept) does not stop the reference. Its branch current falls to 0.30 µA within a microsecond
+   and stays there, and the start-up does not fire (kick at 0.01 V or less). The clock keeps
+   running with periods of 5.1 to 9.2 µs (+27% to +130%). When the supply returns, the start-up
+   again stays off (kick peaks at 0.04 V) and the core recovers on its own loop time constant,
+   0.81, 0.94 and 0.98 µA at 10, 20 and 30 µs. The period is back within 5% 20.5 µs after the
+   supply returns and within 1% after about 37 µs. No change was made, because the specification
+   sets no limit below 3.0 V.
+
+Head-rich dR and mismatch
+   Symptom: with the head-rich dR the 30 tt samples of ref_drift_mismatch spread from 8.8 to
+   870 ppm/°C, against 163 to 678 with the previous dR.
+   Cause: I dR is now 2 to 13% of dVBE, so any offset in the loop moves the current by a larger
+   share, and the PMOS mirror's ratio error gives 230 ppm/°C of tilt for each σ (``make
+   ref-single``).
+   Fix: none that keeps the start-up. Mirror and pair arrays of four times the area met the row in
+   a recorded attempt (``make ref-area``) but slowed the reference start-up to 90 to 170 µs
+   against 50. The row stays open.
+
+Headroom at slow, 3.0 V, −40 °C
+   Symptom: the running circuit shows VDS − VDsat below the architecture's 50 mV in the ring's
+   rail-feed cascode (about −0.22 V), the vnc generator's cascode MPNC (−0.20 V), the vbc
+   generator's cascode MNSC2 (−0.17 V) and MPN (+0.05 V) (``make headroom``).
+   Cause: at this corner the pfet threshold is about 1.2 V, and vring sits at 2.67 V under a 3.0 V
+   supply, which leaves 0.33 V for the feed device and its cascode.
+   Fix: none yet. The feed and the bias branches still conduct their design currents there,
+   ref_line and freq_supply are met at slow, and the budget stays open in signoff/pending.
 
 Trim mirror
 -----------
@@ -93,6 +150,20 @@ Dead reference passes a ratio check
 
 ngspice control language
 ------------------------
+
+Design runs and benches in different compatibility modes
+   Symptom: one mismatch sample found 1.009 µA in a design run and rested at zero in the ref bench.
+   Cause: signoff runs ngspice with ngbehavior=hsa for the kit, and the design runs did not, so
+   the two took different paths to the operating point.
+   Fix: tempo.spice writes the same setting into every design run's folder.
+
+Nodesets do not hold a state
+   Symptom: an operating point started from a .nodeset on the upper or the zero state found the
+   same solution as a plain one, on a cell where those states exist.
+   Cause: ngspice uses a nodeset for the first iterations only and then lets Newton move freely,
+   so the search can leave the state's basin.
+   Fix: the held-state runs hold the nodes with .ic, find the operating point with them held,
+   and read the current 100 µs after release.
 
 A vector named i
    Symptom: a control block read a wrong current.
@@ -153,3 +224,13 @@ Top-plate landing next to a MIM bottom plate
    Symptom: capm.2b_a and capm.11 on both capacitors.
    Cause: the via3 landing of the top plate was 0.95 µm from the bottom plate's met3.
    Fix: the top plate leaves on met4 far enough to land 1.55 µm from the bottom plate.
+
+Magic's width rule on 0.5 µm resistor bodies
+   Symptom: Magic's full rules reported P+ poly.1a (xhrpoly resistor width < 0.35 µm) on every
+   0.5 µm R1 segment and its dummies, while KLayout's deck was clean.
+   Cause: when Magic reads the GDS, each contact head reaches 0.08 µm into the resistor marker, so
+   a 0.5 µm body reads as 0.34 µm of resistor. The kit's own Magic generator fails the same way at
+   0.50 µm and passes at 0.51 µm.
+   Fix: R1 segments are 0.51 µm long, and R0 segments grew by 0.125 µm to keep dR and its TC
+   (16 × 28.8 Ω of body against 200 × 2.3 Ω). The drift at the three corners moved by less than
+   5 ppm/°C in a scratch run.

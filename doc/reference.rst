@@ -31,11 +31,14 @@ Core devices
      - three W=8.3 L=20 in series
      - strong inversion at 1 µA, longest bin is 20 µm
    * - M1
-     - three W=13.64 L=20 in series
-     - M = 1.643, tuned with dR
-   * - R0, R1
-     - one and four res_high_po segments, W=1.41 L=18
-     - dR of three segments, R1 > R0
+     - three W=12.63 L=20 in series
+     - M = 1.522, tuned with dR
+   * - R0
+     - 16 res_high_po segments, W=1.41 L=19.165
+     - mostly body, about 74.7 kΩ
+   * - R1
+     - 200 res_high_po segments, W=1.41 L=0.51
+     - mostly head, dR of about 3.8 kΩ with a TC near −5000 ppm/K
    * - Q0, Q1
      - eight and one pnp_05v5 W3p40L3p40
      - dVBE = VT ln 8
@@ -259,8 +262,8 @@ Start-up
 --------
 
 The start-up is non-latching. The node kick is pulled up by sixteen W=0.42 L=20 PMOS in series
-with their gates on vss, which pass 55 to 365 nA over the corners and 3.0 to 5.0 V whether or not
-the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
+with their gates on vss, which pass 54 to 364 nA at the three corners (``make ref-loop``)
+whether or not the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
 through the small diode MSD. While kick is high, MKGA and MKGB push 0.72 to 1.0 µA into vg at
 3.0 V (2.5 µA at fast, 5.0 V), MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc
 up. M0 then pulls vbpc down, MPS finds current in the p side, and MKG is off 0.2 to 0.4 µs after

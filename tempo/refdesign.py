@@ -181,15 +181,16 @@ def sign_sweep(pairs):
     return rows
 
 
-def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3):
+def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3, startup=True):
     """Current that the cell pushes into vg when vg is forced, swept over 0 V to the supply.
 
-    The whole cell is kept, with its cascodes, bias, start-up, and eight trim
-    units load vbp and vbc. Swept upwards from 0 V the start-up kick is active until it releases,
-    swept downwards from the supply it stays released until vg is near zero.
+    The whole cell is kept, with its cascodes, bias and start-up, and eight trim units load vbp
+    and vbc. Without the start-up, kick is held at vss, so the kick stays released.
     """
     text = (text or cell_text()).replace(".subckt tempo_ref vdd vss vbp vbc",
                                          ".subckt tempo_ref vdd vss vbp vbc vg", 1)
+    if not startup:
+        text = text.replace(".ends tempo_ref", "vkickoff kick vss 0\n.ends tempo_ref")
     settings = loop_corner(corner)
     sweep = f"dc vcut {vdd} 0 {-step}" if downward else f"dc vcut 0 {vdd} {step}"
     deck = (f"reference loop cut at vg\n{model_header(settings, temp, vdd)}{text}\n"
@@ -557,20 +558,21 @@ def main(argv=None):
                              f"{moved[1] - drift:+.0f} {moved[2] * 100:+.2f} {moved[3] * 100:+.2f}")
     else:
         lines = ["# loop cut at vg, whole reference cell with eight trim units, schematic, vg swept in "
-                 f"{LOOP_STEP * 1e3:.0f} mV steps",
+                 f"{LOOP_STEP * 1e3:.0f} mV steps up from 0 V and down from the supply",
+                 "# the start-up is held off (kick at vss), so that the sweep sees the core loop alone",
                  "# each crossing is vg_V:branch_uA:kind; stable and unstable follow the slope of the",
-                 "# current into vg, switch marks the start-up kick turning on or off",
-                 "# with vg held and the kick released, the cascode bias can also rest at zero current;",
-                 f"# such points (branch below {ZERO_BIAS * 1e9:.0f} nA) are counted and left out of the search",
-                 "# corner vdd_V temp_C sweep zero_bias_points crossings"]
-        jobs = [(broken_loop, (corner, temp, vdd, None, downward, LOOP_STEP))
+                 "# current into vg",
+                 f"# points with the branch below {ZERO_BIAS * 1e9:.0f} nA belong to the zero state, which the",
+                 "# start-up leaves; they are counted and left out of the crossing search",
+                 "# corner vdd_V temp_C sweep points_at_zero crossings"]
+        jobs = [(broken_loop, (corner, temp, vdd, None, downward, LOOP_STEP, False))
                 for corner in LOOP_PROCESSES for vdd in LOOP_SUPPLIES for temp in (-40, 125)
                 for downward in (False, True)]
         results = run_parallel(jobs, args.workers)
         extra = 0
         for (_, job), (gate, error, current, released) in zip(jobs, results):
-            corner, temp, vdd, _, downward, _ = job
-            zero = (current < ZERO_BIAS) & released
+            corner, temp, vdd, _, downward, _, _ = job
+            zero = current < ZERO_BIAS
             found = crossings(gate[~zero], error[~zero], current[~zero], released[~zero])
             stable = [item for item in found if item[2] == "stable"]
             extra += max(len(stable) - 1, 0)

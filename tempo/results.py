@@ -7,7 +7,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tempo.corners import LIMITS
+from tempo.corners import LIMITS, ROOT
+
+# Rows come from the locked table, then from the project's own rows and the drawn core's table.
+SPEC_FILES = [LIMITS, ROOT / "signoff" / "jolt_tempo.toml", ROOT / "signoff" / "tempo_ref.limits.toml"]
+NETLIST = {"schematic": "schematic", "layout": "extracted core"}
 
 
 def limit_text(spec):
@@ -99,22 +103,28 @@ def table(values, specs, run, judged=None, spec_folder=None):
         if spec.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | "
-                     f"{record['where']} | {status} | {record['netlist']} | {run} |")
+                     f"{record['where']} | {status} | {NETLIST.get(record['netlist'], record['netlist'])} | {run} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="+", help="values.csv files")
-    parser.add_argument("--report", help="report.json of the same run")
+    parser.add_argument("--report", action="append", default=[], help="report.json of the same runs")
     parser.add_argument("--run", default="signoff run signoff/jolt_tempo.toml")
     args = parser.parse_args(argv)
-    with open(LIMITS, "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
-    missing = [path for path in args.values if not Path(path).is_file()]
+    specs = []
+    for path in SPEC_FILES:
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    missing = [path for path in args.values + args.report if not Path(path).is_file()]
     if missing:
         raise SystemExit(f"missing {', '.join(missing)}")
-    judged = verdicts(args.report) if args.report else None
+    judged = None
+    if args.report:
+        judged = {}
+        for report in args.report:
+            judged.update(verdicts(report))
     folder = Path(args.values[0]).parent
     sys.stdout.write(table(read_values(args.values), specs, args.run, judged, folder))
     return 0

@@ -12,9 +12,9 @@ from tempo.corners import ROOT
 from tempo.run import assemble
 
 TEMPERATURES = [-40, 27, 125]
-# Trim codes that the clock bench chose at 3.3 V and 27 C in the last signoff run. The held
+# Trim codes that the clock bench chose at 3.3 V and 27 C on the present cells. The held
 # branch current is code c's share of a 1 uA reference, (48 + c)/80 of code 32's.
-CODES = {"tt": 31, "slow": 45, "fast": 21}
+CODES = {"tt": 31, "slow": 56, "fast": 16}
 VARIANTS = {
     "built": None,
     "nmos_w1.0": {"INPUT_N": (1.0, 4)},

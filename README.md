@@ -23,8 +23,11 @@ supply on g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po, and dra
 | trim0 to trim5 | input, CMOS at vdd | ring-current trim, trim5 is the MSB |
 | clk | output | 250 kHz after trim |
 
-The first cut is built on the schematic with estimated wire loads. The corners, the mismatch run
-and the drawn core come next, then the real-number model and the datasheet.
+The reference core, tempo_ref, is drawn (layout/tempo_ref.py, plot in doc/tempo_ref_layout.png)
+and every row of the models configuration simulates its extracted netlist, with the other three
+cells on the schematic. The real-number model and the datasheet come next.
+
+![tempo_ref layout](doc/tempo_ref_layout.png)
 
 ## Results
 
@@ -57,34 +60,43 @@ explained in signoff/pending.
 On a fresh machine, from the project's root:
 
     make sim      # the whole circuit at typical: trims, then prints frequency, code and supply current
-    make check    # pytest, then signoff run on each configuration in signoff/, then the pending list
+    make check    # pytest, the drawn core's GDS, signoff run on each configuration in signoff/, then the pending list
 
 Both install what they use (ngspice and patch from Debian if missing, and requirements.txt from
 PyPI). `signoff` is a required tool that the project does not provide. Its verdict is the last
 line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending.
+failed is listed in signoff/pending. The layout script and its plot run on $(PYTHON_EXE), a
+Python with the klayout module (/opt/eda/bin/python3 by default).
 
-Other targets write the recorded runs into doc/runs/: `ring-alone`, `ring-vring`, `ref-step1`,
-`ref-sign`, `ref-segment`, `ref-loop` and `ref-broken`. `ref-corners` and `trim-corners` run
-those benches at the three corners. `make gen` types out the regular netlists of tempo_trim and
-tempo_ring from spice/gen_trim.py and spice/gen_ring.py.
+| Target | Writes |
+|---|---|
+| `gds`, `layout-plot` | build/gds/tempo_ref.gds from layout/tempo_ref.py, and doc/tempo_ref_layout.png |
+| `ref-loop`, `ref-broken` | the closed loop and its operating points, and the loop cut at vg, every process and passives setting |
+| `ref-heads`, `ref-budget` | the head-rich dR sweep, and the drift split by transistor and resistor corner |
+| `ref-single`, `ref-area`, `ref-mismatch` | one mismatch source at a time, the area attempts, and 200 mismatch samples at typical |
+| `ref-step1`, `ref-sign`, `ref-segment` | the first design steps of the reference, made on the earlier dR |
+| `ring-alone`, `ring-vring`, `ring-held`, `schmitt-trip` | the ring against supply, against a forced vring and with its current held, and the Schmitt trip points |
+| `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
+| `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
+| `ref-corners`, `trim-corners` | those benches at the three corners |
+| `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
+
+Each recorded run writes doc/runs/NAME.txt with the command that made it on its first line.
 
 ## Run times
 
-One whole-circuit transient (the 72 µs trim run at code 32, slow corner) took 26 s of wall time
-on one core, 6.9 s of it loading the models and finding the operating point, against a target
-of 10 s. The whole CI run (.ci/run on a clean clone, 8 cores, empty HOME) took 28.6 minutes,
-24.6 of them in the spec check and 3.9 in the planted fault, against a target of 30 minutes.
+RUN_TIMES
 
 ## Layout of the project
 
 | Path | Holds |
 |---|---|
 | spice/ | one subcircuit a file, and jolt_tempo.spice, the top |
-| benches/ | ngspice decks (ref, refstart, trim, ring_alone, ring_vring) and the command benches (clock, tempco, startup, supplystep) |
+| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep) |
+| layout/ | tempo_ref.py, the klayout.db script of the drawn core, and plot.py |
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
-| signoff/ | jolt_tempo.toml, its locked limits and the pending list |
+| signoff/ | jolt_tempo.toml and tempo_ref.toml with their locked limits, records/crossings.toml and the pending list |
 | doc/ | design_review.rst, reference.rst, failures.rst and doc/runs/ |
 
 ## Open items
