@@ -4,6 +4,7 @@ import math
 import re
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,8 @@ from tempo.corners import ROOT, leaf_netlist, load_corners, model_header
 CELL = ROOT / "spice" / "tempo_ref.spice"
 TOP = ROOT / "spice" / "jolt_tempo.spice"
 SEGMENT = r"sky130_fd_pr__res_high_po w=1.41 l=(\S+)"
-CORE_PROBE = "@m.xref.xmp0.msky130_fd_pr__pfet_g5v0d10v5[id]"
+# The cascode carries the whole branch current, however the mirror below it is split.
+CORE_PROBE = "@m.xref.xmpc0.msky130_fd_pr__pfet_g5v0d10v5[id]"
 
 # The working branch current stays below 1.6 uA at every corner, temperature and supply.
 # Anything above UPPER_STATE is taken as a landing on the core's upper state.
@@ -78,7 +80,7 @@ def variant(text, width=None, r0_segments=None, r1_segments=None):
     if width is not None:
         area = round(0.29 * width, 3)
         perimeter = round(2 * width + 0.58, 3)
-        text = re.sub(r"^(xm1[abc] \S+ \S+ \S+ \S+ \S+) w=\S+ l=20 ad=\S+ as=\S+ pd=\S+ ps=\S+",
+        text = re.sub(r"^(xm1[a-z]+ \S+ \S+ \S+ \S+ \S+) w=\S+ l=20 ad=\S+ as=\S+ pd=\S+ ps=\S+",
                       rf"\1 w={width:.3f} l=20 ad={area} as={area} pd={perimeter} ps={perimeter}",
                       text, flags=re.M)
     for branch, count in (("0", r0_segments), ("1", r1_segments)):
@@ -308,7 +310,10 @@ def cold_ratio(text, corner):
 # KIT MISMATCH PARAMETERS (models_global.spice of the combined model set)
 SIGMA_VTH_NFET = 8.2e-3   # V um, sw_mm_vth0 of nfet_g5v0d10v5
 SIGMA_VTH_PFET = 12.0e-3  # V um, sw_mm_vth0 of pfet_g5v0d10v5
-SIGMA_IS_PNP = 0.13 * 1.662e-2  # mm_is of one pnp_05v5_W3p40L3p40 unit
+SIGMA_IS_PNP = 0.13 * 1.662e-2  # mm_is of one pnp_05v5_W3p40L3p40 unit, on IS and on XTI
+PNP_XTI = 5.0             # xti of the W3p40L3p40 model, scaled by (1 + mm_is)
+PNP_NF = 1.0009
+PNP_TNOM = 303.15         # tref = 30
 SIGMA_HEAD = 6.3e-2       # res_high_po head, over sqrt(w)
 SIGMA_BODY = 2.06e-2      # res_high_po body, over sqrt(w l)
 BODY_TC = "tc1=0.514e-3 tc2=1.22e-6"
@@ -325,14 +330,13 @@ def devices(text, pattern):
 
 def pair_sigmas(text):
     """One sigma of each core pair, from the kit's mismatch parameters and the drawn sizes."""
-    def stack(units):
-        # A series stack of equal units averages their threshold draws.
-        return math.sqrt(sum((SIGMA_VTH_NFET / math.sqrt(w * l)) ** 2 for w, l in units)) / len(units)
+    def stack(units, sigma=SIGMA_VTH_NFET):
+        # An array of equal units, in series or in parallel, averages their threshold draws.
+        return math.sqrt(sum((sigma / math.sqrt(w * l)) ** 2 for w, l in units)) / len(units)
 
     nmos = math.hypot(stack(devices(text, r"xm0[a-z]+ ")), stack(devices(text, r"xm1[a-z]+ ")))
-    (wp0, lp0), = devices(text, r"xmp0 ")
-    (wp1, lp1), = devices(text, r"xmp1 ")
-    pmos = math.hypot(SIGMA_VTH_PFET / math.sqrt(wp0 * lp0), SIGMA_VTH_PFET / math.sqrt(wp1 * lp1))
+    pmos = math.hypot(stack(devices(text, r"xmp0[a-z]* "), SIGMA_VTH_PFET),
+                      stack(devices(text, r"xmp1[a-z]* "), SIGMA_VTH_PFET))
     units0 = len(re.findall(r"^xq0[a-z]+ ", text, re.M))
     units1 = len(re.findall(r"^xq1[a-z]* ", text, re.M))
     pnp = SIGMA_IS_PNP * math.sqrt(1 / units0 + 1 / units1)
@@ -350,11 +354,15 @@ def offset(text, source, sign, sigmas):
         lines = [re.sub(r"^(xm1[a-z]+ \S+) vg ", r"\1 vgoff ", line) for line in lines]
         extra = [f"voffn vgoff vg {value:.6e}"]
     elif source == "pmos":
-        lines = [re.sub(r"^(xmp1 \S+) vbpc ", r"\1 vbpcoff ", line) for line in lines]
+        lines = [re.sub(r"^(xmp1[a-z]* \S+) vbpc ", r"\1 vbpcoff ", line) for line in lines]
         extra = [f"voffp vbpcoff vbpc {-value:.6e}"]
     elif source == "pnp":
+        # The kit's mm_is scales IS and XTI alike, so the step on VEB grows with ln(T/Tnom)
+        # and is mostly a tilt. A step in IS alone misses most of it.
         lines = [re.sub(r"^(xq1 \S+ \S+) e1 ", r"\1 e1off ", line) for line in lines]
-        extra = [f"boffq e1 e1off v = 8.617333e-5 * (temper + 273.15) * ln(1 + {value:.6e})"]
+        thermal = "8.617333e-5 * (temper + 273.15)"
+        extra = [f"boffq e1 e1off v = {thermal} * ({PNP_NF} * ln(1 + {value:.6e}) + "
+                 f"{PNP_XTI} * {value:.6e} * ln((temper + 273.15) / {PNP_TNOM}))"]
     else:
         # The +sigma step goes into R1 and the -sigma step into R0, so no resistor is negative.
         branch, node = ("1", "e1") if sign > 0 else ("0", "e0")
@@ -369,6 +377,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", choices=["step1", "sign", "segment", "loop", "broken", "heads", "single"])
     parser.add_argument("--out", default="doc/runs")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -434,20 +443,33 @@ def main(argv=None):
         i27, drift, cold, hot = ends(*temperature_curve(text))
         lines = ["# one sigma of one core pair at a time, cell as drawn, schematic, tt, 3.3 V",
                  "# sigma from the kit: nfet 8.2 mV um and pfet 12 mV um over sqrt(W L), a stack of n "
-                 "units averaging their draws; pnp IS 0.216% a unit; res_high_po head 6.3% over sqrt(w) "
+                 "units averaging their draws; pnp mm_is 0.216% a unit on IS and on XTI (5), bf mismatch left out; "
+                 "res_high_po head 6.3% over sqrt(w) "
                  "(no TC), body 2.06% over sqrt(w l) (body TC); pairs add in quadrature",
-                 "# nmos and pmos are gate offsets on m1 and mp1, pnp a PTAT step of VT ln(1 + sigma) on q1, "
+                 "# nmos and pmos are gate offsets on m1 and mp1, pnp a step of VT (NF ln(1 + sigma) + "
+                 "XTI sigma ln(T/303.15 K)) on q1, "
                  "head and body a resistor in r1 (+) or r0 (-)",
                  "# source sigma sign core_ua_27C box_drift_ppm shift_ppm end_-40C_pct end_125C_pct",
                  f"none 0 0 {i27 * 1e6:.4f} {drift:.0f} 0 {cold * 100:+.2f} {hot * 100:+.2f}"]
         units = {"nmos": (1e3, "mV"), "pmos": (1e3, "mV"), "pnp": (1e2, "%"), "head": (1, "ohm"),
                  "body": (1, "ohm")}
-        for source, sigma in sigmas.items():
+        cases = [(source, sign) for source in sigmas for sign in (1, -1)]
+        with ThreadPoolExecutor(args.jobs) as pool:
+            curves = pool.map(lambda case: temperature_curve(offset(text, case[0], case[1], sigmas)), cases)
+            results = [ends(*curve) for curve in curves]
+        tilts = {}
+        for (source, sign), moved in zip(cases, results):
             scale, unit = units[source]
-            for sign in (1, -1):
-                moved = ends(*temperature_curve(offset(text, source, sign, sigmas)))
-                lines.append(f"{source} {sigma * scale:.4g}{unit} {sign:+d} {moved[0] * 1e6:.4f} {moved[1]:.0f} "
-                             f"{moved[1] - drift:+.0f} {moved[2] * 100:+.2f} {moved[3] * 100:+.2f}")
+            lines.append(f"{source} {sigmas[source] * scale:.4g}{unit} {sign:+d} {moved[0] * 1e6:.4f} "
+                         f"{moved[1]:.0f} {moved[1] - drift:+.0f} {moved[2] * 100:+.2f} {moved[3] * 100:+.2f}")
+            tilts[source] = tilts.get(source, 0) + sign * (moved[3] - moved[2]) / 2 / 165 * 1e6
+
+        # Half the change of the end-to-end tilt between +sigma and -sigma, so the nominal bow drops out.
+        lines.append("# tilt per sigma in ppm/C, (hot end - cold end) / 165 C, and the sum in quadrature")
+        for source, tilt in tilts.items():
+            lines.append(f"tilt {source} {abs(tilt):.0f}")
+        lines.append(f"tilt quadrature {math.sqrt(sum(tilt ** 2 for tilt in tilts.values())):.0f}")
+        lines.append(f"dominant {max(tilts, key=lambda source: abs(tilts[source]))}")
     else:
         lines = ["# loop cut at vg, whole reference cell with eight trim units, schematic",
                  "# each crossing is vg_V:branch_uA:kind; stable and unstable follow the slope of the",
