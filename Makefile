@@ -2,10 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 RUNS ?= build/runs
+JOBS ?= 3
 APT_TOOLS = ngspice patch
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
-	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-corners trim-corners gen clean
+	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-area ref-mismatch \
+	ref-corners trim-corners gen clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -86,8 +88,19 @@ headroom: setup
 schmitt-trip: setup
 	$(PYTHON) -m tempo.ringruns schmitt --runs $(RUNS)
 
-ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single: setup
+ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads: setup
 	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
+
+ref-single: setup
+	$(PYTHON) -m tempo.refdesign single --jobs $(JOBS)
+
+ref-area: setup
+	$(PYTHON) -m tempo.refarea --jobs $(JOBS)
+
+# The drawn core is stale while its sizes change, so the samples run on the schematic.
+ref-mismatch: setup
+	grep -v '^layout = "build/gds' signoff/jolt_tempo.toml > build/schematic.toml
+	$(PYTHON) -m tempo.refmismatch build/schematic.toml --samples 200 --jobs $(JOBS)
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \

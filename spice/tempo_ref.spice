@@ -1,12 +1,24 @@
 .subckt tempo_ref vdd vss vbp vbc
 
 * CORE BRANCH 0
-xmp0 p0 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2: more area slows the loop past the start-up limit
+xmp0a p0 vbpc mp0s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W20 L20 units, 2 wide by 2 long (W/L 1, 1600 um2): the mirror's ratio error sets most of the drift spread
+xmp0b p0 vbpc mp0s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp0c mp0s1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp0d mp0s1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpc0 vbpc vbc p0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L of 8 um: the 2 um pfet bin shows strong impact ionisation at ff
 xmnc0 vbpc vnc m0d vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the supply step off m0
-xm0a m0d vg m0s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ W/L 8.3/60, strong inversion gave the least curvature
-xm0b m0s1 vg m0s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
-xm0c m0s2 vg s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0a m0d vg m0s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ W8.3 L20 units, 2 wide by 6 long (W/L 8.3/60, strong inversion gave the least curvature), 1992 um2
+xm0b m0d vg m0s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0c m0s1 vg m0s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0d m0s1 vg m0s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0e m0s2 vg m0s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0f m0s2 vg m0s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0g m0s3 vg m0s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0h m0s3 vg m0s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0i m0s4 vg m0s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0j m0s4 vg m0s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0k m0s5 vg s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
+xm0l m0s5 vg s0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.407 as=2.407 pd=17.18 ps=17.18
 xr0a s0 r0n1 vss sky130_fd_pr__res_high_po w=1.41 l=19.04 $ sixteen long segments, mostly body (TC1 0.514e-3): the body-rich side of dR
 xr0b r0n1 r0n2 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
 xr0c r0n2 r0n3 vss sky130_fd_pr__res_high_po w=1.41 l=19.04
@@ -33,12 +45,24 @@ xq0g vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq0h vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * CORE BRANCH 1
-xmp1 p1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp1a p1 vbpc mp1s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same array as mp0
+xmp1b p1 vbpc mp1s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp1c mp1s1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp1d mp1s1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpc1 vg vbc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmnc1 vg vnc m1d vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1a m1d vg m1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844 $ M = 12.632/8.3 sets 1 uA with dR
-xm1b m1s1 vg m1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844
-xm1c m1s2 vg s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.632 l=20 ad=3.663 as=3.663 pd=25.844 ps=25.844
+xm1a m1d vg m1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701 $ array of m0's shape, M = 12.561/8.3 sets 1 uA with dR
+xm1b m1d vg m1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1c m1s1 vg m1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1d m1s1 vg m1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1e m1s2 vg m1s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1f m1s2 vg m1s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1g m1s3 vg m1s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1h m1s3 vg m1s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1i m1s4 vg m1s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1j m1s4 vg m1s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1k m1s5 vg s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
+xm1l m1s5 vg s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12.561 l=20 ad=3.643 as=3.643 pd=25.701 ps=25.701
 xr1a s1 r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=0.50 $ 200 short segments, 56% head (no TC): dR = 184 heads less 36.8 kOhm of body, so its TC is near -5000 ppm/C and cancels the pair's bow and tilt at every corner
 xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
 xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
@@ -242,7 +266,8 @@ xr1gr r1n199 e1 vss sky130_fd_pr__res_high_po w=1.41 l=0.50
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * REPLICA
-xmp2 p2 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of mp0, keeps trim and ring gates off the core loop
+xmp2a p2 vbpc mp2s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two of mp0's units in series, half its current in the same bin, keeps trim and ring gates off the core loop
+xmp2b mp2s1 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpc2 nrep vbc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnda nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica diode, four W4 L20 units
 xmndb nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
