@@ -177,8 +177,50 @@ the kick once vg reaches its working level, so the core does not overshoot. A la
 was tried first and left the zero state as a valid DC solution once it let go. A kick into vbpc
 was used next and was slow at 3.0 V (see the design failures).
 
-The core devices were cut from the 1600 µm² of the mismatch budget to 400 µm² (MP0, MP1) and
-about 500 and 820 µm² (M0, M1), and the trim and rail-feed gates were moved onto vbp, which a
-replica branch (MP2, MND, MNS1) makes outside the loop. The loop's error gain multiplies the
-time constant of vbpc, and with the full areas the core took about 150 µs to settle after a
-10 µs ramp in a scratch run of an earlier cut, which was not kept. The smaller areas put the mismatch budget at risk, which the mismatch run judges.
+The trim and rail-feed gates sit on vbp, which a replica branch (MP2, MND, MNS1) makes outside
+the loop. The loop's error gain multiplies the time constant of vbpc, so the core's device area
+slows the start-up.
+
+Matching
+--------
+
+The single-source runs (make ref-single, doc/runs/ref_single.txt) move one pair by one σ of the
+kit's mismatch at a time. On the core with 400 µm² PMOS and about 500 and 760 µm² NMOS devices
+the PMOS mirror dominated with 230 ppm/°C of tilt for each σ, against 61 for the NMOS pair, 37
+for the pnp and 28 and 13 for the resistor heads and bodies. A ratio error between the branches
+is multiplied by the whole drop across R0 (about 75 mV), not only by ΔR, so the mirror needs more
+area than the NMOS pair. Note that the kit scales the pnp's XTI with the same draw as its IS,
+which makes the pnp's share mostly a tilt.
+
+The pairs are now arrays of L20 units that keep each device's W/L and bin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Array (wide by long)
+     - Area (µm²)
+   * - MP0, MP1
+     - W20 L20
+     - 2 by 2
+     - 1600 each
+   * - M0
+     - W8.3 L20
+     - 2 by 6
+     - 1992
+   * - M1
+     - W12.561 L20
+     - 2 by 6
+     - 3015
+   * - MP2
+     - W20 L20
+     - 1 by 2
+     - 800
+
+On the schematic this gives 11.4, 73.7 and 25.1 ppm/°C at tt, slow and fast, and the 30 tt
+samples span 10.5 to 287.7 ppm/°C (make ref-area, attempt a1 of doc/runs/ref_area.txt).
+MP0 and MP1 at 3600 µm² (attempt a2) brought the worst sample to 217.1 ppm/°C, but the core
+then had not started 120 µs after a 10 µs ramp at tt and 125 °C, where a1 had reached half its
+current (schematic refstart runs), so a1 was kept. Neither meets the start-up limit yet. The
+200-sample record is doc/runs/ref_mismatch.txt (make ref-mismatch).
