@@ -93,13 +93,24 @@ def schematic_config(folder):
 
 
 def bench_rows(config, corners, samples, out, jobs):
-    """Rows of values.csv from one signoff sim of the ref bench, as (row, where, value)."""
+    """Rows of values.csv from one signoff sim of the ref bench, as (row, where, value).
+
+    signoff sim exits with 1 when a row is missed. That is a result here, so it is let through
+    when every row line says met or missed and nothing else failed.
+    """
     command = ["signoff", "sim", str(config), "ref", "--corner", corners, "--samples", str(samples),
                "-j", str(jobs), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    Path(f"{out}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    log = result.stdout + result.stderr
+    Path(f"{out}.log").write_text(log)
+    rows = [line for line in log.splitlines() if line.startswith("row ")]
+    judged = rows and all(", met " in line or ", missed " in line for line in rows)
+    if result.returncode != 0 and not (result.returncode == 1 and judged and any(", missed " in line for line in rows)):
         raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}, see {out}.log")
+    return read_rows(out)
+
+
+def read_rows(out):
     path = out / "spec" / "values.csv"
     if not path.is_file():
         raise RuntimeError(f"signoff sim wrote no {path}")
