@@ -223,4 +223,6 @@ samples span 10.5 to 287.7 ppm/°C (make ref-area, attempt a1 of doc/runs/ref_ar
 MP0 and MP1 at 3600 µm² (attempt a2) brought the worst sample to 217.1 ppm/°C, but the core
 then had not started 120 µs after a 10 µs ramp at tt and 125 °C, where a1 had reached half its
 current (schematic refstart runs), so a1 was kept. Neither meets the start-up limit yet. The
-200-sample record is doc/runs/ref_mismatch.txt (make ref-mismatch).
+200 tt samples of the final core span 7.5 to 433.7 ppm/°C, with 10 above 300 and a σ of 84
+ppm/°C (make ref-mismatch, doc/runs/ref_mismatch.txt), so the 30-sample row holds with little
+margin.
