@@ -77,7 +77,7 @@ First review
        brackets 250 kHz with adjacent codes, and fails beyond code 0 or 63.
      - tests/test_trim.py: power laws 0.8 and 1.2 started at −25% and +30% expect the nearest
        code, a target beyond code 63 or 0 must fail. One case is a listed miss, see below.
-       The clock bench prints code 31 at typical, 45 at slow and 21 at fast.
+       The clock bench prints code 31 at typical, 56 at slow and 16 at fast.
    * - R8
      - trim_range sat exactly on its limit.
      - medium
@@ -180,13 +180,21 @@ Third review
      - The reference tilt of V3 was the larger share. The ring's own share was measured with the
        reference current held, and four input-size variants were run. The drawn ring was kept.
      - ``make ring-held`` (doc/runs/ring_held.txt), first on the old reference and again on the
-       new one. freq_temperature at every corner, see the README.
+       new one at the present trim codes. The ring's own share is now +1.24/−2.00% at slow and
+       −1.51/+2.19% at fast (−40/125 °C), the reference's +0.64/−0.46% and +0.18/+0.53%.
+       freq_temperature at every corner, see the README, and at the range crossings
+       (doc/runs/crossings.txt).
    * - V5
      - The 30 tt mismatch samples spanned 163 to 678 ppm/°C with 9 above 300, and a 1 mV offset
        on M1 moved the drift by about 100 ppm/°C.
      - high
-     - V5_FIX
-     - V5_COVER
+     - Single-source runs found the PMOS mirror dominant (231 ppm/°C of tilt for each σ). Arrays
+       of four and nine times the mirror area met the 30-sample row but put ref_startup at 108 to
+       more than 120 µs, so the small devices stay and the row stays open in signoff/pending.
+     - ``make ref-single`` (doc/runs/ref_single.txt), ``make ref-area`` (doc/runs/ref_area.txt)
+       and ``make ref-mismatch`` (doc/runs/ref_mismatch.txt, 200 tt samples of the drawn core).
+       The start-up was rechecked at every corner for the kept sizes (ref_startup, see the
+       README).
    * - V6
      - The headroom operating point at slow, 3.0 V, −40 °C had not been run.
      - medium
@@ -209,6 +217,26 @@ Third review
      - Comments now give the measured trip points and edges.
      - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.7% and 33.7% at typical, 62 to 69%
        and 33 to 35% over the corners, edges of 45 to 63 ns.
+
+Range crossings
+---------------
+
+``make crossings`` (doc/runs/crossings.txt) runs every bench once, outside CI, at the crossings
+that the ranges allow and the sign-off corners leave out: ss with high passives at 5.0 V and
+−40 °C, ff with low passives at 3.0 V and 125 °C, ss with low passives and ff with high passives.
+tempo_ref is extracted from its layout there, the other cells are schematic. Every block works
+at every crossing. Two results are worth noting:
+
+- ref_drift reads 159 ppm/°C with ff devices and high passives, where the transistor and the
+  resistor corner add their tilts (doc/reference.rst, drift by cause). It is listed in
+  signoff/pending.
+- supply_step reads 4.95% with ss devices and high passives at −40 °C, the same figure as the
+  slow corner of the sign-off run, against 0.98% on the schematic. The extracted wiring slows the
+  core's recovery after the step, so this row has little margin.
+- freq_temperature reads −4.72% at 125 °C with ss devices and high passives at 5.0 V, against
+  the 5% limit.
+- clock_typical and the stretch rows are also printed at the crossings, where they do not apply,
+  because the specification sets them at the typical corner only.
 
 Listed misses
 -------------

@@ -122,7 +122,7 @@ Head-rich dR and mismatch
 
 Headroom at slow, 3.0 V, −40 °C
    Symptom: the running circuit shows VDS − VDsat below the architecture's 50 mV in the ring's
-   rail-feed cascode (about −0.22 V), the vnc generator's cascode MPNC (−0.20 V), the vbc
+   rail-feed cascode (about −0.23 V), the vnc generator's cascode MPNC (−0.20 V), the vbc
    generator's cascode MNSC2 (−0.17 V) and MPN (+0.05 V) (``make headroom``).
    Cause: at this corner the pfet threshold is about 1.2 V, and vring sits at 2.67 V under a 3.0 V
    supply, which leaves 0.33 V for the feed device and its cascode.

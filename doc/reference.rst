@@ -10,8 +10,9 @@ joined at vg, the PMOS mirror forces equal branch currents, and the loop sets
 
    I = (dVGS - dVBE) / dR,   dVGS = VGS0 - VGS1,   dVBE = VEB1 - VEB0,   dR = R1 - R0
 
-Every figure below comes from the schematic (spice/tempo_ref.spice with the kit's models) and
-names the make target that writes it into doc/runs/. The temperature runs load the core with
+Every figure below comes from the schematic (spice/tempo_ref.spice with the kit's models) unless
+it says drawn core, which means tempo_ref extracted from build/gds/tempo_ref.gds, and names the
+make target that writes it into doc/runs/. The temperature runs load the core with
 eight trim units on vbp and vbc and sweep outwards from 27 °C; the box drift is
 (Imax - Imin) / (I(27 °C) x 165 °C).
 
@@ -187,7 +188,7 @@ segment length levelled at typical and M1 retuned to 1 µA each time:
      - 63
      - 33
 
-We kept 200 and 16 segments, with M1 of 12.632 µm. This is the third recorded attempt on
+We kept 200 and 16 segments, with M1 of 12.632 µm, later drawn as 0.51 and 19.165 µm segments and 12.63 µm (see the design failures). This is the third recorded attempt on
 ref_drift, after the sign sweep and the segment length. Its cost is mismatch, because a small dR
 made of two large resistors takes the mismatch of every head (see the mismatch section).
 
@@ -257,6 +258,74 @@ the zero state, and reads the current 100 µs after release. Every one of the 12
 on the working state, and the benches now start at the run's own supply. On the previous cell
 the same held-state runs stayed at 33.6 µA (slow, 5.0 V, −40 °C) and at zero (ff devices,
 nominal passives, 3.0 V, 125 °C), so the method does find those states where they exist.
+
+Start-up
+--------
+
+The start-up is non-latching. The node kick is pulled up by sixteen W=0.42 L=20 PMOS in series
+with their gates on vss, which pass 54 to 364 nA at the three corners (``make ref-loop``)
+whether or not the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
+through the small diode MSD. While kick is high, MKGA and MKGB push 0.72 to 1.0 µA into vg at
+3.0 V (2.5 µA at fast, 5.0 V), MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc
+up. M0 then pulls vbpc down, MPS finds current in the p side, and MKG is off 0.2 to 0.4 µs after
+MKS starts to conduct, because the inverter that drives kickb has a single L=20 pull-up.
+
+The sense sits on the p side on purpose. An earlier sense (MKS on vg, over its own pnp) read the
+vg that MKG itself drives, so the kick let go before vbpc had moved and before the replica had
+charged nrep. The core then sat at 5 to 10% of its current with vbc near the supply and MP0 and MP1
+in triode, and refstart read 79.6 µs at slow, 125 °C (see the design failures). Near its working
+point the loop settles with a time constant of 8 to 10 µs at the slow corner, so the start-up can
+only shorten the time to get there. A stronger injection into vg overshoots at −40 °C, and a
+weaker one lets go too early at 125 °C, and the sizes above balance the two.
+
+The trim and rail-feed gates sit on vbp, which a replica branch (MP2, MND, MNS1) makes outside
+the loop. The loop's error gain multiplies the time constant of vbpc, so the core's device area
+slows the start-up.
+
+Matching
+--------
+
+The single-source runs (``make ref-single``, doc/runs/ref_single.txt) move one pair by one σ of
+the kit's mismatch at a time. The PMOS mirror dominates with 231 ppm/°C of tilt for each σ,
+against 61 for the NMOS pair, 37 for the pnp and 28 and 13 for the resistor heads and bodies,
+244 in quadrature. A ratio error between the branches is multiplied by the whole drop across R0
+(about 75 mV), not only by dR, which is the price of the head-rich dR. Note that the kit scales
+the pnp's XTI with the same draw as its IS, which makes the pnp's share mostly a tilt.
+
+``make ref-area`` (doc/runs/ref_area.txt, run on the cell of commit 1487c06) redraws the pairs as
+arrays of L20 units that keep every W/L and bin, with M1 retuned each time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - MP0, MP1
+     - M0 / M1
+     - Drift tt / slow / fast (ppm/°C)
+     - 30 tt samples (ppm/°C)
+   * - as drawn
+     - 400 µm²
+     - 498 / 758 µm²
+     - 11 / 66 / 33
+     - 8.8 to 870, 11 above 300
+   * - a1
+     - 2 × 2 units, 1600 µm²
+     - 2 × 6 units, 1992 / 3015 µm²
+     - 11 / 74 / 25
+     - 10.5 to 287.7
+   * - a2
+     - 3 × 3 units, 3600 µm²
+     - as a1
+     - 24 / 91 / 19
+     - 14.1 to 217.1
+
+Both arrays meet ref_drift_mismatch, but the larger mirror multiplies the capacitance on vbpc
+and slows the loop. In schematic refstart runs (10 µs ramp, 125 °C) a1 read 120 µs or more at
+tt and slow and 108 µs at fast, and a2 had not started 120 µs after the ramp at tt. A scratch
+copy with MP0 and MP1 alone at 1600 µm² (M1 not retuned, not kept) read 77.8 µs at slow and
+still left three of 30 samples above 300. We kept the small devices, which meet ref_startup and startup, and leave
+ref_drift_mismatch open until the start-up is redesigned for the larger core. ``make
+ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core: REFMM.
 
 Start-up
 --------

@@ -104,16 +104,15 @@ RUN_TIMES
 signoff/pending lists every open row and every part not built yet, and `make check` prints it.
 In short:
 
-- ref_drift is missed at typical (164 ppm/°C) and slow, and is not measured at fast. The NMOS
-  pair leaves a bow of about 2.7%, and the resistor corners move dR by about 14%. See
-  doc/reference.rst.
-- freq_temperature is missed at slow, −40 °C, and at fast, 125 °C, mostly through the
-  reference drift.
-- ref_drift_mismatch is missed. The core devices are smaller than the mismatch budget asks, to
-  keep the start-up fast.
-- The core has a second stable state at 5 V that no start-up from zero reaches. Benches that
-  start from an operating point start at 3.0 V. The ref bench prints no figure from a sweep that
-  lands on that state, so ref_line at slow and ref_drift at fast are not measured.
-- The real-number model, its bench and model_agreement, the drawn core, its analog
-  configuration, the layout and model faults and the datasheet are not built yet.
+- ref_drift_mismatch is missed. The head-rich dR that closed ref_drift at every corner makes the
+  PMOS mirror's ratio error the main term, and the larger arrays that meet the row slow the
+  start-up past ref_startup. See doc/reference.rst.
+- At the range crossings outside the sign-off corners, ref_drift reads 159 ppm/°C with ff
+  devices and high passives. supply_step at slow and freq_temperature at ss, 5.0 V, 125 °C are
+  met with little margin (doc/design_review.rst).
+- Four bias and feed devices sit below the architecture's 50 mV of headroom at slow, 3.0 V,
+  −40 °C (doc/failures.rst).
+- At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
+- The real-number model, its bench and model_agreement, the model fault and the datasheet are
+  not built yet.
 - One search test of R7 is a listed miss (see doc/design_review.rst).
