@@ -149,9 +149,10 @@ Third review
        longer crosses above its working point. The benches start at the run's own supply, the
        ref and core benches fail when any point lies above 2 µA, and the design runs raise an
        error on such a landing.
-     - ``make ref-broken`` (doc/runs/ref_broken.txt): 48 sweeps of the loop cut at vg (tt, slow,
-       fast, ss with low passives, ff with high and with nominal passives, 3.0 and 5.0 V, −40
-       and 125 °C, both directions), one stable crossing each, at the working point.
+     - ``make ref-broken`` (doc/runs/ref_broken.txt): 48 sweeps of the loop cut at vg with the
+       start-up held off (tt, slow, fast, ss with low passives, ff with high and with nominal
+       passives, 3.0 and 5.0 V, −40 and 125 °C, both directions), one crossing above 20 nA each,
+       stable, at the working point.
        ``make ref-loop`` (doc/runs/ref_loop.txt): plain operating points of the cell at 3.0 and
        5.0 V and of the whole circuit at 5.0 V, and operating points held on the old upper state
        and on the zero state, all on the working state. ref_upper_state left signoff/pending.

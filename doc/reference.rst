@@ -229,26 +229,21 @@ high resistors reaches 150 ppm/°C at 3.3 V.
 Loop margin
 -----------
 
-The loop is cut at vg with the rest of the cell in place, vg is swept in 50 mV steps from 0 V
-to the supply and back, and the current that the cell pushes into vg is recorded (``make
-ref-broken``, doc/runs/ref_broken.txt). This is done at 3.0 and 5.0 V, −40 and 125 °C, for tt,
-slow, fast, ss with low passives, ff with high passives and ff with nominal passives. All 48
-sweeps cross zero with a falling slope only once, at the working point near 1 µA, and none
-crosses above it up to vg at the supply, so the 20 to 35 µA state of the previous cell is gone.
-We read this as the drop across the 75 kΩ or so that now sits in series with each branch, which
-grows faster than the pair's dVGS once the current leaves the working point.
+The loop is cut at vg with the rest of the cell in place and the start-up held off (kick at
+vss), vg is swept in 50 mV steps from 0 V to the supply and back, and the current that the cell
+pushes into vg is recorded (``make ref-broken``, doc/runs/ref_broken.txt). This is done at 3.0
+and 5.0 V, −40 and 125 °C, for tt, slow, fast, ss with low passives, ff with high passives and ff
+with nominal passives. Points where the branch carries less than 20 nA belong to the zero state
+that the start-up leaves, and are counted and left out of the crossing search (21 to 37 of the
+61 or 101 points, the low end of each sweep). In all 48 sweeps the loop crosses zero once above
+that, with a falling slope, at the working point near 1 µA, and nowhere above it up to vg at the
+supply, so the 20 to 35 µA state of the previous cell is gone. We read this as the drop across
+the 75 kΩ or so that now sits in series with each branch, which grows faster than the pair's
+dVGS once the current leaves the working point.
 
-The downward sweeps keep the kick released until vg is low. Two of them (slow and ff with
-nominal passives, 3.0 V, 125 °C) show the unstable crossing near 0.18 µA that a self-biased loop
-has between zero and its working point, just above the point where the kick turns back on.
-
-The upward sweeps are less clean. With vg forced and the kick released, the cut cell's cascode
-bias can rest at zero current, and the DC sweep lands there at isolated points. Those points are
-counted in the record and left out of the crossing search, and where they flank the working
-point the interpolated crossing moves by up to 0.12 V. Below the working point the gaps also
-produce one spurious unstable crossing (ss with low passives, 5.0 V, −40 °C), which a 10 mV
-sweep of the same case (a scratch run, not kept) does not show. The closed cell has no such state, as the held-state runs
-below show, and the start-up itself is judged by the refstart and startup transients.
+With the start-up live, the cut cell's DC sweep jumps between the kick's and the cascode bias's
+own solutions at some points, which gives spurious crossings below 0.1 µA, so the start-up is
+judged by the closed-cell runs below and by the refstart and startup transients instead.
 
 ``make ref-loop`` (doc/runs/ref_loop.txt) gives the closed loop's I dR and dVBE at each corner,
 and plain operating points of the cell at 3.0 and 5.0 V and of the whole circuit at 5.0 V, every
