@@ -320,7 +320,8 @@ tt and slow and 108 µs at fast, and a2 had not started 120 µs after the ramp a
 copy with MP0 and MP1 alone at 1600 µm² (M1 not retuned, not kept) read 77.8 µs at slow and
 still left three of 30 samples above 300. We kept the small devices, which meet ref_startup and startup, and leave
 ref_drift_mismatch open until the start-up is redesigned for the larger core. ``make
-ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core: REFMM.
+ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4 to 863 ppm/°C with a mean of 207 and a σ
+of 156, and 49 of them lie above 300.
 
 Start-up
 --------

@@ -104,8 +104,10 @@ def bench_rows(config, corners, samples, out, jobs):
     log = result.stdout + result.stderr
     Path(f"{out}.log").write_text(log)
     rows = [line for line in log.splitlines() if line.startswith("row ")]
-    judged = rows and all(", met " in line or ", missed " in line for line in rows)
-    if result.returncode != 0 and not (result.returncode == 1 and judged and any(", missed " in line for line in rows)):
+    verdict = re.compile(r", (met|missed)\b")
+    judged = rows and all(verdict.search(line) for line in rows)
+    missed = any(verdict.search(line).group(1) == "missed" for line in rows) if judged else False
+    if result.returncode != 0 and not (result.returncode == 1 and judged and missed):
         raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}, see {out}.log")
     return read_rows(out)
 
