@@ -211,7 +211,9 @@ Third review
        holds tempo_ref with its next stage's gates as load (benches/refload.sp).
      - ``make ring-alone`` before and after the change gave equal figures to the last digit at
        the three corners (commit 9c4fdc4). The trimmed clock run at tt went from 74 to 13 s, one
-       transient from 33 to 4.1 s, and one ref sample to about 13 s. CI time, see the README.
+       transient from 33 to 4.1 s, and one ref sample to about 13 s. With the head-rich dR and
+       the extracted core the 67 µs trim run takes 10.1 s of CPU on an idle machine and 11 to
+       12 s inside CI, so the 10 s target is listed in signoff/pending. CI took 11.9 minutes.
    * - V8
      - tempo_schmitt claimed trip points near 58% and 41% of vring and a trigger edge of a few ns.
      - low

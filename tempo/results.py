@@ -17,8 +17,8 @@ NETLIST = {"schematic": "schematic", "layout": "extracted core"}
 def drawn_core(values_path):
     """True when the run that wrote values_path simulated tempo_ref extracted from its layout.
 
-    signoff labels the rows of a mixed netlist as schematic, so the run's own copy of the
-    tempo_ref netlist decides.
+    signoff labels the rows of a mixed netlist as schematic or configured, so the run's own
+    copy of the tempo_ref netlist decides.
     """
     netlist = Path(values_path).parent.parent / "netlists" / "tempo_ref.spice"
     return netlist.is_file() and "extracted" in netlist.read_text().splitlines()[0]
@@ -49,7 +49,7 @@ def read_values(paths):
         drawn = drawn_core(path)
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                if drawn and record["netlist"] == "schematic":
+                if drawn and record["netlist"] in ("schematic", "configured"):
                     record["netlist"] = "layout"
                 rows.setdefault(record["row"], []).append(record)
     return rows
