@@ -213,7 +213,7 @@ Third review
        the three corners (commit 9c4fdc4). The trimmed clock run at tt went from 74 to 13 s, one
        transient from 33 to 4.1 s, and one ref sample to about 13 s. With the head-rich dR and
        the extracted core the 67 µs trim run takes 10.1 s of CPU on an idle machine and 11 to
-       12 s inside CI, so the 10 s target is listed in signoff/pending. CI took 11.9 minutes.
+       12 s inside CI, so the 10 s target is listed in signoff/pending. CI took 11.6 minutes.
    * - V8
      - tempo_schmitt claimed trip points near 58% and 41% of vring and a trigger edge of a few ns.
      - low

@@ -95,9 +95,9 @@ the extracted core on an otherwise idle machine and 11 to 12 s inside the CI run
 target of 10 s. The same run with the schematic core takes 7.2 to 7.5 s. Most of the cost is the
 200 resistor segments of R1 and the extracted wiring. One mismatch sample of the ref bench takes
 about 13 s of CPU with the schematic core and about 55 s with the extracted core, where every DC
-point falls back to true gmin stepping. The first CI run of this state (.ci/run on a clean clone,
-8 cores, empty HOME) took 11.9 minutes, 9.2 of them in the spec check of the models
-configuration, against a target of 30 minutes.
+point falls back to true gmin stepping. The CI run of this state (.ci/run on a clean clone, 8 cores,
+empty HOME) took 11.6 minutes, 9.5 of them in the spec check of the models configuration and
+2.8 in the drawn core's configuration, against a target of 30 minutes.
 
 ## Layout of the project
 
