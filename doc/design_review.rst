@@ -24,8 +24,8 @@ First review
      - high
      - The stages and the Schmitt stage run from vring, a shunt rail fed by 120 cascoded units
        of 25 nA, and each delay is C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
-     - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.17%
-       at typical, −0.29% at slow and −0.29% at fast, with vring at 2.53, 2.68 and 2.34 V.
+     - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.22%
+       at typical, −0.29% at slow and −0.31% at fast, with vring at 2.54, 2.69 and 2.34 V.
        ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
        The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.4 to
        2.7 V at slow and 2.3 to 2.5 V at fast, and the free-running vring lies in that window at
@@ -218,8 +218,8 @@ Third review
      - tempo_schmitt claimed trip points near 58% and 41% of vring and a trigger edge of a few ns.
      - low
      - Comments now give the measured trip points and edges.
-     - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.7% and 33.7% at typical, 62 to 69%
-       and 33 to 35% over the corners, edges of 45 to 63 ns.
+     - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.8% and 34.3% at typical, 62 to 69%
+       and 33 to 35% over the corners, edges of 43 to 68 ns.
 
 Range crossings
 ---------------

@@ -21,7 +21,7 @@ xnkeep trigger held nkeep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 
 xnkeepstarve nkeep nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INVERTERS ON VRING
-* Minimum devices. The trigger node's edge takes 45 to 63 ns (10 to 90%) over the corners, and these
+* Minimum devices. The trigger node's edge takes 43 to 68 ns (10 to 90%) over the corners, and these
 * inverters conduct through it, which costs little at 250 kHz.
 xpheld held trigger vring vring sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnheld held trigger vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

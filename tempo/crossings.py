@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tempo import records
+
 CONFIG = "signoff/records/crossings.toml"
 CORNERS = ["slow_5v", "fast_3v", "ss_passives_low", "ff_passives_high"]
 BENCHES = ["ref", "trim", "refstart", "clock", "tempco", "startup", "supplystep"]
@@ -51,11 +53,7 @@ def main(argv=None):
     body = []
     for (corner, bench, _), lines in zip(jobs, results):
         body += [f"## {corner} {bench}"] + lines
-    text = "\n".join(head + body) + "\n"
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    sys.stdout.write(text)
+    records.write(args.out, head + body)
     return 1 if any("signoff sim failed" in line for lines in results for line in lines) else 0
 
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from tempo import spice
+from tempo import records, spice
 from tempo.corners import ROOT, leaf_netlist, load_corners, model_header
 
 CELLS = {"tempo_ref": "xref", "tempo_trim": "xtrim", "tempo_ring": "xring",
@@ -135,11 +135,7 @@ def main(argv=None):
     ]
     tail = [f"# worst conducting device (id above 1 nA): {worst[1]} {worst[2]}, "
             f"VDS - VDsat = {worst[0] * 1000:.0f} mV"] if worst else []
-    text = "\n".join(head + rows + tail) + "\n"
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    sys.stdout.write(text)
+    records.write(args.out, head + rows + tail)
     return 0
 
 

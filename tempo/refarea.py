@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tempo import refdesign
+from tempo import records, refdesign
 from tempo.corners import ROOT
 
 CONFIG = ROOT / "signoff" / "jolt_tempo.toml"
@@ -181,7 +181,7 @@ def main(argv=None):
         (folder / "samples.txt").write_text("\n".join(f"{value:.2f}" for value in samples) + "\n")
     head = [line for line in lines if line.startswith("#")]
     body = sorted(line for line in lines if not line.startswith("#"))
-    out.write_text("\n".join(head + body) + "\n")
+    records.write(out, head + body, echo=False)
     return 0
 
 

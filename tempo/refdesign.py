@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tempo import spice
+from tempo import bench, records, spice
 from tempo.corners import ROOT, leaf_netlist, load_corners, model_header
 
 CELL = ROOT / "spice" / "tempo_ref.spice"
@@ -183,31 +183,30 @@ def sign_sweep(pairs):
     return rows
 
 
-def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3, startup=True):
+def broken_loop(corner, temp, vdd, text=None, downward=False, step=1e-3):
     """Current that the cell pushes into vg when vg is forced, swept over 0 V to the supply.
 
-    The whole cell is kept, with its cascodes, bias and start-up, and eight trim units load vbp
-    and vbc. Without the start-up, kick is held at vss, so the kick stays released.
+    The whole cell is kept, with its cascodes and bias, and eight trim units load vbp and vbc.
+    kick is held at vss, so the start-up stays released and the sweep sees the core loop alone.
     """
     text = (text or cell_text()).replace(".subckt tempo_ref vdd vss vbp vbc",
                                          ".subckt tempo_ref vdd vss vbp vbc vg", 1)
-    if not startup:
-        text = text.replace(".ends tempo_ref", "vkickoff kick vss 0\n.ends tempo_ref")
+    text = text.replace(".ends tempo_ref", "vkickoff kick vss 0\n.ends tempo_ref")
     settings = loop_corner(corner)
     sweep = f"dc vcut {vdd} 0 {-step}" if downward else f"dc vcut 0 {vdd} {step}"
     deck = (f"reference loop cut at vg\n{model_header(settings, temp, vdd)}{text}\n"
             f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc vg tempo_ref\n{unit_load()}vcut vg 0 0\n"
             f".control\nset num_threads=1\noption temp={temp}\n"
-            f"save vcut#branch {CORE_PROBE} v(xref.kickb)\n{sweep}\n"
-            f"let error = vcut#branch\nlet core = abs({CORE_PROBE})\nlet released = v(xref.kickb)\n"
-            f"wrdata cut.dat error core released\n.endc\n.end\n")
+            f"save vcut#branch {CORE_PROBE}\n{sweep}\n"
+            f"let error = vcut#branch\nlet core = abs({CORE_PROBE})\n"
+            f"wrdata cut.dat error core\n.endc\n.end\n")
     table = simulate(deck)["cut.dat"]
-    if table.shape[1] != 6 or table.shape[0] < vdd / step:
+    if table.shape[1] != 4 or table.shape[0] < vdd / step:
         raise spice.SimulationError(f"loop cut at {corner}, {vdd:g} V, {temp:g} C: "
                                     f"{table.shape[0]} points of {table.shape[1] // 2} vectors")
     if downward:
         table = table[::-1]
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5] > vdd / 2
+    return table[:, 0], table[:, 1], table[:, 3]
 
 
 def segment_variant(text, length):
@@ -281,25 +280,17 @@ def core_ops(corner, vdd, temps, state=None, text=None):
 
 def whole_circuit_op(corner, temp, vdd, code=32):
     """Branch current, supply current and vring of the whole circuit from a plain operating point."""
-    pins = [f"vdd vdd 0 {vdd}"]
-    for bit in range(6):
-        pins.append(f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k")
     probe = CORE_PROBE.replace("xref", "xdut.xref")
     deck = (f"whole circuit operating point\n{model_header(loop_corner(corner), temp, vdd)}{leaf_netlist()}"
-            f"{TOP.read_text()}\n" + "\n".join(pins) + "\ncload clk 0 100f\n"
-            f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk jolt_tempo\n"
+            f"{TOP.read_text()}\n{bench.pins(code, vdd)}"
             f".control\nset num_threads=1\noption temp={temp}\nop\n"
-            f"let core = abs({probe})\nlet supply = -vdd#branch\n"
+            f"let core = abs({probe})\nlet supply = -vsupply#branch\n"
             f"wrdata op.dat core supply v(xdut.vring)\n.endc\n.end\n")
     return simulate(deck)["op.dat"][0][1::2]
 
 
-def crossings(gate, error, current, released):
-    """Zero crossings of the loop error as (vg, branch current, kind).
-
-    kind is stable or unstable from the slope, or switch where the start-up kick turns on or
-    off between the two points, since the error there jumps instead of crossing.
-    """
+def crossings(gate, error, current):
+    """Zero crossings of the loop error as (vg, branch current, stable or unstable)."""
     found = []
     for k in np.flatnonzero(np.sign(error[1:]) != np.sign(error[:-1])):
         if error[k] == 0 and k > 0:
@@ -307,10 +298,7 @@ def crossings(gate, error, current, released):
         fraction = error[k] / (error[k] - error[k + 1])
         where = gate[k] + fraction * (gate[k + 1] - gate[k])
         current_there = current[k] + fraction * (current[k + 1] - current[k])
-        if released[k] != released[k + 1]:
-            kind = "switch"
-        else:
-            kind = "stable" if error[k + 1] < error[k] else "unstable"
+        kind = "stable" if error[k + 1] < error[k] else "unstable"
         found.append((where, current_there, kind))
     return found
 
@@ -587,15 +575,15 @@ def main(argv=None):
                  f"# points with the branch below {ZERO_BIAS * 1e9:.0f} nA belong to the zero state, which the",
                  "# start-up leaves; they are counted and left out of the crossing search",
                  "# corner vdd_V temp_C sweep points_at_zero crossings"]
-        jobs = [(broken_loop, (corner, temp, vdd, None, downward, LOOP_STEP, False))
+        jobs = [(broken_loop, (corner, temp, vdd, None, downward, LOOP_STEP))
                 for corner in LOOP_PROCESSES for vdd in LOOP_SUPPLIES for temp in (-40, 125)
                 for downward in (False, True)]
         results = run_parallel(jobs, args.workers)
         extra = 0
-        for (_, job), (gate, error, current, released) in zip(jobs, results):
-            corner, temp, vdd, _, downward, _, _ = job
+        for (_, job), (gate, error, current) in zip(jobs, results):
+            corner, temp, vdd, _, downward, _ = job
             zero = current < ZERO_BIAS
-            found = crossings(gate[~zero], error[~zero], current[~zero], released[~zero])
+            found = crossings(gate[~zero], error[~zero], current[~zero])
             stable = [item for item in found if item[2] == "stable"]
             extra += max(len(stable) - 1, 0)
             text = " ".join(f"{gate:.3f}:{value * 1e6:.3f}:{kind}" for gate, value, kind in found)
@@ -603,9 +591,7 @@ def main(argv=None):
         lines.append(f"# {len(jobs)} sweeps, {extra} stable crossings besides the working one")
         status = 1 if extra else 0
     lines.insert(0, f"# generated by python3 -m tempo.refdesign {args.run} (make ref-{args.run})")
-    text = "\n".join(lines) + "\n"
-    (out / f"ref_{args.run}.txt").write_text(text)
-    sys.stdout.write(text)
+    records.write(out / f"ref_{args.run}.txt", lines)
     return status
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tempo import records
 from tempo.corners import ROOT
 from tempo.refarea import LIMIT, bench_rows, read_rows
 
@@ -54,10 +55,7 @@ def main(argv=None):
              f"worst {figures['worst'].replace(' ', '_')} {figures['max']:.2f}",
              "# sample drift_ppm"]
     lines += [f"{where.replace(' ', '_')} {value:.2f}" for where, value in samples]
-    text = "\n".join(lines) + "\n"
-    out = ROOT / args.out
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    records.write(ROOT / args.out, lines, echo=False)
     sys.stdout.write("\n".join(lines[:10]) + "\n")
     return 0
 

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tempo import spice
+from tempo import records, spice
 from tempo.corners import ROOT
 from tempo.run import assemble
 
@@ -112,11 +112,7 @@ def main(argv=None):
             period = [results[(name, corner, temp)]["period_us"] for temp in TEMPERATURES]
             cold, hot = shares(period)
             lines.append(f"ring_{name} {corner} {cold:+.2f} {hot:+.2f}")
-    text = "\n".join(lines) + "\n"
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    sys.stdout.write(text)
+    records.write(args.out, lines)
     return 0
 
 
