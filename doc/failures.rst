@@ -165,6 +165,12 @@ Nodesets do not hold a state
    Fix: the held-state runs hold the nodes with .ic, find the operating point with them held,
    and read the current 100 µs after release.
 
+$ROOT in an included deck
+   Symptom: ``make ring-vring`` stopped with "Cannot read environmental variable ROOT".
+   Cause: the ring decks now include a shared setup deck, and the design runs expanded $ROOT only
+   in the top deck, so ngspice looked for it in the environment.
+   Fix: tempo.spice runs ngspice with ROOT set to the project's root.
+
 A vector named i
    Symptom: a control block read a wrong current.
    Cause: a vector named i clashes with the current function i().
@@ -185,6 +191,24 @@ Rail-feed devices written drain to vdd
    Cause: a slip in the typed-out netlist. The model is symmetric, so the simulation was not
    affected, but the netlist misread as drawn.
    Fix: spice/gen_ring.py now types out the ring, with the source on vdd.
+
+Sign-off runs
+-------------
+
+Start-up fault invisible to the drawn core
+   Symptom: the fault run of the models configuration failed, because no ref_startup item went
+   from pass to fail with the start-up fault applied (the first CI run of the drawn core).
+   Cause: the patch moved MKS's gate in the schematic only, while every row of that
+   configuration simulates tempo_ref extracted from the GDS, which the patch did not touch.
+   Fix: the patch changes the layout script's size table as well, and the fault rebuilds the GDS
+   (build = "make gds") before its runs.
+
+Row lines without a netlist word
+   Symptom: ``make ref-mismatch`` stopped after all 200 samples had run.
+   Cause: its wrapper let signoff's exit code 1 through only when every row line read "met on"
+   or "missed on", and rows on a configured netlist print "met:" and "missed:".
+   Fix: the wrapper matches the verdict word on its own, and the record was written from the
+   same run with --read.
 
 Layout
 ------

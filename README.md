@@ -91,13 +91,18 @@ Each recorded run writes doc/runs/NAME.txt with the command that made it on its 
 ## Run times
 
 One whole-circuit transient, the 67 µs trim run at code 32 at typical, takes 10.1 s of CPU with
-the extracted core on an otherwise idle machine and 11 to 12 s inside the CI run, against a
-target of 10 s. The same run with the schematic core takes 7.2 to 7.5 s. Most of the cost is the
-200 resistor segments of R1 and the extracted wiring. One mismatch sample of the ref bench takes
-about 13 s of CPU with the schematic core and about 55 s with the extracted core, where every DC
-point falls back to true gmin stepping. The CI run of this state (.ci/run on a clean clone, 8 cores,
-empty HOME) took 11.6 minutes, 9.5 of them in the spec check of the models configuration and
-2.8 in the drawn core's configuration, against a target of 30 minutes.
+the extracted core on an otherwise idle machine (`signoff sim signoff/jolt_tempo.toml clock
+--corner tt`) and 11 to 12 s inside the CI run, against a target of 10 s. The same run with the
+schematic core takes 7.2 to 7.5 s (the same command on a copy of the configuration without its
+layout key). Most of the cost is the 200 resistor segments of R1 and the extracted wiring. One
+mismatch sample of the ref bench takes about 13 s of CPU with the schematic core (`signoff sim`
+of the ref bench at tt, schematic) and about 55 s with the extracted core (`make ref-mismatch`),
+where every DC point falls back to true gmin stepping.
+
+The CI run of commit d0ce2ae (.ci/run on a clean clone, 8 cores, empty HOME), which made the
+results table, took 11.6 minutes, 9.5 of them in the spec check of the models configuration and
+2.8 in the drawn core's configuration, against a target of 30 minutes. The later commits change
+design-run scripts, records and documents only.
 
 ## Layout of the project
 
