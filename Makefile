@@ -3,11 +3,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 3
-APT_TOOLS = ngspice patch
+APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
-	ref-corners trim-corners gen clean
+	ref-corners trim-corners model-sweeps model-spread gen clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -100,6 +100,12 @@ ref-area: setup
 
 ref-mismatch: setup gds
 	$(PYTHON) -m tempo.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)
+
+model-sweeps: setup gds
+	$(PYTHON) -m tempo.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
+
+model-spread: setup gds
+	$(PYTHON) -m tempo.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \

@@ -1,0 +1,111 @@
+Real-number model
+=================
+
+The model (``model/jolt_tempo.sv``) gives the clock period of jolt-tempo against temperature,
+supply and trim code. It is a SystemVerilog module with real inputs that Icarus runs
+(``iverilog -g2012``), and its clock toggles at half the period that the equations give.
+The parameters are block figures fitted per corner and per supply, read from a text file of
+``key supply j k value`` lines when the simulation starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - vdd
+     - real input
+     - supply in volts, within the fitted supplies
+   * - temp
+     - real input
+     - junction temperature in °C
+   * - trim
+     - logic [5:0]
+     - trim code, trim[5] is the MSB
+   * - clk
+     - output
+     - the clock, one period of the equations below per cycle
+
+Equations
+---------
+
+We follow the signal path of the circuit.
+
+- Reference. The core sets I = (ΔVGS − ΔVBE)/ΔR. Its small curvature over temperature is a
+  cubic in (T − 27 °C)/100 °C, fitted to a temperature sweep of tempo_ref with tempo_trim at
+  code 32, where I is half the mirror output as in the ref bench.
+- Trim mirror. With equal units iout = I·(48 + code)/40. The model uses the current that each
+  bit adds on its own, measured at code 0 and at each bit alone, and scales the sum so that code
+  32 gives exactly 2·I. A bit that is too weak or too strong shows in the trim table.
+- Ring. Each stage slews its load C with the starving current until the next stage's input
+  device carries that current, VGSn on the way up and VSGp on the way down, so
+  T = 5·C·(VGSn + VSGp)/iout. The charge C·(VGSn + VSGp) is fitted as a polynomial, cubic in the
+  mirror ratio iout/I and quadratic in temperature, to ring runs with the reference held. The
+  ratio enters because the ring's rail droops when iout comes near the rail feed (3·I), which
+  stretches the period by up to 10% at the top codes.
+- Supply. Between two fitted supplies the period is interpolated linearly. The model stops
+  with an error outside them.
+
+Block runs
+----------
+
+The model bench (``benches/model.py``, bench ``model``) makes the block runs at the run's corner
+through the same models and cells as every other bench, with tempo_ref extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Conditions
+     - Figure
+   * - reference
+     - tempo_ref, tempo_trim, and a ring bias diode on iout
+     - code 32, −40 to 125 °C in eight steps, at 3.3 V and the run's supply
+     - I(T)
+   * - mirror
+     - the same deck
+     - codes 0, 1, 2, 4, 8, 16 and 32 at 27 °C
+     - the unit of each bit
+   * - ring
+     - tempo_ring loaded by tempo_schmitt, on held bias with the feed at I(T), ibias set
+     - codes 0, 16, 32, 48 and 63 at −40, 0, 27, 60, 95 and 125 °C at the run's supply, and at
+       27 °C at 3.3 V
+     - period, and vring for the record
+
+The bench then trims the model at 3.3 V and 27 °C with the project's trim search, runs it in
+Icarus at the run's supply and temperature, simulates the whole circuit at the same code, and
+prints period_err_pct. The model is trimmed in place of the transistors to save four whole-circuit
+transients a run. It picks the same codes as the clock bench at the three corners (31, 56 and 16).
+When 250 kHz lies beyond the trim range, the bench compares at the end code nearer to it and
+prints trim_saturated = 1. The clock benches fail in that case.
+
+The bench also prints freq_dev_pct, the model's worst frequency deviation from 27 °C over its
+1 °C sweep at the run's supply. The project's row model_freq_temperature holds it to the ±5% of
+freq_temperature. A reference whose temperature curve has moved, as with R0 and R1 exchanged,
+fails that row while the model still agrees with the transistors.
+
+Accuracy
+--------
+
+In the first runs of the bench (``signoff sim signoff/jolt_tempo.toml model`` at slow and fast,
+extracted core, and at tt on the schematic) the model agreed with the whole circuit within
+0.21% at every corner and at −40, 27 and 125 °C. The reference fit leaves at most 82 ppm and the
+ring fit at most 0.31% of residual. The README's results table gives the figures of the last CI
+run.
+
+The model leaves out start-up, duty cycle, swing, supply current and jitter, which only the
+transistors give.
+
+Records
+-------
+
+``make model-sweeps`` fits the model at 3.0, 3.3 and 5.0 V at each corner and writes the 1 °C
+sweeps at those supplies, the trim table with its steps, and seven checks against the whole
+circuit per corner (doc/runs/model_sweeps.txt with model_sweep.csv, model_trim.csv and
+model_points.csv). ``make model-spread`` fits one model per mismatch sample at tt and 3.3 V and
+records the trimmed frequency's deviation over temperature for 200 samples, with five samples
+checked against the whole circuit (doc/runs/model_spread.txt). The reference and trim runs
+of a sample hold their cells in the whole circuit's order and so draw that sample's mismatch.
+The ring runs draw their own, so a sample's model combines that sample's reference and mirror
+with another draw of the ring.
