@@ -86,8 +86,12 @@ First review
    * - R9
      - The dR fault was aimed at model_agreement, which cannot see it.
      - medium
-     - The fault fails ref_drift and comes with the model.
-     - Not built yet. It stands in signoff/pending with the model.
+     - The fault fails ref_drift and comes with the model. A second entry of the same patch fails
+       model_freq_temperature, the model's worst deviation over its 1 °C sweep.
+     - Fault entries dr_swap_drift and dr_swap_model (tests/faults/dr_swap.patch). With the patch,
+       ``signoff sim`` on a patched copy read ref_drift at 1861 to 1980 ppm/°C and
+       model_freq_temperature at −8.3% (tt), 7.9% (slow) and 14.2% (fast), while model_agreement
+       stayed within 0.19%.
    * - R10
      - M0 cannot be a single device inside the kit's 20 µm bin.
      - low

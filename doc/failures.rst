@@ -192,6 +192,31 @@ Rail-feed devices written drain to vdd
    affected, but the netlist misread as drawn.
    Fix: spice/gen_ring.py now types out the ring, with the source on vdd.
 
+Model
+-----
+
+Ring trip voltages from the DC point
+   Symptom: in a scratch run, the ring block's DC operating point gave VGSn and VSGp that moved
+   by only 8 mV from 1 to 3 µA, and held vring at 2.40 V.
+   Cause: at the DC point every stage conducts through both input devices, and VGSn + VSGp at
+   the starving current (about 3.2 V) is more than vring. The stages are then starved by the
+   rail, not by their bias.
+   Fix: the model fits the switching charge C·(VGSn + VSGp) to ring transients, against the
+   mirror ratio and temperature.
+
+Model fault stopped at slow
+   Symptom: with R0 and R1 exchanged, the model bench stopped at slow with "250 kHz lies beyond
+   code 63", and a bench that stops does not count as a caught fault.
+   Cause: the exchanged core gives 0.66 µA at slow, too little for any code.
+   Fix: the model bench compares the model and the circuit at the end code nearer to 250 kHz and
+   prints trim_saturated = 1. The fault then reads 7.9% on model_freq_temperature at slow.
+
+Strings in case statements
+   Symptom: vvp printed "operand width mismatch" errors while reading the parameter file, and the
+   model's bench ran its sweep when asked for the codes.
+   Cause: Icarus 13 cannot compare string variables in a case statement.
+   Fix: if and else if chains compare the strings.
+
 Sign-off runs
 -------------
 
