@@ -25,7 +25,9 @@ supply on g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po, and dra
 
 The reference core, tempo_ref, is drawn (layout/tempo_ref.py, plot in doc/tempo_ref_layout.png)
 and every row of the models configuration simulates its extracted netlist, with the other three
-cells on the schematic. The real-number model and the datasheet come next.
+cells on the schematic. A real-number SystemVerilog model of the period against temperature,
+supply and trim code (model/jolt_tempo.sv, described in doc/model.rst) takes its parameters from
+block runs at each corner and runs the long sweeps and the trim tables.
 
 ![tempo_ref layout](doc/tempo_ref_layout.png)
 
@@ -67,7 +69,7 @@ On a fresh machine, from the project's root:
     make sim      # the whole circuit at typical: trims, then prints frequency, code and supply current
     make check    # pytest, the drawn core's GDS, signoff run on each configuration in signoff/, then the pending list
 
-Both install what they use (ngspice and patch from Debian if missing, and requirements.txt from
+Both install what they use (ngspice, patch and iverilog from Debian if missing, and requirements.txt from
 PyPI). `signoff` is a required tool that the project does not provide. Its verdict is the last
 line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. The layout script and its plot run on $(PYTHON_EXE), a
@@ -84,6 +86,8 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
 | `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
 | `ref-corners`, `trim-corners` | those benches at the three corners |
+| `model-sweeps` | the model's 1 °C sweeps at 3.0, 3.3 and 5.0 V and its trim table at every corner, with checks against the whole circuit |
+| `model-spread` | the model's temperature deviation after trim over 200 mismatch samples at typical, five of them checked against the whole circuit |
 | `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
 
 Each recorded run writes doc/runs/NAME.txt with the command that made it on its first line.
@@ -109,12 +113,13 @@ design-run scripts, records and documents only.
 | Path | Holds |
 |---|---|
 | spice/ | one subcircuit a file, and jolt_tempo.spice, the top |
-| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep) |
+| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep, model) |
+| model/ | jolt_tempo.sv, the real-number model, and jolt_tempo_tb.sv, the testbench that measures its period |
 | layout/ | tempo_ref.py, the klayout.db script of the drawn core, and plot.py |
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
-| signoff/ | jolt_tempo.toml and tempo_ref.toml with their locked limits, records/crossings.toml and the pending list |
-| doc/ | design_review.rst, reference.rst, failures.rst and doc/runs/ |
+| signoff/ | jolt_tempo.toml and tempo_ref.toml with their locked limits, the records configurations (crossings.toml, model.toml) and the pending list |
+| doc/ | design_review.rst, reference.rst, model.rst, failures.rst and doc/runs/ |
 
 ## Open items
 
@@ -130,6 +135,5 @@ In short:
 - Four bias and feed devices sit below the architecture's 50 mV of headroom at slow, 3.0 V,
   −40 °C (doc/failures.rst).
 - At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
-- The real-number model, its bench and model_agreement, the model fault and the datasheet are
-  not built yet.
+- The datasheet is not written yet.
 - One search test of R7 is a listed miss (see doc/design_review.rst).
