@@ -1,0 +1,3 @@
+* tempo_ref, schematic
+.subckt tempo_ref vdd vss vbp vbc
+.ends
