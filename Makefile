@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
-	ref-corners trim-corners gen clean
+	ref-corners trim-corners gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -106,6 +106,36 @@ ref-corners trim-corners: setup
 	  signoff sim signoff/jolt_tempo.toml $(subst -corners,,$@) --corner $$corner \
 	    --out $(RUNS)/$(subst -corners,,$@)_$$corner || exit 1; \
 	done
+
+# The datasheet's table is read from the last runs of `make signoff` and `make signoff-schematic`.
+# The schematic configuration has no pending rows of its own, so its verdict is FAIL whenever a
+# row is missed there, and only a run that wrote no report.json stops the target.
+DATASHEET_RUN ?= the runs in build/signoff, tabled at commit $(shell git rev-parse --short HEAD)
+
+signoff-schematic: setup gds
+	grep -v '^layout = "build/gds' signoff/jolt_tempo.toml > build/schematic.toml
+	signoff run build/schematic.toml -j $(JOBS) || test -f build/signoff/schematic/report.json
+
+datasheet: setup
+	$(PYTHON) -m tempo.datasheet --run "$(DATASHEET_RUN)" --write doc/datasheet.rst
+
+freq-supply: setup gds
+	$(PYTHON) -m tempo.sheetruns supply --jobs $(JOBS)
+	$(PYTHON) -m tempo.plots freq_supply
+
+startup-wave: setup gds
+	$(PYTHON) -m tempo.sheetruns startup
+	$(PYTHON) -m tempo.plots startup
+
+ref-temp: setup gds
+	$(PYTHON) -m tempo.sheetruns ref --jobs $(JOBS)
+	$(PYTHON) -m tempo.plots ref_temp
+
+plots: setup
+	$(PYTHON) -m tempo.plots transistors
+
+model-plots: setup
+	$(PYTHON) -m tempo.plots model
 
 clean:
 	rm -rf build
