@@ -15,6 +15,8 @@ CONFIG = "signoff/jolt_tempo.toml"
 CORNERS = ("tt", "slow", "fast")
 SUPPLIES = (3.0, 3.5, 4.0, 4.5, 5.0)
 WAVE_POINTS = 301
+# Each sweep stops half a step past its end, because ngspice drops the last point when the
+# accumulated steps overshoot it by rounding.
 HOT_STEP = 3.5  # 28 steps from 27 to 125 C
 COLD_STEP = 3.35  # 20 steps from 27 to -40 C
 NETLIST = "tempo_ref extracted from its layout, tempo_trim, tempo_ring and tempo_schmitt schematic"
@@ -193,9 +195,9 @@ def sweep_deck(corner, cells):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"dc temp 27 125 {HOT_STEP:g}",
+        f"dc temp 27 {125 + HOT_STEP / 2:g} {HOT_STEP:g}",
         "wrdata hot.txt i(vsense)",
-        f"dc temp 27 -40 {-COLD_STEP:g}",
+        f"dc temp 27 {-40 - COLD_STEP / 2:g} {-COLD_STEP:g}",
         "wrdata cold.txt i(vsense)",
         ".endc",
         ".end",
