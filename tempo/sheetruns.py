@@ -71,6 +71,9 @@ def signoff_sim(bench_name, corners, at, out, jobs, read=False):
                                   f"see {log_path}") from None
         points[where.strip()] = figures
 
+    strangers = [where for where in points if where.split()[0] not in corners]
+    if strangers:
+        raise RecordError(f"{log_path} holds points at corners not asked for: {', '.join(strangers)}")
     expected = len(corners) * int(np.prod([len(values) for values in at.values()]))
     if len(points) != expected:
         raise RecordError(f"{' '.join(command)} printed figures at {len(points)} of {expected} "
