@@ -95,12 +95,20 @@ def read_report(path):
 
 
 def core_netlist(folder):
-    """'extracted' or 'schematic', from the run's own copy of the tempo_ref netlist."""
-    path = Path(folder) / "netlists" / "tempo_ref.spice"
-    if not path.is_file():
-        raise DatasheetError(f"missing {path}, so the run's core netlist is unknown")
-    lines = path.read_text().splitlines()
-    return "extracted" if lines and "extracted" in lines[0] else "schematic"
+    """'extracted' or 'schematic', from the run's own copy of the tempo_ref netlist.
+
+    signoff keeps a cell's schematic as CELL.schematic.spice and a configured or extracted
+    netlist as CELL.spice, whose title line says how it was made.
+    """
+    netlists = Path(folder) / "netlists"
+    configured, schematic = netlists / "tempo_ref.spice", netlists / "tempo_ref.schematic.spice"
+    if configured.is_file():
+        lines = configured.read_text().splitlines()
+        return "extracted" if lines and "extracted" in lines[0] else "configured"
+    if schematic.is_file():
+        return "schematic"
+    raise DatasheetError(f"missing {configured} and {schematic.name}, so the run's core netlist "
+                         "is unknown")
 
 
 def load_run(tag, folder, specs, netlist):
@@ -255,6 +263,12 @@ def status_text(spec, result, run, schematic_result, pending, notes):
     return words
 
 
+def sample_cells(result, tag):
+    samples = result["samples"]
+    return [f"{number(samples['mean'])} {tag}", f"{number(samples['sigma'])} {tag}",
+            cell(result["worst"][1], tag, result["worst"][0], True)]
+
+
 def row_cells(spec, runs, pending, corners, notes):
     name = spec["name"]
     signed = runs["C"] if name in CORE_ROWS else runs["E"]
@@ -289,10 +303,12 @@ def row_cells(spec, runs, pending, corners, notes):
     typ = DASH if result["typ"] is None else number(result["typ"]) + f" {tag}"
     if result["typ_rule"] == "tt worst":
         typ += " †"
-    samples = result["samples"]
-    mismatch = [DASH] * 3 if samples is None else [
-        f"{number(samples['mean'])} {tag}", f"{number(samples['sigma'])} {tag}",
-        cell(result["worst"][1], tag, result["worst"][0])]
+    mismatch = [DASH] * 3
+    if result["samples"]:
+        mismatch = sample_cells(result, tag)
+        if schematic and schematic["samples"]:
+            mismatch = [f"{signed}; {plain}" for signed, plain in
+                        zip(mismatch, sample_cells(schematic, "S"))]
     return [name, spec.get("about", ""), limit_text(spec),
             f"{number(result['min'])} {tag}", typ, f"{number(result['max'])} {tag}",
             *schematic_cells,
@@ -307,9 +323,9 @@ COLUMNS = ["Row", "Condition", "Limit", "Min", "Typ", "Max", "Schematic, tt",
            "Mismatch sigma", "Mismatch worst", "Status"]
 WIDTHS = [10, 14, 7, 5, 5, 5, 8, 9, 8, 9, 5, 5, 9, 9]
 COMMANDS = {
-    "E": "signoff run signoff/jolt_tempo.toml -j 3",
-    "S": "signoff run build/schematic.toml -j 3",
-    "C": "signoff run signoff/tempo_ref.toml -j 1",
+    "E": "signoff run signoff/jolt_tempo.toml",
+    "S": "signoff run build/schematic.toml",
+    "C": "signoff run signoff/tempo_ref.toml",
 }
 NETLISTS = {
     "E": "tempo_ref extracted from its layout, tempo_trim, tempo_ring and tempo_schmitt schematic",
@@ -350,7 +366,7 @@ def generate(runs, pending, label, specs=None, corners=None):
         "Every figure is the transistors' after trim. Min and Max run over every corner and "
         "condition of the signed-off run (E, or C for ref_drift_core). Typ is the value at the "
         "typical corner, 3.3 V and 27 °C, and for a row with mismatch samples the mean of the "
-        "samples. † marks a row that is not run at 3.3 V and 27 °C, where Typ is the value "
+        "samples. The mismatch columns give the signed-off run first and then the schematic run. † marks a row that is not run at 3.3 V and 27 °C, where Typ is the value "
         "with the least margin at the typical corner. Each worst value is the one with the "
         "least margin to the limit, and the letter after each value names its run.", ""]
     lines += list_table([COLUMNS] + body, WIDTHS) + [""]

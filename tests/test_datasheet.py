@@ -86,7 +86,8 @@ def test_table_of_the_case_runs(cases, capsys):
     assert "−4.2 E (slow, 125 °C)" in freq and "−5.3 S (slow, 125 °C)" in freq
     assert "missed on the schematic" in freq
     mismatch = next(row for row in rows if row.startswith("ref_drift_mismatch\n"))
-    assert "166.7 E" in mismatch and "160.7 E" in mismatch and "missed, note 1" in mismatch
+    assert "166.7 E; 143.3 S" in mismatch and "160.7 E; 121 S" in mismatch
+    assert "350 E (sample 2); 280 S (sample 2)" in mismatch and "missed, note 1" in mismatch
     model = next(row for row in rows if row.startswith("model_agreement\n"))
     assert "not measured, pending, note 2" in model and " E" not in model
     assert "1. ref_drift_mismatch: missed; best figure" in out
@@ -120,7 +121,6 @@ def replace_line(path, old, new):
     ("extracted/spec/values.csv", "row,where,value", "row,place,value"),
     ("schematic/spec/values.csv", "freq_temperature,fast temp=125", "freq_temperature,fast temp=hot"),
     ("core/report.json", '"verdict"', '"outcome"'),
-    ("schematic/netlists/tempo_ref.spice", "* tempo_ref, schematic", "* tempo_ref, extracted by Magic"),
     ("pending", "missed; best figure: three test samples", ""),
 ])
 def test_garbled_input_fails(cases, capsys, change):
@@ -139,6 +139,17 @@ def test_missing_file_fails(cases, capsys, name):
     status, out, err = run_generator(cases, capsys)
     assert status == 1 and out == ""
     assert "missing" in err
+
+
+def test_runs_on_the_wrong_netlist_fail(cases, capsys):
+    shutil.copy(cases / "extracted" / "netlists" / "tempo_ref.spice", cases / "schematic" / "netlists")
+    status, _, err = run_generator(cases, capsys)
+    assert status == 1 and "simulated the extracted core, the schematic one expected" in err
+
+    (cases / "schematic" / "netlists" / "tempo_ref.spice").unlink()
+    (cases / "extracted" / "netlists" / "tempo_ref.spice").write_text("* tempo_ref\n")
+    status, _, err = run_generator(cases, capsys)
+    assert status == 1 and "simulated the configured core, the extracted one expected" in err
 
 
 def test_missing_row_fails_unless_pending(cases, capsys):

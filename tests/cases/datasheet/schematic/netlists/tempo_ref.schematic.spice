@@ -1,3 +1,3 @@
-* tempo_ref, schematic
+* tempo_ref
 .subckt tempo_ref vdd vss vbp vbc
 .ends
