@@ -25,7 +25,9 @@ supply on g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po, and dra
 
 The reference core, tempo_ref, is drawn (layout/tempo_ref.py, plot in doc/tempo_ref_layout.png)
 and every row of the models configuration simulates its extracted netlist, with the other three
-cells on the schematic. The real-number model and the datasheet come next.
+cells on the schematic. The real-number model comes next. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+the pins, the operating conditions, every row of the specification on the schematic and with the
+extracted core, and the transistor-level plots.
 
 ![tempo_ref layout](doc/tempo_ref_layout.png)
 
@@ -85,8 +87,12 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
 | `ref-corners`, `trim-corners` | those benches at the three corners |
 | `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
+| `signoff-schematic` | build/schematic.toml, the models configuration without its layout key, and its signoff run in build/signoff/schematic |
+| `datasheet` | the specification table of doc/datasheet.rst, from the last runs of `signoff` and `signoff-schematic` |
+| `freq-supply`, `startup-wave`, `ref-temp` | doc/runs/freq_supply.csv, startup_wave.csv with startup_clk.csv, and ref_temp.csv, each with its plot in doc/ |
+| `plots`, `model-plots` | the transistor plots again from their records, and the model's plots of frequency against temperature and the trim table |
 
-Each recorded run writes doc/runs/NAME.txt with the command that made it on its first line.
+Each recorded run writes doc/runs/NAME.txt or NAME.csv with the command that made it on its first line.
 
 ## Run times
 
@@ -114,7 +120,7 @@ design-run scripts, records and documents only.
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
 | signoff/ | jolt_tempo.toml and tempo_ref.toml with their locked limits, records/crossings.toml and the pending list |
-| doc/ | design_review.rst, reference.rst, failures.rst and doc/runs/ |
+| doc/ | datasheet.rst with its plots, design_review.rst, reference.rst, failures.rst and doc/runs/ |
 
 ## Open items
 
@@ -130,6 +136,6 @@ In short:
 - Four bias and feed devices sit below the architecture's 50 mV of headroom at slow, 3.0 V,
   −40 °C (doc/failures.rst).
 - At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
-- The real-number model, its bench and model_agreement, the model fault and the datasheet are
-  not built yet.
+- The real-number model, its bench and model_agreement, and the model fault are not built yet,
+  and the datasheet's model plots wait for them.
 - One search test of R7 is a listed miss (see doc/design_review.rst).
