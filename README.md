@@ -27,7 +27,9 @@ The reference core, tempo_ref, is drawn (layout/tempo_ref.py, plot in doc/tempo_
 and every row of the models configuration simulates its extracted netlist, with the other three
 cells on the schematic. A real-number SystemVerilog model of the period against temperature,
 supply and trim code (model/jolt_tempo.sv, described in doc/model.rst) takes its parameters from
-block runs at each corner and runs the long sweeps and the trim tables.
+block runs at each corner and runs the long sweeps and the trim tables. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row of
+the specification on the schematic and with the extracted core, and the plots.
 
 ![tempo_ref layout](doc/tempo_ref_layout.png)
 
@@ -89,8 +91,12 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `model-sweeps` | the model's 1 °C sweeps at 3.0, 3.3 and 5.0 V and its trim table at every corner, with checks against the whole circuit |
 | `model-spread` | the model's temperature deviation after trim over 200 mismatch samples at typical, five of them checked against the whole circuit |
 | `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
+| `signoff-schematic` | build/schematic.toml, the models configuration without its layout key, and its signoff run in build/signoff/schematic |
+| `datasheet` | the specification table of doc/datasheet.rst, from the last runs of `signoff` and `signoff-schematic` |
+| `freq-supply`, `startup-wave`, `ref-temp` | doc/runs/freq_supply.csv, startup_wave.csv with startup_clk.csv, and ref_temp.csv, each with its plot in doc/ |
+| `plots`, `model-plots` | the transistor plots again from their records, and the model's plots of frequency against temperature and the trim table |
 
-Each recorded run writes doc/runs/NAME.txt with the command that made it on its first line.
+Each recorded run writes doc/runs/NAME.txt or NAME.csv with the command that made it on its first line.
 
 ## Run times
 
@@ -119,7 +125,7 @@ design-run scripts, records and documents only.
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
 | signoff/ | jolt_tempo.toml and tempo_ref.toml with their locked limits, the records configurations (crossings.toml, model.toml) and the pending list |
-| doc/ | design_review.rst, reference.rst, model.rst, failures.rst and doc/runs/ |
+| doc/ | datasheet.rst with its plots, design_review.rst, reference.rst, model.rst, failures.rst and doc/runs/ |
 
 ## Open items
 
@@ -135,5 +141,4 @@ In short:
 - Four bias and feed devices sit below the architecture's 50 mV of headroom at slow, 3.0 V,
   −40 °C (doc/failures.rst).
 - At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
-- The datasheet is not written yet.
 - One search test of R7 is a listed miss (see doc/design_review.rst).
