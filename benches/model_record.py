@@ -70,10 +70,11 @@ def spread(setting, check=False):
     """The trimmed frequency's deviation over temperature from the model of one mismatch sample.
 
     The reference and trim runs hold their cells in the whole circuit's order, so they draw this
-    sample's mismatch. The ring run draws its own.
+    sample's mismatch. The ring runs draw their own, except in a check against the whole circuit.
     """
     vdd = bench.TRIM_VDD
-    supplies = model.characterise(setting, [vdd], {vdd: SPREAD_TEMPS}, setting.folder)
+    supplies = model.characterise(setting, [vdd], {vdd: SPREAD_TEMPS}, setting.folder,
+                                  own_draws=check)
     clock = model.Model(supplies, setting.folder / "model")
     code, _, saturated = clock.trim()
     figures = {"freq_dev_pct": model.frequency_deviation(clock.sweep(vdd, code)), "code": code,

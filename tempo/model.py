@@ -201,17 +201,22 @@ def reference_deck(setting, voltages):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(setting, points):
+def ring_deck(setting, points, own_draws=False):
     """tempo_ring with tempo_schmitt as its load, on held bias and a set ibias, one run a point.
 
     Each point is (index, supply, temp, hold, ibias), currents in amperes. The feed of the
     ring's rail copies the held bias, as it copies the reference in the whole circuit.
+    With own_draws, unpowered copies of tempo_ref and tempo_trim come first, so that the ring
+    draws the mismatch that it has in the whole circuit, at six times the run time.
     """
     first = points[0]
+    dummies = ["vdead dead 0 0", "xrefunpowered dead dead deadbp deadbc tempo_ref",
+               "xtrimunpowered dead dead deadbp deadbc dead dead dead dead dead dead deadout "
+               "tempo_trim"] if own_draws else []
     lines = [bench.preamble("jolt_tempo ring block on held bias", setting.header, setting.netlist,
                             first[1], top=False),
              f".param supply={first[1]:g} hold_ua=1 ibias_ua=2",
-             "vsupply vdd 0 {supply}", "vground vss 0 0",
+             "vsupply vdd 0 {supply}", "vground vss 0 0", *dummies,
              "xring vdd vss vbp vbc ibias osc vring nbias pbias tempo_ring",
              "xschmitt vdd vss vring nbias pbias osc clk tempo_schmitt",
              "iring vdd ibias {ibias_ua * 1u}",
@@ -246,10 +251,11 @@ def _ring_point(folder, index, vdd, ibias):
     return period, measure.average(time, vring, window[0], window[-1])
 
 
-def characterise(setting, voltages, ring_temps, folder, report=bench.report):
+def characterise(setting, voltages, ring_temps, folder, own_draws=False, report=bench.report):
     """Block runs at each supply and the model terms fitted to them.
 
-    ring_temps maps a supply to the temperatures of its ring runs.
+    ring_temps maps a supply to the temperatures of its ring runs. own_draws gives the ring runs
+    the whole circuit's mismatch draw (see ring_deck).
     """
     folder = Path(folder)
     voltages = sorted(set(round(vdd, 6) for vdd in voltages))
@@ -278,7 +284,7 @@ def characterise(setting, voltages, ring_temps, folder, report=bench.report):
             for code in RING_CODES:
                 ratio = supply.ratio(code)
                 points.append((len(points), supply.vdd, float(temp), hold, ratio * hold))
-    run = spice.run(ring_deck(setting, points), folder / "ring", "ring")
+    run = spice.run(ring_deck(setting, points, own_draws), folder / "ring", "ring")
     for index, vdd, temp, hold, ibias in points:
         period, vring = _ring_point(folder / "ring", index, vdd, ibias)
         supply = next(item for item in supplies if item.vdd == vdd)

@@ -196,7 +196,10 @@ def freq_temp(runs, out):
             axis.plot([row["temp_c"] for row in curve], [row["freq_khz"] for row in curve], style,
                       color=COLOURS[corner], linewidth=1,
                       label=f"{corner}, code {int(curve[0]['code'])}" if vdd == 3.3 else None)
+    codes = {row["corner"]: row["code"] for row in sweep}
     for corner, checks in by_corner(points).items():
+        # Checks at other codes belong to the trim table.
+        checks = [row for row in checks if row["code"] == codes.get(corner)]
         axis.plot([row["temp_c"] for row in checks], [row["transistor_khz"] for row in checks], "o",
                   color=COLOURS[corner], markersize=4, markerfacecolor="none")
     for bound in (0.95, 1.05):
@@ -216,18 +219,25 @@ def freq_temp(runs, out):
 
 def trim(runs, out):
     table = read_csv(model_record(runs / "model_trim.csv"), ["corner", "code", "freq_khz"])
+    points = read_csv(model_record(runs / "model_points.csv"),
+                      ["corner", "vdd", "temp_c", "code", "model_khz", "transistor_khz", "period_err_pct"])
     fig, (axis,) = figure()
     for corner, rows in by_corner(table).items():
         rows.sort(key=lambda row: row["code"])
         axis.plot([row["code"] for row in rows], [row["freq_khz"] for row in rows], ".-",
                   color=COLOURS[corner], linewidth=0.8, markersize=3, label=corner)
+    for corner, checks in by_corner(points, vdd=3.3, temp_c=27.0).items():
+        axis.plot([row["code"] for row in checks], [row["transistor_khz"] for row in checks], "o",
+                  color=COLOURS[corner], markersize=5, markerfacecolor="none")
+    axis.plot([], [], "ko", markerfacecolor="none", label="transistors")
     axis.axhline(TARGET_KHZ, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("clk frequency (kHz)")
     axis.set_title("Trim table at 3.3 V and 27 °C", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    finish(fig, "Real-number model. make model-plots, doc/runs/model_trim.csv", out / "trim.png")
+    finish(fig, "Line: real-number model (doc/runs/model_trim.csv). Circles: transistors "
+                "(doc/runs/model_points.csv). make model-plots", out / "trim.png")
 
 
 PLOTS = {"freq_supply": freq_supply, "startup": startup, "ref_temp": ref_temp,
