@@ -127,7 +127,8 @@ def spread(args):
     runs.mkdir(parents=True, exist_ok=True)
     command, printed = simulate("modelspread", "tt", runs / "spread", args.samples, args.jobs,
                                 args.read)
-    check_command, checked = simulate("modelcheck", "tt", runs / "check", args.checks, args.jobs,
+    # The checks run six times slower a sample, so each gets a core of its own.
+    check_command, checked = simulate("modelcheck", "tt", runs / "check", args.checks, args.checks,
                                       args.read)
     spread_samples = sample_figures(runs / "spread", "modelspread")
     check_samples = sample_figures(runs / "check", "modelcheck")
@@ -156,7 +157,7 @@ def spread(args):
              f"max_pct {deviations.max():.3f}",
              f"outside_5_pct {int((np.abs(deviations) > 5).sum())}",
              f"worst sample_{worst} {samples[worst]['freq_dev_pct']:.3f}",
-             "# failed runs"] + failed + printed + checked + [
+             "# failed runs"] + (failed or ["none"]) + ["# signoff sim summaries"] + printed + checked + [
              "# check sample, code, freq_dev_pct, model against whole circuit at -40, 27, 125 C (%)"]
     for number, values in sorted(check_samples.items()):
         if values:
