@@ -211,6 +211,15 @@ Model fault stopped at slow
    Fix: the model bench compares the model and the circuit at the end code nearer to 250 kHz and
    prints trim_saturated = 1. The fault then reads 7.9% on model_freq_temperature at slow.
 
+Model checks on another draw of the ring
+   Symptom: the first checks of mismatch samples against the whole circuit were off by up to
+   3.8% at −40 °C (sample 1), against 0.24% at the corners.
+   Cause: ngspice draws mismatch in the order in which devices are expanded. The ring block's
+   deck held the ring first, so its ring was another draw than the ring of the same seed in the
+   whole circuit, where tempo_ref and tempo_trim come first.
+   Fix: the ring runs of a checked sample hold unpowered copies of tempo_ref and tempo_trim
+   ahead of the ring. The checks then agree within 0.22%.
+
 Strings in case statements
    Symptom: vvp printed "operand width mismatch" errors while reading the parameter file, and the
    model's bench ran its sweep when asked for the codes.

@@ -41,8 +41,9 @@ We follow the signal path of the circuit.
   device carries that current, VGSn on the way up and VSGp on the way down, so
   T = 5·C·(VGSn + VSGp)/iout. The charge C·(VGSn + VSGp) is fitted as a polynomial, cubic in the
   mirror ratio iout/I and quadratic in temperature, to ring runs with the reference held. The
-  ratio enters because the ring's rail droops when iout comes near the rail feed (3·I), which
-  stretches the period by up to 10% at the top codes.
+  ratio enters because the ring's rail droops when iout comes near the rail feed (3·I). At tt
+  and 3.3 V the fitted charge at code 63 is 10% above that at code 32 at −40 °C and 21% above
+  it at 125 °C (``make model-sweeps``).
 - Supply. Between two fitted supplies the period is interpolated linearly. The model stops
   with an error outside them.
 
@@ -88,11 +89,11 @@ fails that row while the model still agrees with the transistors.
 Accuracy
 --------
 
-In the first runs of the bench (``signoff sim signoff/jolt_tempo.toml model`` at slow and fast,
-extracted core, and at tt on the schematic) the model agreed with the whole circuit within
-0.21% at every corner and at −40, 27 and 125 °C. The reference fit leaves at most 82 ppm and the
-ring fit at most 0.31% of residual. The README's results table gives the figures of the last CI
-run.
+In the signoff run of ``make check`` on commit 42f5084 (extracted core) the model agreed with
+the whole circuit within 0.21% at every corner and at −40, 27 and 125 °C, the worst being
+−0.206% at slow and 125 °C. The reference fit leaves at most 82 ppm and the ring fit at most
+0.31% of residual (ref_fit_ppm and ring_fit_pct in the same runs). The datasheet gives the
+schematic figures beside them.
 
 ``make model-sweeps`` (doc/runs/model_sweeps.txt, extracted core) checked the model against the
 whole circuit at 3.0 and 5.0 V at both temperature ends and at codes 0 and 63, seven points per
@@ -130,9 +131,19 @@ Records
 ``make model-sweeps`` fits the model at 3.0, 3.3 and 5.0 V at each corner and writes the 1 °C
 sweeps at those supplies, the trim table with its steps, and seven checks against the whole
 circuit per corner (doc/runs/model_sweeps.txt with model_sweep.csv, model_trim.csv and
-model_points.csv). ``make model-spread`` fits one model per mismatch sample at tt and 3.3 V and
-records the trimmed frequency's deviation over temperature for 200 samples, with five samples
-checked against the whole circuit (doc/runs/model_spread.txt). The reference and trim runs
-of a sample hold their cells in the whole circuit's order and so draw that sample's mismatch.
-The ring runs draw their own, so a sample's model combines that sample's reference and mirror
-with another draw of the ring.
+model_points.csv).
+
+``make model-spread`` fits one model per mismatch sample at tt and 3.3 V, with ring runs at
+−40, 27 and 125 °C, and records the trimmed frequency's worst deviation from 27 °C over the
+model's 1 °C sweep for 200 samples (doc/runs/model_spread.txt). The reference and trim runs of a
+sample hold their cells in the whole circuit's order, so they draw that sample's mismatch. The
+ring runs draw their own from the same distribution, which leaves the spread as it is, because
+the ring's mismatch is independent of the core's. Over the 200 samples the deviation has a mean
+of −0.04% and a sigma of 1.94%, and runs from −4.16 to 6.66%. One sample (103) lies outside ±5%.
+The trim codes run from 16 to 53.
+
+Five of the samples are checked against the whole circuit at −40, 27 and 125 °C. There the ring
+runs draw the whole circuit's mismatch as well, because unpowered copies of tempo_ref and
+tempo_trim come ahead of the ring in the deck, which makes a ring run six times slower. The model
+agreed within 0.22% at every point. In a first run without those copies, which was not kept, the same
+samples were off by up to 3.8%, which is the ring's own mismatch.

@@ -363,7 +363,10 @@ def generate(runs, pending, label, specs=None, corners=None):
                            f"SIGNOFF {run.verdict} ({run.name})"])
     lines += list_table(runs_table, [4, 34, 26, 20, 16]) + [""]
     lines += [
-        "Every figure is the transistors' after trim. Min and Max run over every corner and "
+        "Every figure is the transistors' after trim, except model_agreement, which sets the "
+        "real-number model against the transistors, and model_freq_temperature, which is the "
+        "model's own. Both use the model fitted to block runs on the run's netlist. "
+        "Min and Max run over every corner and "
         "condition of the signed-off run (E, or C for ref_drift_core). Typ is the value at the "
         "typical corner, 3.3 V and 27 °C, and for a row with mismatch samples the mean of the "
         "samples. The mismatch columns give the signed-off run first and then the schematic run. † marks a row that is not run at 3.3 V and 27 °C, where Typ is the value "

@@ -115,8 +115,12 @@ def table(values, specs, run, judged=None, spec_folder=None):
                 status = "failed"
         if spec.get("stretch"):
             status += " (stretch)"
+        source = NETLIST.get(record["netlist"], record["netlist"])
+        if spec["figure"].split(".")[0] == "model":
+            # The model bench's figures come from the model fitted to block runs on that netlist.
+            source = f"model on the {source}"
         lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | "
-                     f"{record['where']} | {status} | {NETLIST.get(record['netlist'], record['netlist'])} | {run} |")
+                     f"{record['where']} | {status} | {source} | {run} |")
     return "\n".join(lines) + "\n"
 
 
