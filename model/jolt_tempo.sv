@@ -40,6 +40,7 @@ module jolt_tempo #(
       if (count <= 0) continue;
       if (count != 5) $fatal(1, "model: %s line %0d is not 'key supply j k value'", PARAMETERS, lines + 1);
       if (index < 0 || index >= SUPPLIES) $fatal(1, "model: supply index %0d", index);
+      if (j < 0 || j > 6 || k < 0 || k >= REF_TERMS) $fatal(1, "model: term %0d %0d", j, k);
       lines++;
       // Icarus compares strings in if, not in case.
       if (key == "supply") begin
@@ -48,7 +49,10 @@ module jolt_tempo #(
       end
       else if (key == "reference") reference_terms[index][k] = value;
       else if (key == "mirror") mirror_units[index][j] = value;
-      else if (key == "charge") charge_terms[index][j][k] = value;
+      else if (key == "charge") begin
+        if (j >= RATIO_TERMS || k >= TEMP_TERMS) $fatal(1, "model: charge term %0d %0d", j, k);
+        charge_terms[index][j][k] = value;
+      end
       else $fatal(1, "model: unknown key %s", key);
     end
     $fclose(fd);

@@ -188,6 +188,9 @@ def test_model_fails_on_a_garbled_parameter_file(tmp_path):
     clock.parameters.write_text("supply 0 0 0 3.3\nreference zero 0 0 1e-6\n")
     with pytest.raises(model.ModelError):
         clock.codes(3.3, 27.0)
+    clock.parameters.write_text("supply 0 0 0 3.3\ncharge 0 5 0 1e-12\n")
+    with pytest.raises(model.ModelError, match="charge term"):
+        clock.codes(3.3, 27.0)
     clock.parameters.unlink()
     with pytest.raises(model.ModelError):
         clock.codes(3.3, 27.0)
