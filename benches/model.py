@@ -8,13 +8,14 @@ from tempo import bench, model  # noqa: E402
 
 def agreement(setting):
     # The trim supply needs ring runs at the trim temperature only.
-    ring_temps = {round(bench.TRIM_VDD, 6): [bench.TRIM_TEMP]}
-    ring_temps[round(setting.vdd, 6)] = model.RING_TEMPS
-    supplies = model.characterise(setting, list(ring_temps), ring_temps, setting.folder)
+    ring_temps = {bench.TRIM_VDD: [bench.TRIM_TEMP], setting.vdd: model.RING_TEMPS}
+    supplies = model.characterise(setting, ring_temps, setting.folder)
     clock = model.Model(supplies, setting.folder / "model")
     code, _, saturated = clock.trim()
     sweep = clock.sweep(setting.vdd, code)
-    predicted = clock.sweep(setting.vdd, code, setting.temp, setting.temp)[setting.temp]
+    predicted = sweep.get(setting.temp)
+    if predicted is None:
+        predicted = clock.sweep(setting.vdd, code, setting.temp, setting.temp)[setting.temp]
     circuit = bench.measure_clock(setting, code, setting.vdd, setting.temp, 1 / predicted, "circuit")
     reference_fit, ring_fit = model.fit_residuals(supplies)
     return {

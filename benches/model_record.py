@@ -1,6 +1,4 @@
 import csv
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -30,7 +28,7 @@ def transistor_check(setting, clock, vdd, temp, code):
 
 def sweeps(setting):
     """1 C sweeps at three supplies, the trim table and transistor checks at one corner."""
-    supplies = model.characterise(setting, SUPPLIES, {vdd: model.RING_TEMPS for vdd in SUPPLIES},
+    supplies = model.characterise(setting, {vdd: model.RING_TEMPS for vdd in SUPPLIES},
                                   setting.folder)
     clock = model.Model(supplies, setting.folder / "model")
     code, table, saturated = clock.trim()
@@ -73,8 +71,7 @@ def spread(setting, check=False):
     sample's mismatch. The ring runs draw their own, except in a check against the whole circuit.
     """
     vdd = bench.TRIM_VDD
-    supplies = model.characterise(setting, [vdd], {vdd: SPREAD_TEMPS}, setting.folder,
-                                  own_draws=check)
+    supplies = model.characterise(setting, {vdd: SPREAD_TEMPS}, setting.folder, own_draws=check)
     clock = model.Model(supplies, setting.folder / "model")
     code, _, saturated = clock.trim()
     figures = {"freq_dev_pct": model.frequency_deviation(clock.sweep(vdd, code)), "code": code,

@@ -5,16 +5,13 @@ import argparse
 import csv
 import json
 import math
-import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tempo.corners import LIMITS, ROOT, load_corners
-
-SPEC_FILES = [LIMITS, ROOT / "signoff" / "jolt_tempo.toml", ROOT / "signoff" / "tempo_ref.limits.toml"]
+from tempo.corners import ROOT, load_corners
+from tempo.results import core_netlist, load_specs, margin
 CORE_ROWS = {"ref_drift_core"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 BEGIN = ".. BEGIN GENERATED SPECIFICATION TABLE"
@@ -37,14 +34,6 @@ class Run:
 
 
 # INPUTS
-
-def load_specs(paths=SPEC_FILES):
-    specs = []
-    for path in paths:
-        with open(path, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
-    return specs
-
 
 def read_values(path, specs):
     """Row name to [(where, value)], in file order. Every line must parse."""
@@ -94,29 +83,15 @@ def read_report(path):
         raise DatasheetError(f"{path}: no verdict or spec check ({error!r})") from None
 
 
-def core_netlist(folder):
-    """'extracted' or 'schematic', from the run's own copy of the tempo_ref netlist.
-
-    signoff keeps a cell's schematic as CELL.schematic.spice and a configured or extracted
-    netlist as CELL.spice, whose title line says how it was made.
-    """
-    netlists = Path(folder) / "netlists"
-    configured, schematic = netlists / "tempo_ref.spice", netlists / "tempo_ref.schematic.spice"
-    if configured.is_file():
-        lines = configured.read_text().splitlines()
-        return "extracted" if lines and "extracted" in lines[0] else "configured"
-    if schematic.is_file():
-        return "schematic"
-    raise DatasheetError(f"missing {configured} and {schematic.name}, so the run's core netlist "
-                         "is unknown")
-
-
 def load_run(tag, folder, specs, netlist):
     folder = Path(folder)
     name, verdict, items = read_report(folder / "report.json")
-    if netlist and core_netlist(folder) != netlist:
-        raise DatasheetError(f"{folder} simulated the {core_netlist(folder)} core, "
-                             f"the {netlist} one expected")
+    found = core_netlist(folder)
+    if found is None:
+        raise DatasheetError(f"missing {folder / 'netlists' / 'tempo_ref.spice'} and "
+                             "tempo_ref.schematic.spice, so the run's core netlist is unknown")
+    if netlist and found != netlist:
+        raise DatasheetError(f"{folder} simulated the {found} core, the {netlist} one expected")
     run = Run(tag, folder, name, verdict, items)
     run.values = read_values(folder / "spec" / "values.csv", specs)
     return run
@@ -146,13 +121,6 @@ def pending_reason(pending, config, row):
 
 
 # FIGURES
-
-def margin(spec, value):
-    """Distance inside the limits, negative outside, as signoff judges a row."""
-    sides = [value - spec["min"]] if "min" in spec else []
-    sides += [spec["max"] - value] if "max" in spec else []
-    return min(sides)
-
 
 def worst(spec, records):
     """(where, value) with the least margin; the first one on a tie."""

@@ -162,7 +162,7 @@ def write_parameters(path, supplies):
 
 # BLOCK RUNS
 
-def _supply_pins(supply):
+def _supply_pins():
     lines = ["vsupply vdd 0 {supply}", "vground vss 0 0"]
     for bit in range(6):
         lines += [f"vtrim{bit} code{bit} 0 0", f"rtrim{bit} code{bit} trim{bit} 1k"]
@@ -177,7 +177,7 @@ def reference_deck(setting, voltages):
     lines = [bench.preamble("jolt_tempo reference and trim mirror blocks", setting.header,
                             setting.netlist, voltages[0], top=False),
              f".param supply={voltages[0]:g}",
-             _supply_pins(voltages[0]),
+             _supply_pins(),
              "xref vdd vss vbp vbc tempo_ref",
              "xtrim vdd vss vbp vbc trim0 trim1 trim2 trim3 trim4 trim5 iout tempo_trim",
              "vsense iout ibias 0",
@@ -251,14 +251,15 @@ def _ring_point(folder, index, vdd, ibias):
     return period, measure.average(time, vring, window[0], window[-1])
 
 
-def characterise(setting, voltages, ring_temps, folder, own_draws=False, report=bench.report):
+def characterise(setting, ring_temps, folder, own_draws=False, report=bench.report):
     """Block runs at each supply and the model terms fitted to them.
 
-    ring_temps maps a supply to the temperatures of its ring runs. own_draws gives the ring runs
-    the whole circuit's mismatch draw (see ring_deck).
+    ring_temps maps each supply to the temperatures of its ring runs. own_draws gives the ring
+    runs the whole circuit's mismatch draw (see ring_deck).
     """
     folder = Path(folder)
-    voltages = sorted(set(round(vdd, 6) for vdd in voltages))
+    ring_temps = {round(vdd, 6): temps for vdd, temps in ring_temps.items()}
+    voltages = sorted(ring_temps)
     supplies = [Supply(vdd) for vdd in voltages]
 
     # REFERENCE AND MIRROR

@@ -43,23 +43,6 @@ def simulate(bench, corner, folder, samples=None, jobs=1, read=False):
     return " ".join(command), lines
 
 
-def figures(line):
-    """Where and the figures of one printed bench line, 'bench where: name=value, ...', or
-    where and None for a line that reports a failure."""
-    head, _, body = line.partition(": ")
-    where = head.split(" ", 1)[1]
-    values = {}
-    for item in body.split(", "):
-        name, equals, text = item.partition("=")
-        try:
-            values[name.strip()] = float(text)
-        except ValueError:
-            return where, None
-        if not equals:
-            return where, None
-    return where, values
-
-
 def gather(folder, name):
     found = sorted(Path(folder).rglob(name))
     if len(found) != 1:
@@ -78,7 +61,7 @@ def sweeps(args):
     tables = {name: [] for name in TABLES}
     failed = []
     for corner, (_, printed) in zip(args.corners, results):
-        if any(figures(line)[1] is None for line in printed):
+        if any(records.bench_figures(line)[1] is None for line in printed):
             failed.append(corner)
             continue
         for name in TABLES:

@@ -80,6 +80,14 @@ def figure(rows=1):
     return fig, axes[:, 0]
 
 
+def dress(axis, xlabel, ylabel, title, **legend):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(**{"fontsize": 8, **legend})
+    axis.grid(alpha=0.3)
+
+
 def finish(fig, source, path):
     fig.text(0.01, 0.01, source, fontsize=6, color="0.3")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
@@ -100,11 +108,8 @@ def freq_supply(runs, out):
                   color=COLOURS[corner], label=f"{corner}, code {int(points[0]['code'])}")
     for bound in (0.98, 1.02):
         axis.axhline(TARGET_KHZ * bound, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("vdd (V)")
-    axis.set_ylabel("clk frequency (kHz)")
-    axis.set_title("Frequency against supply at 27 °C, trimmed at 3.3 V and 27 °C", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
+    dress(axis, "vdd (V)", "clk frequency (kHz)",
+          "Frequency against supply at 27 °C, trimmed at 3.3 V and 27 °C")
     finish(fig, "Transistors, tempo_ref extracted, other cells schematic. "
                 "make freq-supply, doc/runs/freq_supply.csv", out / "freq_supply.png")
 
@@ -167,11 +172,8 @@ def ref_temp(runs, out):
             label += f", {drifts[corner]} ppm/°C"
         axis.plot([row["temp_c"] for row in points], [row["iref_ua"] for row in points],
                   color=COLOURS[corner], label=label)
-    axis.set_xlabel("temperature (°C)")
-    axis.set_ylabel("reference current (µA)")
-    axis.set_title("Reference current against temperature, each corner's supply", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
+    dress(axis, "temperature (°C)", "reference current (µA)",
+          "Reference current against temperature, each corner's supply")
     finish(fig, "Transistors, tempo_ref extracted, DC sweep of the ref bench's circuit, box drift "
                 "from the ref bench. make ref-temp, doc/runs/ref_temp.csv", out / "ref_temp.png")
 
@@ -208,11 +210,8 @@ def freq_temp(runs, out):
     axis.plot([], [], "k-", label="3.3 V")
     axis.plot([], [], "k--", label="5.0 V")
     axis.plot([], [], "ko", markerfacecolor="none", label="transistors")
-    axis.set_xlabel("temperature (°C)")
-    axis.set_ylabel("clk frequency (kHz)")
-    axis.set_title("Frequency against temperature after trim", fontsize=9)
-    axis.legend(fontsize=7, ncol=2)
-    axis.grid(alpha=0.3)
+    dress(axis, "temperature (°C)", "clk frequency (kHz)",
+          "Frequency against temperature after trim", fontsize=7, ncol=2)
     finish(fig, "Lines: real-number model (doc/runs/model_sweep.csv). Circles: transistors "
                 "(doc/runs/model_points.csv). make model-plots", out / "freq_temp.png")
 
@@ -231,11 +230,8 @@ def trim(runs, out):
                   color=COLOURS[corner], markersize=5, markerfacecolor="none")
     axis.plot([], [], "ko", markerfacecolor="none", label="transistors")
     axis.axhline(TARGET_KHZ, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("clk frequency (kHz)")
-    axis.set_title("Trim table at 3.3 V and 27 °C", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
+    dress(axis, "trim code", "clk frequency (kHz)",
+          "Trim table at 3.3 V and 27 °C")
     finish(fig, "Line: real-number model (doc/runs/model_trim.csv). Circles: transistors "
                 "(doc/runs/model_points.csv). make model-plots", out / "trim.png")
 

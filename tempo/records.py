@@ -10,3 +10,20 @@ def write(path, lines, echo=True):
     path.write_text(text)
     if echo:
         sys.stdout.write(text)
+
+
+def bench_figures(line):
+    """Where and figures of a line that signoff sim prints for one point of a bench,
+    'BENCH WHERE: name=value, ...', or where and None for a line that reports a failure."""
+    head, _, body = line.partition(": ")
+    where = head.split(" ", 1)[1].strip()
+    values = {}
+    for item in body.split(", "):
+        name, equals, text = item.partition("=")
+        try:
+            values[name.strip()] = float(text)
+        except ValueError:
+            return where, None
+        if not equals:
+            return where, None
+    return where, values

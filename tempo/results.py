@@ -14,14 +14,38 @@ SPEC_FILES = [LIMITS, ROOT / "signoff" / "jolt_tempo.toml", ROOT / "signoff" / "
 NETLIST = {"schematic": "schematic", "layout": "extracted core"}
 
 
+def core_netlist(folder):
+    """'extracted', 'configured' or 'schematic' from a signoff run's own copy of the tempo_ref
+    netlist, or None when the run kept neither.
+
+    signoff keeps a cell's schematic as CELL.schematic.spice and a configured or extracted
+    netlist as CELL.spice, whose title line says how it was made.
+    """
+    netlists = Path(folder) / "netlists"
+    configured, schematic = netlists / "tempo_ref.spice", netlists / "tempo_ref.schematic.spice"
+    if configured.is_file():
+        lines = configured.read_text().splitlines()
+        return "extracted" if lines and "extracted" in lines[0] else "configured"
+    if schematic.is_file():
+        return "schematic"
+    return None
+
+
 def drawn_core(values_path):
     """True when the run that wrote values_path simulated tempo_ref extracted from its layout.
 
     signoff labels the rows of a mixed netlist as schematic or configured, so the run's own
     copy of the tempo_ref netlist decides.
     """
-    netlist = Path(values_path).parent.parent / "netlists" / "tempo_ref.spice"
-    return netlist.is_file() and "extracted" in netlist.read_text().splitlines()[0]
+    return core_netlist(Path(values_path).parent.parent) == "extracted"
+
+
+def load_specs(paths=SPEC_FILES):
+    specs = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    return specs
 
 
 def limit_text(spec):
@@ -130,10 +154,7 @@ def main(argv=None):
     parser.add_argument("--report", action="append", default=[], help="report.json of the same runs")
     parser.add_argument("--run", default="signoff run signoff/jolt_tempo.toml")
     args = parser.parse_args(argv)
-    specs = []
-    for path in SPEC_FILES:
-        with open(path, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
+    specs = load_specs()
     missing = [path for path in args.values + args.report if not Path(path).is_file()]
     if missing:
         raise SystemExit(f"missing {', '.join(missing)}")

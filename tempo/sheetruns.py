@@ -59,17 +59,12 @@ def signoff_sim(bench_name, corners, at, out, jobs, read=False):
             raise RecordError(f"{' '.join(command)} exited with {result.returncode}, see {log_path}")
 
     points = {}
-    pattern = re.compile(rf"^{re.escape(bench_name)} ([^:]+): (.+)$", re.MULTILINE)
-    for where, text in pattern.findall(log):
-        figures = {}
-        for item in text.split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise RecordError(f"{bench_name} at {where}: unreadable figure {item!r}, "
-                                  f"see {log_path}") from None
-        points[where.strip()] = figures
+    pattern = re.compile(rf"^{re.escape(bench_name)} [^:]+: .+$", re.MULTILINE)
+    for line in pattern.findall(log):
+        where, figures = records.bench_figures(line)
+        if figures is None:
+            raise RecordError(f"{bench_name} at {where}: unreadable figures, see {log_path}")
+        points[where] = figures
 
     strangers = [where for where in points if where.split()[0] not in corners]
     if strangers:

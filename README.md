@@ -119,8 +119,11 @@ check` named above). The models configuration runs it nine times.
 
 In the `make check` of commit 42f5084 (8 cores, with a schematic signoff run on three of them
 alongside), the spec check of the models configuration took 14.4 minutes and its three faults
-7.0 minutes, and the drawn core's configuration about 2 minutes. CI runs the same `make check` on
-a clean clone, against a target of 30 minutes.
+7.0 minutes, and the drawn core's configuration about 2 minutes. The CI run of commit 4aa2030 (.ci/run on a
+clean clone, 8 cores, empty HOME) took 18.3 minutes against a target of 30: 9.9 minutes in the
+spec check of the models configuration, 6.7 in its three faults and about 2 in the drawn core's
+configuration. Its figures equal those of the table above. The later commits change the design
+runs' scripts and documents only.
 
 ## Layout of the project
 
