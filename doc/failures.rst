@@ -220,6 +220,20 @@ Model checks on another draw of the ring
    Fix: the ring runs of a checked sample hold unpowered copies of tempo_ref and tempo_trim
    ahead of the ring. The checks then agree within 0.22%.
 
+Mismatch summary in place of samples
+   Symptom: the first model spread record stopped with "0 of 200 samples gave a figure" after
+   all 200 samples had run.
+   Cause: ``signoff sim`` with samples prints one summary line for the run, not a line a sample.
+   Fix: the record reads the figures that each sample's command printed in its command.log, and
+   was written again from the same run with ``--read``.
+
+Reference sweep short of its end
+   Symptom: the first reference-current record for the datasheet stopped because its cold sweep
+   in steps of 3.35 °C ended short of −40 °C.
+   Cause: ngspice drops the last point of a DC sweep when the summed steps overshoot it by
+   rounding.
+   Fix: the record's sweeps stop half a step past their ends.
+
 Strings in case statements
    Symptom: vvp printed "operand width mismatch" errors while reading the parameter file, and the
    model's bench ran its sweep when asked for the codes.

@@ -122,8 +122,8 @@ alongside), the spec check of the models configuration took 14.4 minutes and its
 7.0 minutes, and the drawn core's configuration about 2 minutes. The CI run of commit 4aa2030 (.ci/run on a
 clean clone, 8 cores, empty HOME) took 18.3 minutes against a target of 30: 9.9 minutes in the
 spec check of the models configuration, 6.7 in its three faults and about 2 in the drawn core's
-configuration. Its figures equal those of the table above. The later commits change the design
-runs' scripts and documents only.
+configuration. Its figures equal those of the table above. The later commits change scripts and
+documents, not the cells, benches' circuits or figures.
 
 ## Layout of the project
 
