@@ -322,72 +322,3 @@ still left three of 30 samples above 300. We kept the small devices, which meet 
 ref_drift_mismatch open until the start-up is redesigned for the larger core. ``make
 ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4 to 863 ppm/°C with a mean of 207 and a σ
 of 156, and 49 of them lie above 300.
-
-Start-up
---------
-
-The start-up is non-latching. The node kick is pulled up by sixteen W=0.42 L=20 PMOS in series
-with their gates on vss, which pass 54 to 364 nA at the three corners (``make ref-loop``)
-whether or not the core runs. It is pulled down by MKS, which mirrors the current of MPS, a tenth of MP0 on vbpc,
-through the small diode MSD. While kick is high, MKGA and MKGB push 0.72 to 1.0 µA into vg at
-3.0 V (2.5 µA at fast, 5.0 V), MK1 pulls vbc down so that the cascodes conduct, and MK2 pulls vnc
-up. M0 then pulls vbpc down, MPS finds current in the p side, and MKG is off 0.2 to 0.4 µs after
-MKS starts to conduct, because the inverter that drives kickb has a single L=20 pull-up.
-
-The sense sits on the p side on purpose. An earlier sense (MKS on vg, over its own pnp) read the
-vg that MKG itself drives, so the kick let go before vbpc had moved and before the replica had
-charged nrep. The core then sat at 5 to 10% of its current with vbc near the supply and MP0 and MP1
-in triode, and refstart read 79.6 µs at slow, 125 °C (see the design failures). Near its working
-point the loop settles with a time constant of 8 to 10 µs at the slow corner, so the start-up can
-only shorten the time to get there. A stronger injection into vg overshoots at −40 °C, and a
-weaker one lets go too early at 125 °C, and the sizes above balance the two.
-
-The trim and rail-feed gates sit on vbp, which a replica branch (MP2, MND, MNS1) makes outside
-the loop. The loop's error gain multiplies the time constant of vbpc, so the core's device area
-slows the start-up.
-
-Matching
---------
-
-The single-source runs (make ref-single, doc/runs/ref_single.txt) move one pair by one σ of the
-kit's mismatch at a time. On the core with 400 µm² PMOS and about 500 and 760 µm² NMOS devices
-the PMOS mirror dominated with 230 ppm/°C of tilt for each σ, against 61 for the NMOS pair, 37
-for the pnp and 28 and 13 for the resistor heads and bodies. A ratio error between the branches
-is multiplied by the whole drop across R0 (about 75 mV), not only by ΔR, so the mirror needs more
-area than the NMOS pair. Note that the kit scales the pnp's XTI with the same draw as its IS,
-which makes the pnp's share mostly a tilt.
-
-The pairs are now arrays of L20 units that keep each device's W/L and bin:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Units
-     - Array (wide by long)
-     - Area (µm²)
-   * - MP0, MP1
-     - W20 L20
-     - 2 by 2
-     - 1600 each
-   * - M0
-     - W8.3 L20
-     - 2 by 6
-     - 1992
-   * - M1
-     - W12.561 L20
-     - 2 by 6
-     - 3015
-   * - MP2
-     - W20 L20
-     - 1 by 2
-     - 800
-
-On the schematic this gives 11.4, 73.7 and 25.1 ppm/°C at tt, slow and fast, and the 30 tt
-samples span 10.5 to 287.7 ppm/°C (make ref-area, attempt a1 of doc/runs/ref_area.txt).
-MP0 and MP1 at 3600 µm² (attempt a2) brought the worst sample to 217.1 ppm/°C, but the core
-then had not started 120 µs after a 10 µs ramp at tt and 125 °C, where a1 had reached half its
-current (schematic refstart runs), so a1 was kept. Neither meets the start-up limit yet. The
-200 tt samples of the final core span 7.5 to 433.7 ppm/°C, with 10 above 300 and a σ of 84
-ppm/°C (make ref-mismatch, doc/runs/ref_mismatch.txt), so the 30-sample row holds with little
-margin.
