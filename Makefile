@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
-	ref-corners trim-corners model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -97,6 +97,10 @@ ref-single: setup
 
 ref-area: setup
 	$(PYTHON) -m tempo.refarea --jobs $(JOBS)
+
+# Link resistances come from the layout script, so this runs under the Python that has klayout.
+ref-links: setup gds
+	$(PYTHON_EXE) -m tempo.links
 
 ref-mismatch: setup gds
 	$(PYTHON) -m tempo.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)

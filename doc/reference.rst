@@ -56,10 +56,13 @@ effective mobility exponent n of about 1.5, the first-order null of equation (12
    I dR = dVBE (1 - n/2) / (n/2 - TC1 T)
 
 which is about 23 mV for res_high_po and 28 mV for res_generic_po at 300 K, both with R1 > R0.
-The resistor adds 2 I dR TC2 to the loop's curvature, 55 nV/K² against 47 nV/K², while the
-NMOS pair contributes about -160 nV/K² by itself. The curvature is therefore set by the NMOS pair
-whichever resistor is used, and we chose res_high_po because its smaller I dR keeps the loop
-further from its upper crossing and its sheet resistance keeps dR to three segments.
+That estimate holds for a dR of plain body. The head-rich dR of step 3 has a TC near −5000 ppm/K,
+so the null moves to a much smaller I dR, and the closed loop reads 1.4 to 5.5 mV over the corners
+and the temperature range (``make ref-loop``, doc/runs/ref_loop.txt). At the estimate's I dR the
+resistor adds 2 I dR TC2 to the loop's curvature, 55 nV/K² for res_high_po and 47 nV/K² for
+res_generic_po, while the NMOS pair contributes about −160 nV/K² by itself. The curvature is therefore set by the NMOS
+pair whichever resistor is used. We chose res_high_po because its smaller I dR keeps the loop
+further from its upper crossing and its higher sheet resistance keeps both chains short.
 res_xhigh_po is not used, because ngspice drops its temperature coefficients.
 
 Step 1, dR = 0

@@ -564,6 +564,7 @@ def build(plan):
         drawing.top.shapes(index).clear()
         drawing.top.shapes(index).insert(region.sized(step).sized(-step))
 
+    drawing.bands = bands
     return drawing
 
 
