@@ -64,12 +64,11 @@ def return_ratio(frequency, x_voltage, y_voltage, probe_current):
 def _crossings(axis, values, level):
     """Points where values crosses level, interpolated linearly against log frequency."""
     above = values >= level
-    indices = np.flatnonzero(above[1:] != above[:-1])
     found = []
-    for index in indices:
+    for index in np.flatnonzero(above[1:] != above[:-1]):
         low, high = values[index], values[index + 1]
         fraction = (level - low) / (high - low)
-        found.append((index, axis[index] + fraction * (axis[index + 1] - axis[index])))
+        found.append(axis[index] + fraction * (axis[index + 1] - axis[index]))
     return found
 
 
@@ -96,16 +95,15 @@ def margins(frequency, ratio):
     if abs(phase[0]) >= 90:
         raise MeasureError(f"the loop feeds back positively at {frequency[0]:g} Hz "
                            f"(phase {phase[0]:.1f} deg), so the cut point has no margin to read")
-    phase -= 360 * round(phase[0] / 360)
 
     unity = _crossings(axis, gain, 0.0)
     if gain[-1] >= 0:
         raise MeasureError(f"|T| is still {gain[-1]:.1f} dB at the top of the sweep, "
                            f"{frequency[-1]:g} Hz")
     if unity:
-        distances = [180 - abs((_at(axis, phase, point) + 180) % 360 - 180) for _, point in unity]
+        distances = [180 - abs((_at(axis, phase, point) + 180) % 360 - 180) for point in unity]
         worst = int(np.argmin(distances))
-        phase_margin, unity_hz = distances[worst], 10 ** unity[worst][1]
+        phase_margin, unity_hz = distances[worst], 10 ** unity[worst]
     else:
         phase_margin, unity_hz = NO_UNITY_PHASE_MARGIN, 0.0
 
@@ -114,9 +112,9 @@ def margins(frequency, ratio):
     for turn in range(lowest, highest + 1):
         crossovers += _crossings(axis, phase, 180 + 360 * turn)
     if crossovers:
-        gains = [-_at(axis, gain, point) for _, point in crossovers]
+        gains = [-_at(axis, gain, point) for point in crossovers]
         worst = int(np.argmin(gains))
-        return Margins(float(gain[0]), unity_hz, phase_margin, 10 ** crossovers[worst][1],
+        return Margins(float(gain[0]), unity_hz, phase_margin, 10 ** crossovers[worst],
                        gains[worst], True)
 
     tail = gain[axis >= axis[-1] - 1]
@@ -180,7 +178,7 @@ class NetlistError(ValueError):
     pass
 
 
-def _subcircuit(text, cell):
+def subcircuit(text, cell):
     """Header words, body lines and the line span of .subckt cell in a netlist."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
@@ -219,7 +217,7 @@ def _mosfet(words):
 
 def gates_on(text, cell, net):
     """Sorted (model, w, l) of every MOSFET gate on net in cell, one entry per parallel unit."""
-    _, body, _ = _subcircuit(text, cell)
+    _, body, _ = subcircuit(text, cell)
     found = []
     for line in body:
         device = _mosfet(line.split("$")[0].lower().split())
@@ -239,7 +237,7 @@ def cut_gates(text, cell, net, gate_net, expected):
     Drains, sources and capacitors stay on net. expected is gates_on() of the schematic, and the
     cut must move exactly those gates. Any other device that touches net is an error.
     """
-    header, body, _ = _subcircuit(text, cell)
+    header, body, _ = subcircuit(text, cell)
     ports = [word.lower() for word in header[2:]]
     if net in ports or gate_net in ports:
         raise NetlistError(f"{net} or {gate_net} is already a port of {cell}")
