@@ -100,6 +100,25 @@ Start-up released by its own injection
    8 µA, so MSD is W=0.42 L=4. The injection is two W=0.42 L=12 devices in series and kickb has a
    single L=20 pull-up, which balances overshoot at −40 °C against an early release at 125 °C.
 
+Supply step slowed by the wiring on vbpc
+   Symptom: supply_step read 4.95% at slow with the extracted core, against 0.98% on the
+   schematic core, close to its 5% limit.
+   Cause: the extracted wiring ties vbpc to nets that stay put when vdd steps: vss (20.8 fF),
+   vg (14.9 fF) and sense (12.1 fF), the last two through the neighbouring met3 spines. MP0 has
+   to lift that capacitance with vbpc, so the mirror gate lags vdd and MP1 copies the extra
+   charge into vg, which also takes the vbpc-vg coupling directly. vg moves by 72 mV instead of
+   23 mV, and the loop pulls it back only at its unity-gain frequency of about 25 kHz, so 22 mV
+   is left 10 µs after the step. In ``make step-caps`` (doc/runs/step_caps.txt, slow, code 56)
+   the extracted core without the capacitors on vbpc reads 1.47%, and the schematic core with
+   only those three capacitors added reads 4.05%.
+   Fix: none in this cut. vbpc must be drawn away from vss, vg and sense, next to vdd and nets
+   that follow it. Reordering the spines in a scratch copy of the layout, with vbpc between
+   vdd and vbp and vg between vss and e0, left 18.5 fF from vbpc to vss and read 4.05%, so the
+   vbpc tracks also need a vdd shield beneath them. With the three capacitors moved to vdd in
+   the extracted netlist the row reads 2.03%. A 100 fF capacitor from p1 to vss cancels the
+   charge instead (0.64% in a scratch run of the extracted core), but it gave 4.64% on the
+   schematic core and would do the same once the wiring is fixed, so it was not added.
+
 Supply dip to 2.0 V
    A dip from 3.3 to 2.0 V for 20 µs with 100 ns edges (a scratch run at tt, 27 °C, code 31, not
    kept) does not stop the reference. Its branch current falls to 0.30 µA within a microsecond
