@@ -111,12 +111,13 @@ Supply step slowed by the wiring on vbpc
    is left 10 µs after the step. In ``make step-caps`` (doc/runs/step_caps.txt, slow, code 56)
    the extracted core without the capacitors on vbpc reads 1.47%, and the schematic core with
    only those three capacitors added reads 4.05%.
-   Fix: none in this cut. vbpc must be drawn away from vss, vg and sense, next to vdd and nets
-   that follow it. Reordering the spines in a scratch copy of the layout, with vbpc between
-   vdd and vbp and vg between vss and e0, left 18.5 fF from vbpc to vss and read 4.05%, so the
-   vbpc tracks also need a vdd shield beneath them. With the three capacitors moved to vdd in
-   the extracted netlist the row reads 2.03%. A 100 fF capacitor from p1 to vss cancels the
-   charge instead (0.64% in a scratch run of the extracted core), but it gave 4.64% on the
+   Fix: none in this cut, the layout is to be redrawn. In a scratch copy of the layout the
+   spines were reordered, with vbpc between vdd and vbp and vg between vss and e0, which
+   removed vbpc-vg, vbpc-sense and vg-vnc and read 4.05%. That extraction still tied vbpc to
+   vss by 18.5 fF of track over the substrate and vg to vdd and vbc by 13.7 fF. With those
+   moved to vdd and to vss in its netlist, as a vdd shield under the vbpc tracks and a vss
+   shield along vg would do, the row read 1.45%. A 100 fF capacitor from p1 to vss cancels the
+   charge instead (0.64% with the present extracted core), but it gave 4.64% on the
    schematic core and would do the same once the wiring is fixed, so it was not added.
 
 Supply dip to 2.0 V
