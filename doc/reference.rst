@@ -257,6 +257,53 @@ on the working state, and the benches now start at the run's own supply. On the 
 the same held-state runs stayed at 33.6 µA (slow, 5.0 V, −40 °C) and at zero (ff devices,
 nominal passives, 3.0 V, 125 °C), so the method does find those states where they exist.
 
+Loop gain
+---------
+
+benches/loopgain.py cuts the loop at vg at the cell's operating point, with the load of
+benches/refload.sp. The six gates of the M0 and M1 stacks move to a new net, while the drains of
+MPC1, MNC1 and MKGB and the wiring capacitance stay on vg. The cut copy must rest at the closed
+loop's current and vg before Tian's two injections run from 1 mHz to 1 GHz. The local loops
+through vnc and the replica stay closed. Rows ref_loop_phase_margin (at least 45°) and
+ref_loop_gain_margin (at least 10 dB) of the project's configuration hold it at every corner.
+
+.. list-table:: Extracted core, ``signoff sim signoff/jolt_tempo.toml loopgain`` at each corner
+   :header-rows: 1
+
+   * - Corner
+     - T(0)
+     - Unity gain
+     - Phase margin
+     - Gain margin
+   * - tt
+     - 71.2 dB
+     - 26.1 kHz
+     - 106.9°
+     - 21.8 dB at 3.27 MHz
+   * - slow
+     - 62.5 dB
+     - 25.3 kHz
+     - 109.1°
+     - 19.7 dB at 3.84 MHz
+   * - fast
+     - 71.8 dB
+     - 25.4 kHz
+     - 104.4°
+     - 23.4 dB at 2.73 MHz
+
+The dominant pole is at vg, at a few hertz, where the two branches' transconductances act on the
+gates of M0 and M1 against the output resistance of the cascodes. From about 100 to 300 kHz |T|
+flattens near −8 dB, because the positive path through MP0, vbpc and MP1 rolls off there and
+leaves the negative path through M1. The phase comes back to about −46° before the cascode nodes
+take it through −180° above 2.6 MHz. At the four range crossings the margins read 103.8° to
+110.3° and 20.1 to 23.5 dB (``make loop-crossings``, doc/runs/crossings_loopgain.txt). The
+schematic core crosses unity 8% higher, at 27.5 to 28.3 kHz. The same unity frequency sets how
+fast vg recovers after a supply step (see the design failures).
+
+Each local loop was cut once at a single gate in scratch runs at tt, slow and fast (MNC0's gate
+for the vnc loop, MPC0's for the replica and vbc loop). Their return ratios stay below −26.6 dB
+and −14.1 dB, so neither can oscillate. These runs are not recorded.
+
 Start-up
 --------
 
