@@ -111,14 +111,16 @@ Supply step slowed by the wiring on vbpc
    is left 10 µs after the step. In ``make step-caps`` (doc/runs/step_caps.txt, slow, code 56)
    the extracted core without the capacitors on vbpc reads 1.47%, and the schematic core with
    only those three capacitors added reads 4.05%.
-   Fix: none in this cut, the layout is to be redrawn. In a scratch copy of the layout the
-   spines were reordered, with vbpc between vdd and vbp and vg between vss and e0, which
-   removed vbpc-vg, vbpc-sense and vg-vnc and read 4.05%. That extraction still tied vbpc to
-   vss by 18.5 fF of track over the substrate and vg to vdd and vbc by 13.7 fF. With those
-   moved to vdd and to vss in its netlist, as a vdd shield under the vbpc tracks and a vss
-   shield along vg would do, the row read 1.45%. A 100 fF capacitor from p1 to vss cancels the
-   charge instead (0.64% with the present extracted core), but it gave 4.64% on the
-   schematic core and would do the same once the wiring is fixed, so it was not added.
+   Fix: the spines are reordered. vbpc now runs next to the devices between vbp and vdd, which
+   follow the supply, and vg runs at the outer edge between e0 and vss. vbpc loses its
+   neighbours that hold still and about 20 µm of every track, and supply_step at slow went from
+   4.95% to 3.10% with the extracted core (``signoff sim signoff/jolt_tempo.toml supplystep
+   --corner slow`` on commit f0fb119's cells with the new layout). A scratch layout with vbpc
+   between vdd and vbp but at the far end of the spines had read 4.05%. Shields were tried only
+   as edits of an extracted netlist: with vbpc's remaining capacitance to vss and vg's to vdd and
+   vbc moved to vdd and to vss, the row read 1.45%. A 100 fF capacitor from p1 to vss cancels the
+   charge instead (0.64% with the earlier extracted core), but it gave 4.64% on the schematic core
+   and would do the same once the wiring is fixed, so it was not added.
 
 Supply dip to 2.0 V
    A dip from 3.3 to 2.0 V for 20 µs with 100 ns edges (a scratch run at tt, 27 °C, code 31, not

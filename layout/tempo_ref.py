@@ -123,6 +123,12 @@ ROWS = [
 ]
 
 PORTS = ["vdd", "vss", "vbp", "vbc"]
+
+# Spines from the devices outwards. vbpc sits among nets that follow vdd and vg at the far end
+# beside vss and e0, because wiring capacitance from either to a net that holds still on a supply
+# step kicks vg, and the loop takes about 10 us to pull it back.
+SPINE_FIRST = ["vbc", "vbp", "vbpc", "vdd"]
+SPINE_LAST = ["e0", "vg", "vss"]
 RAIL = {"n": "vss", "p": "vdd"}
 
 # LAYERS
@@ -517,7 +523,11 @@ def build(plan):
     for tracks, _ in bands:
         for net in tracks:
             count[net] = count.get(net, 0) + 1
-    spined = list(PORTS) + sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS)
+    wanted = [net for net in SPINE_FIRST + SPINE_LAST if net in PORTS or count.get(net, 0) > 1]
+    middle = sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS + wanted)
+    spined = [net for net in SPINE_FIRST if net in wanted] + middle + [net for net in SPINE_LAST if net in wanted]
+    if sorted(spined) != sorted(set(spined) | set(PORTS)):
+        sys.exit("a port has no spine")
     if not plan:
         spine_order[:] = spined
         spans = [{net: (spine_x(net) if net in spined else min(x for name, x, *_ in terminals if name == net),
