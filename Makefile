@@ -6,7 +6,7 @@ JOBS ?= 3
 APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
-	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
+	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch ref-settle ref-drive \
 	ref-corners trim-corners model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
@@ -97,6 +97,12 @@ ref-single: setup
 
 ref-area: setup
 	$(PYTHON) -m tempo.refarea --jobs $(JOBS)
+
+ref-settle: setup
+	$(PYTHON) -m tempo.refsettle --jobs $(JOBS)
+
+ref-drive: setup
+	$(PYTHON) -m tempo.refdrive --jobs $(JOBS)
 
 ref-mismatch: setup gds
 	$(PYTHON) -m tempo.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)
