@@ -118,16 +118,29 @@ Head-rich dR and mismatch
    ref-single``).
    Fix: none that keeps the start-up. Mirror and pair arrays of four times the area met the row in
    a recorded attempt (``make ref-area``) but slowed the reference start-up to 90 to 170 µs
-   against 50. The row stays open.
+   against 50. A mirror of four times the overdrive at the same area (``make ref-drive``) halved
+   the mirror's share but left 2 to 4 of the 30 samples above 300. The row stays open.
 
 Headroom at slow, 3.0 V, −40 °C
-   Symptom: the running circuit shows VDS − VDsat below the architecture's 50 mV in the ring's
+   Symptom: the running circuit showed VDS − VDsat below the architecture's 50 mV in the ring's
    rail-feed cascode (about −0.23 V), the vnc generator's cascode MPNC (−0.20 V), the vbc
    generator's cascode MNSC2 (−0.17 V) and MPN (+0.05 V) (``make headroom``).
-   Cause: at this corner the pfet threshold is about 1.2 V, and vring sits at 2.67 V under a 3.0 V
-   supply, which leaves 0.33 V for the feed device and its cascode.
-   Fix: none yet. The feed and the bias branches still conduct their design currents there,
-   ref_line and freq_supply are met at slow, and the budget stays open in signoff/pending.
+   Cause: at this corner the pfet threshold is about 1.2 V and vnc sits near 2.7 V, so MPN and
+   MPNC had 0.3 V between them, and MNSC2's gate on vnc left it no VDS under vbc at 1.23 V.
+   Fix: MPNC and MNSC2 were removed. MPN now drives vnc directly and MNS2 drives vbc directly,
+   both at L=20, so their currents barely move with the supply, and vbc and vnc keep their levels.
+   Every device of tempo_ref now has 112 mV or more (MPN) at this corner (``make headroom``,
+   doc/runs/headroom.txt). signoff sim of the ref and refstart benches on the schematic reads
+   ref_line 0.22 %/V and ref_startup 38.8 µs at slow, as before. The ring's rail-feed cascode is unchanged and still reads −0.23 V.
+
+Mirror overdrive moves the nominal drift
+   Symptom: with MP0 and MP1 at W/L 1/4 (two W=10 L=20 units) the drift at tt rose from 11 to
+   65 to 73 ppm/°C, and ref_line at tt read 0.53 %/V in the first attempt.
+   Cause: the mirror's VDsat grew by about 0.2 V, which left MP0 and MP1 at the edge of
+   saturation at slow, 3.0 V, −40 °C (−2 mV), and the loop multiplies any ratio error that moves
+   with temperature. Four-unit cascodes gave 65 mV back but not the drift.
+   Fix: none kept. The cell keeps MP0 and MP1 at W=20 L=20 (``make ref-drive``,
+   doc/runs/ref_drive.txt, and the matching section of the reference design note).
 
 Trim mirror
 -----------

@@ -268,14 +268,46 @@ MKS starts to conduct, because the inverter that drives kickb has a single L=20 
 The sense sits on the p side on purpose. An earlier sense (MKS on vg, over its own pnp) read the
 vg that MKG itself drives, so the kick let go before vbpc had moved and before the replica had
 charged nrep. The core then sat at 5 to 10% of its current with vbc near the supply and MP0 and MP1
-in triode, and refstart read 79.6 µs at slow, 125 °C (see the design failures). Near its working
-point the loop settles with a time constant of 8 to 10 µs at the slow corner, so the start-up can
-only shorten the time to get there. A stronger injection into vg overshoots at −40 °C, and a
-weaker one lets go too early at 125 °C, and the sizes above balance the two.
+in triode, and refstart read 79.6 µs at slow, 125 °C (see the design failures).
 
-The trim and rail-feed gates sit on vbp, which a replica branch (MP2, MND, MNS1) makes outside
-the loop. The loop's error gain multiplies the time constant of vbpc, so the core's device area
-slows the start-up.
+Once the kick lets go, the core settles on the loop's own time constant. ``make ref-settle``
+(doc/runs/ref_settle.txt) steps 10 nA into vg or into vbpc of the running cell and reads the
+time to 63% of the branch current's change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C (µs)
+     - 27 °C (µs)
+     - 125 °C (µs)
+   * - tt
+     -
+     - 7.80
+     -
+   * - slow
+     - 8.37
+     -
+     - 8.53
+   * - fast
+     - 7.26
+     -
+     - 7.73
+
+A step into vbpc gives the same time constant within 0.1 µs, so the loop has one dominant mode.
+One picofarad more on vg lengthens it by 3.0 µs at tt and 3.3 µs at slow, and one picofarad more
+on vbpc by 1.3 and 1.5 µs. The dominant pole therefore sits on vg, the high-impedance node that
+joins the gates of M0 and M1 and that is charged by the difference of the two branches'
+transconductances. vbpc is a second, faster pole, whose gate capacitance counts at about 0.45 of
+the same capacitance on vg, because the mirror's diode drives it.
+
+In a schematic refstart run at slow, −40 °C, with a 10 µs ramp (a scratch run, not kept), the
+core overshot to +38% of its final current about 6 µs after the ramp, and the rest of the
+38.8 µs was the decay of that error on the time constant above. At this speed a landing within
+10% would leave about 2.3 time constants, so a start-up that lands near the working point is
+the lever that would let the loop be slower. The trim and rail-feed gates sit on vbp, which the
+replica branch (MP2, MND, MNS1) makes outside the loop, so they add nothing to the loop's time
+constant.
 
 Matching
 --------
@@ -283,12 +315,76 @@ Matching
 The single-source runs (``make ref-single``, doc/runs/ref_single.txt) move one pair by one σ of
 the kit's mismatch at a time. The PMOS mirror dominates with 231 ppm/°C of tilt for each σ,
 against 61 for the NMOS pair, 37 for the pnp and 28 and 13 for the resistor heads and bodies,
-244 in quadrature. A ratio error between the branches is multiplied by the whole drop across R0
-(about 75 mV), not only by dR, which is the price of the head-rich dR. Note that the kit scales
-the pnp's XTI with the same draw as its IS, which makes the pnp's share mostly a tilt.
+244 in quadrature. Note that the kit scales the pnp's XTI with the same draw as its IS, which
+makes the pnp's share mostly a tilt.
 
-``make ref-area`` (doc/runs/ref_area.txt, run on the cell of commit 1487c06) redraws the pairs as
-arrays of L20 units that keep every W/L and bin, with M1 retuned each time:
+The loop's error is the small difference between the incremental resistances of the two
+branches, each of which holds R, a pnp and the NMOS stack's 1/gm. A ratio error of the mirror
+shifts the whole of branch 1 against branch 0, so it is multiplied by the ratio of a branch's
+resistance to that difference, and one σ of the mirror (0.85 mV) moves the current by 6.5%
+(``make ref-single``). The same difference sets the time constant above (C on vg over
+g1 − g0), so the loop's speed and its gain for a mismatch cannot be traded inside the core.
+The two levers left are the mirror's own ratio error and the gate area on vg and vbpc.
+
+A mirror's ratio error goes as σVT · gm/Id. At a given ratio error its area goes as (gm/Id)²,
+and its weight on the time constant, C/gm, as gm/Id, so a higher overdrive costs less speed than
+a wider array. The limit is headroom at slow, 3.0 V, −40 °C, where MP1 and MPC1 have 171 and
+149 mV above VDsat (``make headroom``, doc/runs/headroom.txt). Keeping 50 mV on each lets the
+mirror's VDsat grow by about 0.2 V, which allows W/L 1/4. ``make ref-drive`` (doc/runs/ref_drive.txt) records three attempts, each with
+M1 retuned to 1 µA and every gate on vbpc (MP2, MPN, MPS) redrawn with the mirror's unit:
+
+- b1 draws MP0 and MP1 as two W=10 L=20 units in series (W/L 1/4, 400 µm² each).
+- b2 adds two-unit stacks for M0 and M1 (a third less gate on vg).
+- b3 is b2 with four parallel units in each PMOS cascode and W=2 vnc diodes (MNB1, MNB2), which
+  give the mirror back its VDS at slow, 3.0 V, −40 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - gm/Id (1/V), margin (mV)
+     - Tilt per σ, PMOS / NMOS
+     - τ at slow, −40 °C (µs)
+     - Drift tt / slow / fast (ppm/°C)
+     - 30 tt samples (ppm/°C)
+     - refstart tt / slow / fast (µs)
+   * - b1
+     - 5.96, −2
+     - 106 / 61
+     - 11.9
+     - 65.6 / 103.9 / 97.6
+     - 12.5 to 390.3, 4 above 300
+     - 45.8 / 50.2 / 44.8
+   * - b2
+     - 5.96, −2
+     - 99 / 76
+     - 9.0
+     - 73.2 / 113.2 / 106.3
+     - 23.6 to 352.4, 2 above 300
+     - 34.8 / 38.4 / 31.8
+   * - b3
+     - 6.33, +65
+     - 107 / 73
+     - 9.2
+     - 67.1 / 128.2 / 64.9
+     - 12.5 to 345.4, 4 above 300
+     - 47.5 / 49.7 / 45.5
+
+gm/Id is that of MP0's drain-end unit and the margin the least VDS − VDsat of MP0, MP1 and their
+cascodes, both at slow, 3.0 V, −40 °C. The overdrive more than halves the mirror's share, and in
+b2 the smaller pair gives the loop its speed back at the cost of 15 ppm/°C more from the NMOS
+pair. Each attempt, however, moves the nominal drift at tt from 11 (``make ref-budget``) to
+65 to 73 ppm/°C, and the
+samples carry that on top of their own tilt. We read it as a temperature-dependent ratio error of
+the mirror itself: its cascodes see different drains (vbpc and vg), and at W/L 1/4 the mirror's
+units work near the edge of saturation, where their output resistance is low. b3's extra VDS
+does not bring the drift back, and its larger cascode
+gates on vbc, which MK1 pulls down during the kick, slow the start-up to 49.7 µs at slow. None of
+the three meets the 30-sample row, and b1 and b3 lose ref_startup or its margin, so the cell keeps
+MP0 and MP1 at W=20 L=20.
+
+``make ref-area`` (doc/runs/ref_area.txt, run on the cell of commit 1487c06) redrew the pairs as
+arrays of L20 units that keep every W/L and bin:
 
 .. list-table::
    :header-rows: 1
@@ -314,11 +410,9 @@ arrays of L20 units that keep every W/L and bin, with M1 retuned each time:
      - 24 / 91 / 19
      - 14.1 to 217.1
 
-Both arrays meet ref_drift_mismatch, but the larger mirror multiplies the capacitance on vbpc
-and slows the loop. In schematic refstart runs (10 µs ramp, 125 °C) a1 read 120 µs or more at
-tt and slow and 108 µs at fast, and a2 had not started 120 µs after the ramp at tt. A scratch
-copy with MP0 and MP1 alone at 1600 µm² (M1 not retuned, not kept) read 77.8 µs at slow and
-still left three of 30 samples above 300. We kept the small devices, which meet ref_startup and startup, and leave
-ref_drift_mismatch open until the start-up is redesigned for the larger core. ``make
-ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4 to 863 ppm/°C with a mean of 207 and a σ
-of 156, and 49 of them lie above 300.
+Both arrays meet ref_drift_mismatch, but they put four times the gate on vg, and in schematic refstart runs (10 µs ramp, 125 °C) a1 read 120 µs or more
+at tt and slow and 108 µs at fast. Taken together, the row needs about 130 ppm/°C of tilt per σ
+in quadrature (a1), which the headroom at slow allows the mirror only with more area, and the
+start-up as it lands today allows no more than about 9 µs of time constant (b2 against b1). ``make
+ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4
+to 863 ppm/°C with a mean of 207 and a σ of 156, and 49 of them lie above 300.
