@@ -380,8 +380,10 @@ the mirror itself: its cascodes see different drains (vbpc and vg), and at W/L 1
 units work near the edge of saturation, where their output resistance is low. b3's extra VDS
 does not bring the drift back, and its larger cascode
 gates on vbc, which MK1 pulls down during the kick, slow the start-up to 49.7 µs at slow. None of
-the three meets the 30-sample row, and b1 and b3 lose ref_startup or its margin, so the cell keeps
-MP0 and MP1 at W=20 L=20.
+the three meets the 30-sample row. b1 also misses ref_startup, b2 leaves the mirror below its
+VDsat at slow, 3.0 V, −40 °C, and b3 keeps 0.3 µs of ref_startup's limit on the schematic, so the
+cell keeps MP0 and MP1 at W=20 L=20. With them, the 30 tt samples on the schematic span 11.4 to
+869 ppm/°C with 11 above 300 (signoff sim of the ref bench).
 
 ``make ref-area`` (doc/runs/ref_area.txt, run on the cell of commit 1487c06) redrew the pairs as
 arrays of L20 units that keep every W/L and bin:

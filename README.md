@@ -86,6 +86,7 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `ref-loop`, `ref-broken` | the closed loop and its operating points, and the loop cut at vg, every process and passives setting |
 | `ref-heads`, `ref-budget` | the head-rich dR sweep, and the drift split by transistor and resistor corner |
 | `ref-single`, `ref-area`, `ref-mismatch` | one mismatch source at a time, the area attempts, and 200 mismatch samples at typical |
+| `ref-settle`, `ref-drive` | the closed loop's time constant at each corner, and the mirror overdrive attempts |
 | `ref-step1`, `ref-sign`, `ref-segment` | the first design steps of the reference, made on the earlier dR |
 | `ring-alone`, `ring-vring`, `ring-held`, `schmitt-trip` | the ring against supply, against a forced vring and with its current held, and the Schmitt trip points |
 | `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
@@ -144,12 +145,13 @@ signoff/pending lists every open row and every part not built yet, and `make che
 In short:
 
 - ref_drift_mismatch is missed. The head-rich dR that closed ref_drift at every corner makes the
-  PMOS mirror's ratio error the main term, and the larger arrays that meet the row slow the
-  start-up past ref_startup. See doc/reference.rst.
+  PMOS mirror's ratio error the main term, the larger arrays that meet the row slow the
+  start-up past ref_startup, and a higher mirror overdrive is capped by the headroom at slow.
+  See doc/reference.rst.
 - At the range crossings outside the sign-off corners, ref_drift reads 159 ppm/°C with ff
   devices and high passives. supply_step at slow and freq_temperature at ss, 5.0 V, 125 °C are
   met with little margin (doc/design_review.rst).
-- Four bias and feed devices sit below the architecture's 50 mV of headroom at slow, 3.0 V,
+- The ring's rail-feed cascode sits below the architecture's 50 mV of headroom at slow, 3.0 V,
   −40 °C (doc/failures.rst).
 - At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
 - Over 200 mismatch samples at tt, the model puts one trimmed part 6.7% off its 27 °C frequency
