@@ -323,15 +323,16 @@ branches, each of which holds R, a pnp and the NMOS stack's 1/gm. A ratio error 
 shifts the whole of branch 1 against branch 0, so it is multiplied by the ratio of a branch's
 resistance to that difference, and one σ of the mirror (0.85 mV) moves the current by 6.5%
 (``make ref-single``). The same difference sets the time constant above (C on vg over
-g1 − g0), so the loop's speed and its gain for a mismatch cannot be traded inside the core.
+g1 − g0), so the loop's speed and its gain for a mismatch move together unless M and dR are designed
+again.
 The two levers left are the mirror's own ratio error and the gate area on vg and vbpc.
 
 A mirror's ratio error goes as σVT · gm/Id. At a given ratio error its area goes as (gm/Id)²,
 and its weight on the time constant, C/gm, as gm/Id, so a higher overdrive costs less speed than
 a wider array. The limit is headroom at slow, 3.0 V, −40 °C, where MP1 and MPC1 have 171 and
 149 mV above VDsat (``make headroom``, doc/runs/headroom.txt). Keeping 50 mV on each lets the
-mirror's VDsat grow by about 0.2 V, which allows W/L 1/4. ``make ref-drive`` (doc/runs/ref_drive.txt) records three attempts, each with
-M1 retuned to 1 µA and every gate on vbpc (MP2, MPN, MPS) redrawn with the mirror's unit:
+mirror's VDsat grow by about 0.2 V, which allows W/L 1/4.
+``make ref-drive`` (doc/runs/ref_drive.txt) records three attempts, each with M1 retuned to 1 µA and every gate on vbpc (MP2, MPN, MPS) redrawn with the mirror's unit:
 
 - b1 draws MP0 and MP1 as two W=10 L=20 units in series (W/L 1/4, 400 µm² each).
 - b2 adds two-unit stacks for M0 and M1 (a third less gate on vg).
