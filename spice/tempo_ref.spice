@@ -298,11 +298,11 @@ xmpu19 pu19 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd
 xmpuc19 vbp vbc pu19 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE BIAS
-xmns2a vbc nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no cascode: at slow, 3.0 V, -40 C one left mns2 under 50 mV
+xmns2a vbc nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives vbc directly: a cascode with its gate on vnc had no VDS left at slow, 3.0 V, -40 C
 xmns2b vbc nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpb0 mpbm vbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ W/L 1.2/40 leaves 0.45 V across mp0 and mp1
 xmpb1 vbc vbc mpbm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmpn vnc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vnc follows the core current, so it is up whenever the core is
+xmpn vnc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vnc follows the core current, so it is up whenever the core is; no cascode, which had no room under vnc at slow
 xmnb0 vnc vnc nb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same density as mnc0
 xmnb1 nb0 nb0 nb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/40 holds m0d and m1d near 1.35 V
 xmnb2 nb1 nb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
