@@ -327,7 +327,7 @@ xmla14 su15 vss su14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.
 xmla15 kick vss su15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmps sense vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of mp0: senses what the p side carries, not the vg that mkg drives
 xmsd sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gates on sense, so it follows mps within a microsecond
-xmks kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 19 times msd's, so kick falls fast once mps conducts
+xmks kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 9.5 times msd's, so kick falls fast once mps conducts
 xmlb0 kickb kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one L20: kickb rises within a few hundred ns, so the injection stops before the loop runs far past its working point at -40 C
 xmlbn kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlc kick2 kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ full rails on the kick gates
