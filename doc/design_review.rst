@@ -34,22 +34,23 @@ First review
    * - R2
      - The second-order condition asks for R0 > R1, which leaves 1000 ppm/°C or more.
      - high
-     - M and dR tuned together over both signs. R1 > R0 by three segments, as the first-order
-       null needs. The conflict is stated in doc/reference.rst.
-     - ``make ref-sign`` (doc/runs/ref_sign.txt) at typical: −3 to −1 segments give 1770 to
-       1379 ppm/°C, zero gives 1134, +3 gives 165 and +4 gives 701.
+     - M and dR tuned together over both signs, which gave R1 > R0 as the first-order null needs.
+       The kept dR is head-rich (V3): R1 of 200 short segments against R0 of 16 long ones. The
+       conflict is stated in doc/reference.rst.
+     - ``make ref-sign`` (doc/runs/ref_sign.txt, on the earlier dR of plain segments) at typical:
+       −3 to −1 segments give 1770 to 1379 ppm/°C, zero gives 1134, +3 gives 165 and +4 gives 701.
    * - R3
      - With R1 > R0 the loop crosses again at a higher current, and a kick or a fast ramp past
        it latches the core high.
      - high
-     - The start-up pushes current into vg through one long PMOS and lets go once vg reaches
-       its working level, so the core does not overshoot, and it is non-latching.
-       I·dR stays under dVBE/3 at typical from 27 to 125 °C and at fast where measured, but not at −40 °C
-       (0.313 at typical and 0.386 at slow).
-     - ``make ref-broken`` (doc/runs/ref_broken.txt): one stable crossing near 1 µA and the
-       unstable one at 8.1 to 32 µA. ``make ref-loop`` (doc/runs/ref_loop.txt) gives I·dR/dVBE.
-       ref_startup at fast, 5.0 V, both temperature ends and both ramps, see the README.
-       The second stable state at 5 V that this row left open was removed under V1.
+     - The start-up pushes current into vg through two L=12 PMOS in series (MKGA, MKGB) and lets
+       go once MPS finds current in the p side, so it is non-latching. With the head-rich dR of V3,
+       I·dR/dVBE is 0.019 to 0.130 over the corners and the temperature range.
+     - ``make ref-broken`` (doc/runs/ref_broken.txt): one crossing in every sweep, stable, at the
+       working point near 1 µA, and none above it up to vg at the supply. ``make ref-loop``
+       (doc/runs/ref_loop.txt) gives I·dR/dVBE. ref_startup at every corner, both temperature
+       ends and both ramps, see the README. The second stable state at 5 V that this row left
+       open was removed under V1.
    * - R4
      - The resistor corner moves dR by ±14% and breaks ref_drift at slow and fast.
      - high
@@ -194,8 +195,9 @@ Third review
        on M1 moved the drift by about 100 ppm/°C.
      - high
      - Single-source runs found the PMOS mirror dominant (231 ppm/°C of tilt for each σ). Arrays
-       of four and nine times the mirror area met the 30-sample row but put ref_startup at 108 to
-       more than 120 µs, so the small devices stay and the row stays open in signoff/pending.
+       of four and nine times the mirror area met the 30-sample row but missed ref_startup in scratch
+       refstart runs, which were not recorded, so the small devices stay and the row stays open
+       in signoff/pending.
      - ``make ref-single`` (doc/runs/ref_single.txt), ``make ref-area`` (doc/runs/ref_area.txt)
        and ``make ref-mismatch`` (doc/runs/ref_mismatch.txt, 200 tt samples of the drawn core).
        The start-up was rechecked at every corner for the kept sizes (ref_startup, see the

@@ -50,8 +50,8 @@ Slow start at 3.0 V
    settling of eight conditions fell from 62.5 to 40.3 µs and the overshoot went away.
 
 Matching area too slow to start
-   Symptom: 1600 µm² mirror and pair devices gave about 150 µs of settling after a 10 µs ramp,
-   against 50 µs for ref_startup.
+   Symptom: 1600 µm² mirror and pair devices settled well past ref_startup's 50 µs after a 10 µs
+   ramp (scratch refstart runs, not recorded).
    Cause: the gate capacitance of the mirror, multiplied by the loop's error gain, sets the
    settling time constant. Trim and rail-feed gates on vbp added to it.
    Fix: a replica branch (MP2, MND, MNS1) makes vbp and vbc outside the loop, and the core devices
@@ -133,14 +133,15 @@ Supply dip to 2.0 V
    sets no limit below 3.0 V.
 
 Head-rich dR and mismatch
-   Symptom: with the head-rich dR the 30 tt samples of ref_drift_mismatch spread from 8.8 to
-   870 ppm/°C, against 163 to 678 with the previous dR.
+   Symptom: with the head-rich dR the 30 tt samples of ref_drift_mismatch on the drawn core spread
+   from 18.1 to 502.3 ppm/°C in the CI run of commit 0f2802d, against 163 to 678 with the previous
+   dR, and 200 tt samples spread from 10.4 to 863 (``make ref-mismatch``).
    Cause: I dR is now 2 to 13% of dVBE, so any offset in the loop moves the current by a larger
    share, and the PMOS mirror's ratio error gives 230 ppm/°C of tilt for each σ (``make
    ref-single``).
    Fix: none that keeps the start-up. Mirror and pair arrays of four times the area met the row in
-   a recorded attempt (``make ref-area``) but slowed the reference start-up to 90 to 170 µs
-   against 50. A mirror of four times the overdrive at the same area (``make ref-drive``) halved
+   a recorded attempt (``make ref-area``) but slowed the reference start-up past ref_startup's
+   50 µs in scratch refstart runs, which were not recorded. A mirror of four times the overdrive at the same area (``make ref-drive``) halved
    the mirror's share but left 2 to 4 of the 30 samples above 300. The row stays open.
 
 Headroom at slow, 3.0 V, −40 °C

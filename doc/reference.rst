@@ -447,11 +447,6 @@ arrays of L20 units that keep every W/L and bin:
      - M0 / M1
      - Drift tt / slow / fast (ppm/°C)
      - 30 tt samples (ppm/°C)
-   * - as drawn
-     - 400 µm²
-     - 498 / 758 µm²
-     - 11 / 66 / 33
-     - 8.8 to 870, 11 above 300
    * - a1
      - 2 × 2 units, 1600 µm²
      - 2 × 6 units, 1992 / 3015 µm²
@@ -463,8 +458,10 @@ arrays of L20 units that keep every W/L and bin:
      - 24 / 91 / 19
      - 14.1 to 217.1
 
-Both arrays meet ref_drift_mismatch, but they put four times the gate on vg, and in schematic refstart runs (10 µs ramp, 125 °C) a1 read 120 µs or more
-at tt and slow and 108 µs at fast. Taken together, the row needs about 130 ppm/°C of tilt per σ
+Both arrays meet ref_drift_mismatch, but they put four times the gate on vg. Taken as two thirds of
+Cox·W·L, that is about 7.5 pF more, or about 22 µs more time constant at the 3.0 µs per pF that
+``make ref-settle`` gives, and they missed ref_startup in schematic
+refstart runs that were not recorded. Taken together, the row needs about 130 ppm/°C of tilt per σ
 in quadrature (a1), which the headroom at slow allows the mirror only with more area, and the
 start-up as it lands today allows no more than about 9 µs of time constant (b2 against b1). ``make
 ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4
