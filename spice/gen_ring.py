@@ -7,7 +7,9 @@ from netlist import NFET, PFET, mosfet
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 STAGES = 5
 STARVE_UNITS = 4
-FEED_UNITS = 120
+FEED_UNITS = 16
+COPY_UNITS = 5
+COPY_UNIT = (4, 4)  # W, L in um
 LOAD_SIDE = 15.7  # um, about 0.5 pF with fringe
 INPUT_N = (0.7, 4)  # W, L in um
 INPUT_P = (0.5, 4)
@@ -70,17 +72,24 @@ def netlist():
     lines += [
         "",
         "* RAIL FEED",
-        f"* {FEED_UNITS} units of 25 nA give 3.0 uA into vring, about 1 uA above what the bias leg, the stages",
-        "* and the Schmitt trigger draw. Each is the trim mirror's unit, so the feed follows vbp.",
+        "* The stages draw about 1.1 ibias from vring, so most of the feed copies ibias and follows",
+        "* the trim code. One NMOS unit on nbias draws ibias/4 through a PMOS diode, and five",
+        "* diode units give 1.25 ibias. W=4 L=4 holds VDsat under 0.2 V at 0.7 uA, because",
+        "* only vdd - vring (0.3 V at 3.0 V and -40 C) is left across the copy.",
+        mosfet("xcopysense", "copy", "nbias", "vss", "vss", NFET, 1, 4),
+        mosfet("xcopydiode", "copy", "copy", "vdd", "vdd", PFET, *COPY_UNIT),
+        mosfet("xcopy", "vring", "copy", "vdd", "vdd", PFET, *COPY_UNIT, COPY_UNITS),
+        f"* {FEED_UNITS} units of the trim mirror's 25 nA on vbp keep the shunt running at code 0.",
+        "* Neither part is cascoded, since a cascode would leave no VDS at 3.0 V and -40 C",
+        "* (vring sits 0.3 V below vdd there). The shunt takes the feed's change with vdd.",
+        mosfet("xfeed", "vring", "vbp", "vdd", "vdd", PFET, 1, 20, FEED_UNITS),
     ]
-    lines.append(mosfet("xfeed", "feed", "vbp", "vdd", "vdd", PFET, 1, 20, FEED_UNITS))
-    lines.append(mosfet("xfeedcas", "vring", "vbc", "feed", "vdd", PFET, 1, 2, FEED_UNITS))
 
     lines += ["", "* WIRE LOADS"]
     lines += [f"cwstage{index} stage{index} vss 5f" for index in range(1, STAGES)]
     lines += [f"cwpstarve{index} pstarve{index} vss 1f" for index in range(1, STAGES + 1)]
     lines += [f"cwnstarve{index} nstarve{index} vss 1f" for index in range(1, STAGES + 1)]
-    lines += ["cwshunt shunt vss 1f", ".ends tempo_ring", ""]
+    lines += ["cwcopy copy vss 2f", "cwshunt shunt vss 1f", ".ends tempo_ring", ""]
     return "\n".join(lines)
 
 

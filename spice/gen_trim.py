@@ -5,14 +5,24 @@ from pathlib import Path
 from netlist import NFET, PFET, mosfet
 
 BASE_UNITS = 48
+LSB_THIRDS = 4  # the LSB is 4/3 of a unit
 BITS = 6
 PORTS = "vdd vss vbp vbc " + " ".join(f"trim{bit}" for bit in range(BITS)) + " iout"
 
 
-def units(group, output, count):
+def units(group, output, count, thirds=0):
     middle = f"mid_{group}"
-    return [mosfet(f"xmirror_{group}", middle, "vbp", "vdd", "vdd", PFET, 1, 20, count),
-            mosfet(f"xcascode_{group}", output, "vbc", middle, "vdd", PFET, 1, 2, count)]
+    lines = []
+    if count:
+        lines.append(mosfet(f"xmirror_{group}", middle, "vbp", "vdd", "vdd", PFET, 1, 20, count))
+    if thirds:
+        top, bottom = f"third_{group}_a", f"third_{group}_b"
+        lines += [mosfet(f"xthird_{group}_a", top, "vbp", "vdd", "vdd", PFET, 1, 20, thirds),
+                  mosfet(f"xthird_{group}_b", bottom, "vbp", top, "vdd", PFET, 1, 20, thirds),
+                  mosfet(f"xthird_{group}_c", middle, "vbp", bottom, "vdd", PFET, 1, 20, thirds)]
+    lines.append(mosfet(f"xcascode_{group}", output, "vbc", middle, "vdd", PFET, 1, 2,
+                        count + (1 if thirds else 0)))
+    return lines
 
 
 def netlist():
@@ -22,21 +32,32 @@ def netlist():
         "",
         "* BASE LEG",
         "* Each unit repeats the reference unit (mirror W=1 L=20, cascode W=1 L=2), so it carries",
-        "* 25 nA, 1/40 of the reference branch. 48 units give 1.20 uA at code 0.",
+        f"* 25 nA, 1/40 of the reference branch. {BASE_UNITS} units give "
+        f"{BASE_UNITS * 0.025:.2f} uA at code 0.",
         "* A leg's units share one middle node and are one kit instance with m and mult, which keeps",
         "* the unit's W bin and gives the leg the mismatch of its unit count.",
     ]
     lines += units("base", "base", BASE_UNITS)
 
+    lines += [
+        "",
+        "* TRIM LEGS",
+        f"* The LSB is {LSB_THIRDS}/3 of a unit, so that codes 0 to 63 span 48 to 132 units and reach",
+        "* 210 and 295 kHz at every corner while a step at code 0 stays near 2.8% in current.",
+        "* A third is three units in series, whose ratio the body effect of the two lower members",
+        "* pulls a few percent under 1/3, which only moves the codes a little.",
+    ]
     for bit in range(BITS):
-        count = 2 ** bit
-        lines += ["", f"* LEG {bit}, {count} UNIT{'S' if count > 1 else ''}"]
-        lines += units(f"leg{bit}", f"leg{bit}", count)
+        thirds = LSB_THIRDS << bit
+        count, rest = divmod(thirds, 3)
+        label = f"{count} UNIT{'S' if count != 1 else ''}" + (f" AND {rest}/3" if rest else "")
+        lines += ["", f"* LEG {bit}, {label}"]
+        lines += units(f"leg{bit}", f"leg{bit}", count, rest)
 
     lines += [
         "",
         "* STEERING SWITCHES",
-        "* W=1 L=1 drops under 0.15 V even at 2.8 uA at the top of the output range. Lower down a",
+        "* W=1 L=1 drops under 0.15 V even at 3.3 uA at the top of the output range. Lower down a",
         "* switch saturates, which only takes voltage off the cascode. Its junctions leak a few pA",
         "* at 125 C. A leg that is off flows to vss through its dump switch, whose source then sits",
         "* one VSG up, so the cascode stays saturated and the unit keeps its current.",

@@ -2,7 +2,8 @@ import math
 from dataclasses import dataclass, field
 
 TARGET = 250e3
-BASE_UNITS = 48  # ring current is (48 + code) units of 25 nA
+BASE_UNITS = 48  # ring current is 48 + 4/3 code units of 25 nA
+LSB_UNITS = 4 / 3
 FIRST_CODE = 32
 LOWEST_CODE = 0
 HIGHEST_CODE = 63
@@ -22,7 +23,7 @@ class Trim:
 
 
 def units(code):
-    return BASE_UNITS + code
+    return BASE_UNITS + LSB_UNITS * code
 
 
 def _predict(measured, target, below, above):
@@ -40,7 +41,7 @@ def _predict(measured, target, below, above):
         if not (math.isfinite(slope) and slope > 0):
             slope = ASSUMED_SLOPE
     ratio = (target / measured[anchor]) ** (1 / slope)
-    return round(units(anchor) * ratio - BASE_UNITS)
+    return round((units(anchor) * ratio - BASE_UNITS) / LSB_UNITS)
 
 
 def search(measure, target=TARGET):

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +11,7 @@ TARGET = 250e3
 
 def ring(exponent, start):
     """Frequency against code for f proportional to iout**exponent, start * TARGET at code 32."""
-    return lambda code: start * TARGET * ((48 + code) / 80) ** exponent
+    return lambda code: start * TARGET * (trim.units(code) / trim.units(32)) ** exponent
 
 
 def nearest(frequency):
@@ -28,14 +30,7 @@ class Recorder:
 
 # SEARCH ON POWER LAWS
 
-SLOW_SHALLOW = pytest.param(
-    0.8, 0.75, marks=pytest.mark.xfail(
-        strict=False, raises=trim.TrimError,
-        reason="with f ~ iout**0.8, -25% at code 32 needs 1.43 times the current, beyond code 63 "
-               "(1.39 times), so the search stops at code 63 instead of returning it"))
-
-
-@pytest.mark.parametrize("exponent, start", [SLOW_SHALLOW, (0.8, 1.30), (1.2, 0.75), (1.2, 1.30)])
+@pytest.mark.parametrize("exponent, start", [(0.8, 0.75), (0.8, 1.30), (1.2, 0.75), (1.2, 1.30)])
 def test_search_returns_the_nearest_code(exponent, start):
     frequency = ring(exponent, start)
     recorder = Recorder(frequency)
@@ -72,7 +67,7 @@ def test_search_picks_the_nearer_code_in_log_frequency():
 
 
 def test_search_returns_a_code_that_hits_the_target():
-    frequency = ring(1.0, 80 / 90)
+    frequency = ring(1.0, trim.units(32) / trim.units(42))
     assert frequency(42) == pytest.approx(TARGET)
     assert trim.search(Recorder(frequency), TARGET).code == 42
 
@@ -87,7 +82,7 @@ def test_target_beyond_code_63_fails():
 
 
 def test_target_beyond_code_0_fails():
-    recorder = Recorder(ring(1.2, 2.0))
+    recorder = Recorder(ring(1.2, 2.5))
     with pytest.raises(trim.TrimError, match="beyond code 0"):
         trim.search(recorder, TARGET)
     assert 0 in recorder.codes
@@ -106,7 +101,7 @@ def test_missing_frequency_fails(value):
 
 def test_search_converges_across_a_step():
     def frequency(code):
-        return TARGET * (1 + 0.3 * math.copysign(1, code - 31.5)) * ((48 + code) / 80) ** 0.8
+        return TARGET * (1 + 0.3 * math.copysign(1, code - 31.5)) * (trim.units(code) / trim.units(32)) ** 0.8
 
     recorder = Recorder(frequency)
     assert trim.search(recorder, TARGET).code == nearest(frequency)
@@ -119,3 +114,24 @@ def test_search_stops_after_its_measurement_budget():
     with pytest.raises(trim.TrimError, match=f"after {trim.MEASUREMENTS} measurements"):
         trim.search(recorder, TARGET)
     assert len(recorder.codes) == trim.MEASUREMENTS
+
+
+# NETLIST
+
+def test_trim_units_follow_the_mirror_netlist():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "tempo_trim.spice").read_text()
+
+    def count(instance):
+        line = re.search(rf"^{instance} .* l=20 .*$", text, re.MULTILINE)
+        if not line:
+            return 0
+        copies = re.search(r" m=(\d+)", line.group(0))
+        return int(copies.group(1)) if copies else 1
+
+    def leg(group):
+        return count(f"xmirror_{group}") + count(f"xthird_{group}_c") / 3
+
+    assert count("xthird_leg0_a") == count("xthird_leg0_c") > 0
+    assert leg("base") == trim.units(0) == 48
+    for bit in range(6):
+        assert leg(f"leg{bit}") == pytest.approx(trim.units(1 << bit) - trim.units(0))
