@@ -44,8 +44,8 @@ def netlist():
         "* TRIM LEGS",
         f"* The LSB is {LSB_THIRDS}/3 of a unit, so that codes 0 to 63 span 48 to 132 units and reach",
         "* 210 and 295 kHz at every corner while a step at code 0 stays near 2.8% in current.",
-        "* A third is three units in series, whose ratio the body effect of the two lower members",
-        "* pulls a few percent under 1/3, which only moves the codes a little.",
+        "* A third is three units in series. The body effect of its two lower members leaves it",
+        "* about 8% under 1/3, so the LSB is 1.31 units, which only moves the codes a little.",
     ]
     for bit in range(BITS):
         thirds = LSB_THIRDS << bit
