@@ -104,8 +104,15 @@ ref-mismatch: setup gds
 model-sweeps: setup gds
 	$(PYTHON) -m tempo.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
 
+# The process corners get fewer samples and no checks, to keep the record to about an hour.
+SPREAD_CORNER_SAMPLES ?= 30
+
 model-spread: setup gds
 	$(PYTHON) -m tempo.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)
+	for corner in slow fast; do \
+	  $(PYTHON) -m tempo.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
+	    --jobs $(JOBS) --runs $(RUNS) || exit 1; \
+	done
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \

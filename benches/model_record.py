@@ -73,8 +73,9 @@ def spread(setting, check=False):
     vdd = bench.TRIM_VDD
     supplies = model.characterise(setting, {vdd: SPREAD_TEMPS}, setting.folder, own_draws=check)
     clock = model.Model(supplies, setting.folder / "model")
-    code, _, saturated = clock.trim()
+    code, table, saturated = clock.trim()
     figures = {"freq_dev_pct": model.frequency_deviation(clock.sweep(vdd, code)), "code": code,
+               "trim_err_pct": (1 / (table[code] * bench.TARGET) - 1) * 100,
                "trim_saturated": int(saturated)}
     if check:
         for temp in SPREAD_TEMPS:

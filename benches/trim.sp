@@ -70,7 +70,7 @@ set iout63 = "$&current"
 * RESULTS
 * A reference resting at zero leaves only leakage, and one on its upper state keeps the
 * ratios too, so either can pass for a range. Code 32 must lie within a factor of 4 of its
-* nominal 2 uA, and the codes must be in order.
+* nominal 2.27 uA, and the codes must be in order.
 let i0 = $iout0
 let i32 = $iout32
 let i63 = $iout63

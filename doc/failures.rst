@@ -126,8 +126,9 @@ Headroom at slow, 3.0 V, −40 °C
    generator's cascode MNSC2 (−0.17 V) and MPN (+0.05 V) (``make headroom``).
    Cause: at this corner the pfet threshold is about 1.2 V, and vring sits at 2.67 V under a 3.0 V
    supply, which leaves 0.33 V for the feed device and its cascode.
-   Fix: none yet. The feed and the bias branches still conduct their design currents there,
-   ref_line and freq_supply are met at slow, and the budget stays open in signoff/pending.
+   Fix: the ring's feed is no longer cascoded (see Trim reach at the slow corner), and its two
+   devices show +0.18 V. The bias branches still conduct their design currents there, ref_line
+   and freq_supply are met at slow, and the budget stays open in signoff/pending for them.
 
 Trim mirror
 -----------
@@ -147,6 +148,19 @@ Dead reference passes a ratio check
    Symptom: with the reference held at zero the trim bench printed a range near 39%.
    Cause: leakage currents keep the code ratios.
    Fix: the trim bench fails when code 32 gives less than 0.5 µA or the codes are out of order.
+
+Trim reach at the slow corner
+   Symptom: at slow, 3.3 V, 27 °C code 63 gave 256.5 kHz, and codes 56 to 63 added 2.4% in all at
+   every corner (model trim table of ``make model-sweeps``), so a slow part whose ring ran a few
+   percent slow could not be trimmed to within ±2% of 250 kHz.
+   Cause: the rail feed was a fixed 3.0 µA. Above code 40 the ring drew more than that, vring
+   drooped, and the added current went into the droop. Even with a stiff rail the frequency goes
+   as iout to the power 0.76 to 0.8, and 48 to 111 units could not span both the process
+   spread (slow runs 31% below fast at one code) and three sigma of mismatch.
+   Fix: most of the rail feed copies 1.25 ibias from nbias, so it follows the code, and the LSB
+   grew to 4/3 of a unit, so the codes span 48 to 132 units. A third of a unit is three units in
+   series. The trimreach bench and the rows trim_reach_low and trim_reach_high hold codes 0 and
+   63 to 210 and 295 kHz at every corner.
 
 ngspice control language
 ------------------------

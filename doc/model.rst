@@ -34,9 +34,11 @@ We follow the signal path of the circuit.
 - Reference. The core sets I = (ΔVGS − ΔVBE)/ΔR. Its small curvature over temperature is a
   cubic in (T − 27 °C)/100 °C, fitted to a temperature sweep of tempo_ref with tempo_trim at
   code 32, where I is half the mirror output as in the ref bench.
-- Trim mirror. With equal units iout = I·(48 + code)/40. The model uses the current that each
-  bit adds on its own, measured at code 0 and at each bit alone, and scales the sum so that code
-  32 gives exactly 2·I. A bit that is too weak or too strong shows in the trim table.
+- Trim mirror. The base leg holds 48 units of 25 nA and the LSB is 4/3 of a unit, so with equal
+  units iout = (48 + 4/3·code)·25 nA, 2.27 µA at code 32. The model's I is half of iout at code
+  32, as in the ref bench. The model uses the current that each bit adds on its own, measured
+  at code 0 and at each bit alone, and scales the sum so that code 32 gives exactly 2·I. A bit
+  that is too weak or too strong shows in the trim table.
 - Ring. Each stage slews its load C with the starving current until the next stage's input
   device carries that current, VGSn on the way up and VSGp on the way down, so
   T = 5·C·(VGSn + VSGp)/iout. The charge C·(VGSn + VSGp) is fitted as a polynomial, cubic in the

@@ -69,8 +69,8 @@ module jolt_tempo #(
   endfunction
 
   // TRIM MIRROR
-  // iout = I * (48 + code) / 40 with equal units; each bit's own share is used instead,
-  // scaled so that code 32 gives exactly 2 I.
+  // iout = (48 + 4/3 code) 25 nA with equal units; each bit's own share is used instead,
+  // scaled so that code 32 gives exactly 2 I, I being half of iout at code 32.
   function automatic real mirror_ratio(int s, logic [5:0] code);
     real units = mirror_units[s][0];
     for (int bit_index = 0; bit_index < 6; bit_index++)
@@ -82,7 +82,7 @@ module jolt_tempo #(
   // Each stage slews its load C with the starving current until the next stage's input device
   // carries that current, VGSn on the way up and VSGp on the way down, so
   // period = 5 C (VGSn + VSGp) / iout. The charge C (VGSn + VSGp) is fitted against the
-  // mirror ratio as well as temperature, because the ring's rail droops when iout nears the feed.
+  // mirror ratio as well as temperature, because the trip voltages and vring rise with iout.
   function automatic real switching_charge(int s, real mirror, real celsius);
     real x = (mirror - 2.0) / 0.8;
     real y = (celsius - 27.0) / 100.0;

@@ -27,7 +27,7 @@ TEMP_CENTRE, TEMP_SPAN = 27.0, 100.0
 WORKING_CURRENT = (0.1e-6, 2e-6)
 # Periods per ring run, after the same three settling periods as the whole-circuit clock.
 RING_PERIODS = bench.SKIP_PERIODS + bench.MEASURED_PERIODS + 1
-CHARGE_GUESS = 1.0e-11  # period times ibias, a little above the largest seen, sizes each run
+CHARGE_GUESS = 1.2e-11  # period times ibias, a little above the largest seen, sizes each run
 
 
 class ModelError(bench.BenchError):
