@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
-	ref-corners trim-corners model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -113,6 +113,9 @@ model-spread: setup gds
 	  $(PYTHON) -m tempo.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
 	    --jobs $(JOBS) --runs $(RUNS) || exit 1; \
 	done
+
+trim-reach: setup gds
+	$(PYTHON) -m tempo.trimruns --runs $(RUNS)
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \
