@@ -104,8 +104,8 @@ ref-mismatch: setup gds
 model-sweeps: setup gds
 	$(PYTHON) -m tempo.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
 
-# The process corners get fewer samples and no checks, to keep the record to about an hour.
-SPREAD_CORNER_SAMPLES ?= 30
+# The process corners get fewer samples and no checks, because a sample there takes about 90 s of CPU.
+SPREAD_CORNER_SAMPLES ?= 20
 
 model-spread: setup gds
 	$(PYTHON) -m tempo.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)

@@ -122,11 +122,10 @@ def spread(args):
     runs.mkdir(parents=True, exist_ok=True)
     command, printed = simulate("modelspread", corner, runs / "spread", args.samples, args.jobs,
                                 args.read)
-    # The checks run six times slower a sample, so each gets a core of its own.
     checked, check_command = [], "no checks against the whole circuit"
     if args.checks:
         check_command, checked = simulate("modelcheck", corner, runs / "check", args.checks,
-                                          args.checks, args.read)
+                                          min(args.checks, args.jobs), args.read)
     spread_samples = sample_figures(runs / "spread", "modelspread")
     check_samples = sample_figures(runs / "check", "modelcheck")
 
