@@ -5,9 +5,9 @@ RUNS ?= build/runs
 JOBS ?= 3
 APT_TOOLS = ngspice patch iverilog
 
-.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings loop-crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-mismatch \
-	ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -83,6 +83,14 @@ ring-held: setup
 crossings: setup
 	$(PYTHON) -m tempo.crossings --runs $(RUNS)
 
+# The loop-gain bench alone at the crossings, without rerunning the others
+loop-crossings: setup gds
+	$(PYTHON) -m tempo.crossings --runs $(RUNS) --benches loopgain --target loop-crossings \
+	  --out doc/runs/crossings_loopgain.txt
+
+step-caps: setup gds
+	$(PYTHON) -m tempo.stepcaps --corner slow --runs $(RUNS)
+
 headroom: setup
 	$(PYTHON) -m tempo.headroom --corner slow --runs $(RUNS)
 
@@ -97,6 +105,10 @@ ref-single: setup
 
 ref-area: setup
 	$(PYTHON) -m tempo.refarea --jobs $(JOBS)
+
+# Link resistances come from the layout script, so this runs under the Python that has klayout.
+ref-links: setup gds
+	$(PYTHON_EXE) -m tempo.links
 
 ref-mismatch: setup gds
 	$(PYTHON) -m tempo.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)

@@ -56,10 +56,13 @@ effective mobility exponent n of about 1.5, the first-order null of equation (12
    I dR = dVBE (1 - n/2) / (n/2 - TC1 T)
 
 which is about 23 mV for res_high_po and 28 mV for res_generic_po at 300 K, both with R1 > R0.
-The resistor adds 2 I dR TC2 to the loop's curvature, 55 nV/K² against 47 nV/K², while the
-NMOS pair contributes about -160 nV/K² by itself. The curvature is therefore set by the NMOS pair
-whichever resistor is used, and we chose res_high_po because its smaller I dR keeps the loop
-further from its upper crossing and its sheet resistance keeps dR to three segments.
+That estimate holds for a dR of plain body. The head-rich dR of step 3 has a TC near −5000 ppm/K,
+so the null moves to a much smaller I dR, and the closed loop reads 1.4 to 5.5 mV over the corners
+and the temperature range (``make ref-loop``, doc/runs/ref_loop.txt). At the estimate's I dR the
+resistor adds 2 I dR TC2 to the loop's curvature, 55 nV/K² for res_high_po and 47 nV/K² for
+res_generic_po, while the NMOS pair contributes about −160 nV/K² by itself. The curvature is therefore set by the NMOS
+pair whichever resistor is used. We chose res_high_po because its smaller I dR keeps the loop
+further from its upper crossing and its higher sheet resistance keeps both chains short.
 res_xhigh_po is not used, because ngspice drops its temperature coefficients.
 
 Step 1, dR = 0
@@ -253,6 +256,53 @@ the zero state, and reads the current 100 µs after release. Every one of the 12
 on the working state, and the benches now start at the run's own supply. On the previous cell
 the same held-state runs stayed at 33.6 µA (slow, 5.0 V, −40 °C) and at zero (ff devices,
 nominal passives, 3.0 V, 125 °C), so the method does find those states where they exist.
+
+Loop gain
+---------
+
+benches/loopgain.py cuts the loop at vg at the cell's operating point, with the load of
+benches/refload.sp. The six gates of the M0 and M1 stacks move to a new net, while the drains of
+MPC1, MNC1 and MKGB and the wiring capacitance stay on vg. The cut copy must rest at the closed
+loop's current and vg before Tian's two injections run from 1 mHz to 1 GHz. The local loops
+through vnc and the replica stay closed. Rows ref_loop_phase_margin (at least 45°) and
+ref_loop_gain_margin (at least 10 dB) of the project's configuration hold it at every corner.
+
+.. list-table:: Extracted core, ``signoff sim signoff/jolt_tempo.toml loopgain`` at each corner
+   :header-rows: 1
+
+   * - Corner
+     - T(0)
+     - Unity gain
+     - Phase margin
+     - Gain margin
+   * - tt
+     - 71.2 dB
+     - 26.1 kHz
+     - 106.9°
+     - 21.8 dB at 3.27 MHz
+   * - slow
+     - 62.5 dB
+     - 25.3 kHz
+     - 109.1°
+     - 19.7 dB at 3.84 MHz
+   * - fast
+     - 71.8 dB
+     - 25.4 kHz
+     - 104.4°
+     - 23.4 dB at 2.73 MHz
+
+The dominant pole is at vg, at a few hertz, where the two branches' transconductances act on the
+gates of M0 and M1 against the output resistance of the cascodes. From about 100 to 300 kHz |T|
+flattens near −8 dB, because the positive path through MP0, vbpc and MP1 rolls off there and
+leaves the negative path through M1. The phase comes back to about −46° before the cascode nodes
+take it through −180° above 2.6 MHz. At the four range crossings the margins read 103.8° to
+110.3° and 20.1 to 23.5 dB (``make loop-crossings``, doc/runs/crossings_loopgain.txt). The
+schematic core crosses unity 8% higher, at 27.5 to 28.3 kHz. The same unity frequency sets how
+fast vg recovers after a supply step (see the design failures).
+
+Each local loop was cut once at a single gate in scratch runs at tt, slow and fast (MNC0's gate
+for the vnc loop, MPC0's for the replica and vbc loop). Their return ratios stay below −26.6 dB
+and −14.1 dB, so neither can oscillate. These runs are not recorded.
 
 Start-up
 --------
