@@ -182,6 +182,16 @@ Trim reach at the slow corner
    series. The trimreach bench and the rows trim_reach_low and trim_reach_high hold codes 0 and
    63 to 210 and 295 kHz at every corner.
 
+Supply step at slow after the trim change
+   Symptom: with the code-following rail feed and the 4/3-unit LSB, supply_step at slow read
+   5.43% with the extracted core (fall 5.43%, rise −4.61%, code 39), against 4.95% before and
+   0.91% on the schematic core.
+   Cause: not isolated. The error comes from the core's vbpc wiring (see Supply step slowed by
+   the wiring on vbpc), and the trim change moved the code and the load on vbp and vbc.
+   Adding 104 gate units from vbp to vdd in the ring, to restore the old feed's load on vbp,
+   made it 6.35%.
+   Fix: none yet. The row stands in signoff/pending until the core's wiring is fixed.
+
 ngspice control language
 ------------------------
 
