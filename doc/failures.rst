@@ -183,13 +183,13 @@ Trim reach at the slow corner
    63 to 210 and 295 kHz at every corner.
 
 Supply step at slow after the trim change
-   Symptom: with the code-following rail feed and the 4/3-unit LSB, supply_step at slow read
-   5.43% with the extracted core (fall 5.43%, rise −4.61%, code 39), against 4.95% before and
-   0.91% on the schematic core.
+   Symptom: with the code-following rail feed and the 4/3-unit LSB, supply_step read 5.43% at
+   slow and 5.33% at tt with the extracted core, against 4.95% and 3.58% before, and 0.91% and
+   0.87% on the schematic core.
    Cause: not isolated. The error comes from the core's vbpc wiring (see Supply step slowed by
-   the wiring on vbpc), and the trim change moved the code and the load on vbp and vbc.
-   Adding 104 gate units from vbp to vdd in the ring, to restore the old feed's load on vbp,
-   made it 6.35%.
+   the wiring on vbpc), and the trim change moved the code and took 56 gates off vbp and 96
+   off vbc. Adding 104 gate units from vbp to vdd in the ring made slow 6.35%, and 96 cascode
+   gates on vbc brought tt only to 4.93%.
    Fix: none yet. The row stands in signoff/pending until the core's wiring is fixed.
 
 ngspice control language
