@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings loop-crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -122,8 +122,18 @@ ref-mismatch: setup gds
 model-sweeps: setup gds
 	$(PYTHON) -m tempo.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
 
+# The process corners get fewer samples and no checks, because a sample there takes about 90 s of CPU.
+SPREAD_CORNER_SAMPLES ?= 20
+
 model-spread: setup gds
 	$(PYTHON) -m tempo.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)
+	for corner in slow fast; do \
+	  $(PYTHON) -m tempo.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
+	    --jobs $(JOBS) --runs $(RUNS) || exit 1; \
+	done
+
+trim-reach: setup gds
+	$(PYTHON) -m tempo.trimruns --runs $(RUNS)
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \

@@ -150,11 +150,14 @@ Headroom at slow, 3.0 V, −40 °C
    generator's cascode MNSC2 (−0.17 V) and MPN (+0.05 V) (``make headroom``).
    Cause: at this corner the pfet threshold is about 1.2 V and vnc sits near 2.7 V, so MPN and
    MPNC had 0.3 V between them, and MNSC2's gate on vnc left it no VDS under vbc at 1.23 V.
+   vring sits at 2.67 V under the 3.0 V supply, which left 0.33 V for the feed device and its
+   cascode.
    Fix: MPNC and MNSC2 were removed. MPN now drives vnc directly and MNS2 drives vbc directly,
    both at L=20, so their currents barely move with the supply, and vbc and vnc keep their levels.
    Every device of tempo_ref now has 112 mV or more (MPN) at this corner (``make headroom``,
    doc/runs/headroom.txt). signoff sim of the ref and refstart benches on the schematic reads
-   ref_line 0.22 %/V and ref_startup 38.8 µs at slow, as before. The ring's rail-feed cascode is unchanged and still reads −0.23 V.
+   ref_line 0.22 %/V and ref_startup 38.8 µs at slow, as before. The ring's feed is no longer
+   cascoded (see Trim reach at the slow corner), and its two devices show +0.18 V.
 
 Mirror overdrive moves the nominal drift
    Symptom: with MP0 and MP1 at W/L 1/4 (two W=10 L=20 units) the drift at tt rose from 11 to
@@ -183,6 +186,29 @@ Dead reference passes a ratio check
    Symptom: with the reference held at zero the trim bench printed a range near 39%.
    Cause: leakage currents keep the code ratios.
    Fix: the trim bench fails when code 32 gives less than 0.5 µA or the codes are out of order.
+
+Trim reach at the slow corner
+   Symptom: at slow, 3.3 V, 27 °C code 63 gave 256.5 kHz, and codes 56 to 63 added 2.4% in all at
+   every corner (model trim table of ``make model-sweeps``), so a slow part whose ring ran a few
+   percent slow could not be trimmed to within ±2% of 250 kHz.
+   Cause: the rail feed was a fixed 3.0 µA. Above code 40 the ring drew more than that, vring
+   drooped, and the added current went into the droop. Even with a stiff rail the frequency goes
+   as iout to the power 0.76 to 0.8, and 48 to 111 units could not span both the process
+   spread (slow runs 31% below fast at one code) and three sigma of mismatch.
+   Fix: most of the rail feed copies 1.25 ibias from nbias, so it follows the code, and the LSB
+   grew to 4/3 of a unit, so the codes span 48 to 132 units. A third of a unit is three units in
+   series. The trimreach bench and the rows trim_reach_low and trim_reach_high hold codes 0 and
+   63 to 210 and 295 kHz at every corner.
+
+Supply step at slow after the trim change
+   Symptom: with the code-following rail feed and the 4/3-unit LSB, supply_step read 5.43% at
+   slow and 5.33% at tt with the extracted core, against 4.95% and 3.58% before, and 0.91% and
+   0.87% on the schematic core.
+   Cause: not isolated. The error comes from the core's vbpc wiring (see Supply step slowed by
+   the wiring on vbpc), and the trim change moved the code and took 56 gates off vbp and 96
+   off vbc. Adding 104 gate units from vbp to vdd in the ring made slow 6.35%, and 96 cascode
+   gates on vbc brought tt only to 4.93%.
+   Fix: none yet. The row stands in signoff/pending until the core's wiring is fixed.
 
 ngspice control language
 ------------------------
