@@ -43,9 +43,8 @@ We follow the signal path of the circuit.
   device carries that current, VGSn on the way up and VSGp on the way down, so
   T = 5·C·(VGSn + VSGp)/iout. The charge C·(VGSn + VSGp) is fitted as a polynomial, cubic in the
   mirror ratio iout/I and quadratic in temperature, to ring runs with the reference held. The
-  ratio enters because the ring's rail droops when iout comes near the rail feed (3·I). At tt
-  and 3.3 V the fitted charge at code 63 is 10% above that at code 32 at −40 °C and 21% above
-  it at 125 °C (``make model-sweeps``).
+  ratio enters because the trip voltages rise with iout, and vring with them, since most of the
+  rail feed copies 1.25·iout.
 - Supply. Between two fitted supplies the period is interpolated linearly. The model stops
   with an error outside them.
 
@@ -71,7 +70,8 @@ through the same models and cells as every other bench, with tempo_ref extracted
      - codes 0, 1, 2, 4, 8, 16 and 32 at 27 °C
      - the unit of each bit
    * - ring
-     - tempo_ring loaded by tempo_schmitt, on held bias with the feed at I(T), ibias set
+     - tempo_ring loaded by tempo_schmitt, on held bias with the feed's 16 units at I(T),
+       ibias set
      - codes 0, 16, 32, 48 and 63 at −40, 0, 27, 60, 95 and 125 °C at the run's supply, and at
        27 °C at 3.3 V
      - period, and vring for the record
@@ -79,7 +79,9 @@ through the same models and cells as every other bench, with tempo_ref extracted
 The bench then trims the model at 3.3 V and 27 °C with the project's trim search, runs it in
 Icarus at the run's supply and temperature, simulates the whole circuit at the same code, and
 prints period_err_pct. The model is trimmed in place of the transistors to save four whole-circuit
-transients a run. It picks the same codes as the clock bench at the three corners (31, 56 and 16).
+transients a run. It picks code 23 at tt and 39 at slow as the clock bench does, and 11 at fast,
+where the clock bench on the schematic core picked 10 (codes 10 and 11 lie 0.8% either side of
+250 kHz there).
 When 250 kHz lies beyond the trim range, the bench compares at the end code nearer to it and
 prints trim_saturated = 1. The clock benches fail in that case.
 
@@ -91,15 +93,15 @@ fails that row while the model still agrees with the transistors.
 Accuracy
 --------
 
-In the signoff run of ``make check`` on commit 42f5084 (extracted core) the model agreed with
-the whole circuit within 0.21% at every corner and at −40, 27 and 125 °C, the worst being
-−0.206% at slow and 125 °C. The reference fit leaves at most 82 ppm and the ring fit at most
-0.31% of residual (ref_fit_ppm and ring_fit_pct in the same runs). The datasheet gives the
-schematic figures beside them.
+With the trim mirror of 4/3-unit steps and the rail feed that follows the code, ``signoff sim
+signoff/jolt_tempo.toml model --corner tt`` (extracted core) put the model within 0.17% of the
+whole circuit at −40, 27 and 125 °C, with a reference fit residual of 76 ppm and a ring fit
+residual of 0.08%. The slow and fast corners of the model bench were not run on this design, and
+the datasheet's figures come from earlier runs.
 
 ``make model-sweeps`` (doc/runs/model_sweeps.txt, extracted core) checked the model against the
 whole circuit at 3.0 and 5.0 V at both temperature ends and at codes 0 and 63, seven points per
-corner. The worst error was 0.24% (slow, 5.0 V, −40 °C).
+corner. The worst error was −0.24% (slow, 3.0 V, 125 °C).
 
 .. list-table:: Model figures from ``make model-sweeps``
    :header-rows: 1
@@ -109,23 +111,68 @@ corner. The worst error was 0.24% (slow, 5.0 V, −40 °C).
      - Worst deviation from 27 °C, 3.0 / 3.3 / 5.0 V
      - Trim steps
    * - tt
-     - 31
-     - 0.24 / 0.23 / 0.20%
-     - 0.27 to 2.19%, monotonic
+     - 23
+     - 0.37 / 0.46 / 0.81%
+     - 0.70 to 2.25%, monotonic
    * - slow
-     - 56
-     - −4.70 / −4.64 / −4.71%
-     - 0.28 to 2.19%, monotonic
+     - 39
+     - −2.36 / −2.22 / −1.68%
+     - 0.70 to 2.25%, monotonic
    * - fast
-     - 16
-     - 2.82 / 2.81 / 2.76%
-     - 0.27 to 2.20%, monotonic
+     - 11
+     - 2.52 / 2.60 / 2.80%
+     - 0.70 to 2.24%, monotonic
 
-The largest trim step is at code 0, where one unit is 1/48 of the ring current. The smallest is
-at code 63, where the rail droop takes most of the added current.
+The largest trim step is at code 0, where one LSB is 2.7% of the ring current. The smallest is
+at code 63, where it is 1.0% and the frequency goes as iout to the power 0.7.
 
 The model leaves out start-up, duty cycle, swing, supply current and jitter, which only the
 transistors give.
+
+Trim reach
+----------
+
+The trim must bring a part whose ring runs three sigma of the mismatch spread off its corner
+back to 250 kHz. The rows trim_reach_low and trim_reach_high hold code 0 at 210 kHz or less and
+code 63 at 295 kHz or more at 3.3 V and 27 °C at every corner, from the whole circuit (bench
+trimreach). The model's trim tables give the steps, and its spread over mismatch samples gives
+the parts that no code brings within ±2% of 250 kHz.
+
+.. list-table:: Trim reach (``make trim-reach``, extracted core) and spread (``make model-spread``)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 63
+     - Trim range
+     - Samples
+     - Codes picked
+     - Beyond ±2%
+   * - tt
+     - 167.5 kHz
+     - 364.8 kHz
+     - 45.4%
+     - 45
+     - 14 to 35
+     - 0
+   * - slow
+     - 140.4 kHz
+     - 306.3 kHz
+     - 45.4%
+     - 20
+     - 34 to 53
+     - 0
+   * - fast
+     - 203.5 kHz
+     - 441.3 kHz
+     - 45.4%
+     - 20
+     - 8 to 20
+     - 0
+
+The worst trimmed error in the spread was 0.71% at tt, 0.50% at slow and 0.83% at fast. At fast, three of
+the 20 samples deviate by more than 5% from their 27 °C frequency over temperature (up to 6.1%),
+which is the reference's mismatch drift (ref_drift_mismatch) and not the trim.
 
 Records
 -------
@@ -135,16 +182,22 @@ sweeps at those supplies, the trim table with its steps, and seven checks agains
 circuit per corner (doc/runs/model_sweeps.txt with model_sweep.csv, model_trim.csv and
 model_points.csv).
 
-``make model-spread`` fits one model per mismatch sample at tt and 3.3 V, with ring runs at
-−40, 27 and 125 °C, and records the trimmed frequency's worst deviation from 27 °C over the
-model's 1 °C sweep for 200 samples (doc/runs/model_spread.txt). The reference and trim runs of a
-sample hold their cells in the whole circuit's order, so they draw that sample's mismatch. The
-ring runs draw their own from the same distribution, which leaves the spread as it is, because
-the ring's mismatch is independent of the core's. Over the 200 samples the deviation has a mean
-of −0.04% and a sigma of 1.94%, and runs from −4.16 to 6.66%. One sample (103) lies outside ±5%.
-The trim codes run from 16 to 53.
+``make model-spread`` fits one model per mismatch sample at 3.3 V, with ring runs at −40, 27 and
+125 °C, and records the trimmed frequency's worst deviation from 27 °C over the model's 1 °C
+sweep, the code that the trim search picks and the frequency there against 250 kHz. It runs 200
+samples at tt with five checks against the whole circuit (doc/runs/model_spread.txt), then 20 at
+slow and 20 at fast without checks (model_spread_slow.txt and model_spread_fast.txt), because a
+sample takes about a minute of CPU. The reference and trim runs of a sample hold their cells in
+the whole circuit's order, so they draw that sample's mismatch. The ring runs draw their own from
+the same distribution, which leaves the spread as it is, because the ring's mismatch is
+independent of the core's.
 
-Five of the samples are checked against the whole circuit at −40, 27 and 125 °C. There the ring
+The tt record of this trim was run with 45 samples and no checks (its first lines give
+the command). Over them the deviation has a mean of −0.12% and a sigma of 2.01%, and runs
+from −4.32 to 3.97%, with none outside ±5%. The trim codes run from 14 to 35.
+
+The checks were last run on the earlier trim (48 + code units and a fixed rail feed). Five of
+the samples were checked against the whole circuit at −40, 27 and 125 °C. There the ring
 runs draw the whole circuit's mismatch as well, because unpowered copies of tempo_ref and
 tempo_trim come ahead of the ring in the deck, which makes a ring run six times slower. The model
 agreed within 0.22% at every point. In a first run without those copies, which was not kept, the same
