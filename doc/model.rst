@@ -170,9 +170,10 @@ the parts that no code brings within ±2% of 250 kHz.
      - 8 to 20
      - 0
 
-The worst trimmed error in the spread was 0.71% at tt, 0.50% at slow and 0.83% at fast. At fast, three of
-the 20 samples deviate by more than 5% from their 27 °C frequency over temperature (up to 6.1%),
-which is the reference's mismatch drift (ref_drift_mismatch) and not the trim.
+The worst trimmed error in the spread was 0.71% at tt, 0.50% at slow and 0.83% at fast. At
+fast, three of the 20 samples deviate by more than 5% from their 27 °C frequency over
+temperature (up to 6.1%), which is the reference's mismatch drift (ref_drift_mismatch) and not
+the trim.
 
 Records
 -------
