@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the requirements before design work started, and again in a second
 reading of the plan and the specification. Each finding below keeps its ID. The second reading's
-cases are S1 and S2. A third review ran scratch copies of the landed cells and found V1 to V8.
+cases are S1 and S2. A third review ran scratch copies of the landed cells and found V1 to V8, and a fourth review of
+the cells, benches and records found W1 to W7.
 Every result names its run, and every figure comes from the schematic unless it says extracted.
 Where a row of the specification is still open it is also listed in signoff/pending.
 
@@ -227,6 +228,94 @@ Third review
      - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.8% and 34.3% at typical, 62 to 69%
        and 33 to 35% over the corners, edges of 43 to 68 ns.
 
+Fourth review
+-------------
+
+A review of the landed cells, benches and records found W1 to W7. Extracted means tempo_ref
+extracted from its layout with the other cells on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - W1
+     - ref_drift_mismatch missed: 30 tt samples of the drawn core from 18.1 to 502.3 ppm/°C with
+       6 above 300. The arrays that met it missed ref_startup.
+     - high
+     - None kept. The budget and the loop's time constant were measured first. Three attempts
+       raised the mirror's overdrive at equal area (W/L 1/4): the mirror's share fell from 231 to
+       99 to 107 ppm/°C per σ, but the nominal drift rose to 65 to 73 ppm/°C at tt and 2 to 4 of
+       the 30 samples stayed above 300. The cell keeps MP0 and MP1 at W=20 L=20, and the row
+       stays in signoff/pending with the three records.
+     - ``make ref-single`` (doc/runs/ref_single.txt): 231, 61, 37, 28 and 13 ppm/°C per σ for the
+       mirror, NMOS pair, pnp, heads and bodies. ``make ref-settle`` (doc/runs/ref_settle.txt):
+       7.3 to 8.5 µs over the corners, dominant pole on vg. ``make ref-drive``
+       (doc/runs/ref_drive.txt): attempts b1 to b3. The analysis is in doc/reference.rst
+       (Start-up, Matching).
+   * - W2
+     - The 199 links of R1 and the 15 of R0 are in no simulation, and a review run with 10 Ω a link
+       put ref_drift at 144.9 ppm/°C at slow.
+     - high
+     - ``make ref-links`` takes every link's metal squares, contacts and vias from the layout
+       script, gives them the rescap file's values at the run's corner and the metals' TC1, adds
+       them to the extracted netlist and runs the core bench. signoff's resistance extraction
+       fails on this cell, which is listed as a tool row in signoff/pending.
+     - doc/runs/ref_links.txt: R1's links total about 730 Ω and R0's about 260 Ω at typical.
+       ref_drift with the links reads 23.9, 106.8 and 25.8 ppm/°C at tt, slow and fast, against
+       12.4, 67.0 and 31.3 without them, so the row holds at every corner.
+   * - W3
+     - At slow, 3.3 V, 27 °C code 63 gave only 256.5 kHz, because the fixed rail feed let vring
+       droop above code 40, so a slow part could not be trimmed.
+     - high
+     - Most of the rail feed copies 1.25 times the ring current, so it follows the code, and the
+       LSB grew to 4/3 of a unit (48 to 132 units). Rows trim_reach_low and trim_reach_high
+       hold codes 0 and 63 at 210 kHz or less and 295 kHz or more, 3.3 V and 27 °C, every corner.
+     - ``make trim-reach`` (doc/runs/trim_reach.txt): code 0 at 140 to 204 kHz and code 63 at 306
+       to 441 kHz. ``make model-sweeps`` (doc/runs/model_trim.csv): monotonic, steps of 0.70 to
+       2.25%. ``make model-spread``: no part that no code trims within ±2% in 45 tt, 20 slow and
+       20 fast samples (doc/runs/model_spread*.txt, fewer samples than the target's default, as
+       the records say).
+   * - W4
+     - No AC analysis showed the reference loop's stability, and supply_step read 4.95% at slow
+       with the extracted core against 0.98% on the schematic.
+     - high
+     - benches/loopgain.py cuts the loop at vg (Tian's method), with rows ref_loop_phase_margin
+       (at least 45°) and ref_loop_gain_margin (at least 10 dB). The supply step was traced to
+       wiring capacitance from vbpc to nets that hold still, and the spines were reordered.
+     - Loop gain at the three corners, 104.7 to 109.5° and 19.7 to 23.5 dB (doc/reference.rst,
+       Loop gain), and at the crossings (``make crossings``). ``make step-caps``
+       (doc/runs/step_caps.txt) finds the cause. supply_step with the merged cells and the new
+       layout reads 2.87% at slow and 2.11% at tt (``signoff sim``, see doc/failures.rst).
+   * - W5
+     - The reference note had two Start-up and Matching sections and figures that no record
+       held, the design review described an older dR and start-up, and the start-up time of the
+       larger arrays was given three ways.
+     - medium
+     - Duplicates removed, R2 and R3 rewritten for the kept dR and start-up, the MKS comment
+       gives 9.5 times MSD's W/L, and figures that no record holds were removed.
+     - doc/reference.rst, this table, doc/failures.rst and spice/tempo_ref.spice.
+   * - W6
+     - signoff/pending left out trim reach, loop stability, the model spread's outlier, the parts
+       not built, signoff's netlist label and the resistor links, and stated the CPU target
+       against the wrong run.
+     - medium
+     - Rows added for each open item, tool rows for the label and the resistance extraction, and
+       the CPU row restated against a whole-circuit transient of 150 µs.
+     - signoff/pending, printed by CI.
+   * - W7
+     - MPNC, MNSC2, the ring's rail-feed cascode and MPN sat below the architecture's 50 mV at
+       slow, 3.0 V, −40 °C.
+     - medium
+     - MPNC and MNSC2 removed, so MPN drives vnc and MNS2 drives vbc directly at L=20. The ring's
+       feed is no longer cascoded.
+     - ``make headroom`` (doc/runs/headroom.txt): every conducting device has 112 mV or more
+       (MPN), and the feed 0.18 V.
+
 Range crossings
 ---------------
 
@@ -250,6 +339,6 @@ at every crossing. Two results are worth noting:
 Listed misses
 -------------
 
-- The R7 search test with f ∝ iout^0.8 started at −25% needs 1.43 times the code-32 current,
-  beyond the 1.39 times of code 63. The search fails with its beyond-code-63 message, as the
-  specification asks, so the case that expects the nearest code is kept as an expected failure.
+- None. The R7 search test with f ∝ iout^0.8 started at −25% was an expected failure while code
+  63 gave 1.39 times the code-32 current. With the trim of W3 code 63 gives 1.46 times, and the
+  case passes.

@@ -267,7 +267,7 @@ loop's current and vg before Tian's two injections run from 1 mHz to 1 GHz. The 
 through vnc and the replica stay closed. Rows ref_loop_phase_margin (at least 45°) and
 ref_loop_gain_margin (at least 10 dB) of the project's configuration hold it at every corner.
 
-.. list-table:: Extracted core, ``signoff sim signoff/jolt_tempo.toml loopgain`` at each corner
+.. list-table:: Extracted core, ``signoff sim signoff/jolt_tempo.toml loopgain`` at each corner on the cells of commit dca413f
    :header-rows: 1
 
    * - Corner
@@ -277,19 +277,19 @@ ref_loop_gain_margin (at least 10 dB) of the project's configuration hold it at 
      - Gain margin
    * - tt
      - 71.2 dB
-     - 26.1 kHz
-     - 106.9°
-     - 21.8 dB at 3.27 MHz
+     - 26.6 kHz
+     - 107.1°
+     - 21.7 dB at 3.27 MHz
    * - slow
      - 62.5 dB
-     - 25.3 kHz
-     - 109.1°
-     - 19.7 dB at 3.84 MHz
+     - 25.9 kHz
+     - 109.5°
+     - 19.7 dB at 3.78 MHz
    * - fast
-     - 71.8 dB
-     - 25.4 kHz
-     - 104.4°
-     - 23.4 dB at 2.73 MHz
+     - 71.9 dB
+     - 25.8 kHz
+     - 104.7°
+     - 23.5 dB at 2.74 MHz
 
 The dominant pole is at vg, at a few hertz, where the two branches' transconductances act on the
 gates of M0 and M1 against the output resistance of the cascodes. From about 100 to 300 kHz |T|

@@ -9,14 +9,16 @@ from tempo import records
 
 CONFIG = "signoff/records/crossings.toml"
 CORNERS = ["slow_5v", "fast_3v", "ss_passives_low", "ff_passives_high"]
-BENCHES = ["ref", "trim", "refstart", "clock", "tempco", "startup", "supplystep", "loopgain"]
+# processes for each signoff sim, so that two workers keep to four cores
+JOBS = 2
+BENCHES = ["ref", "trim", "trimreach", "refstart", "clock", "tempco", "startup", "supplystep", "loopgain"]
 
 
 def simulate(job):
     corner, bench, folder = job
     # Mismatch samples are the typical corner's business and would take thirty times as long.
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-                             "--out", str(folder)], capture_output=True, text=True)
+                             "-j", str(JOBS), "--out", str(folder)], capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines()
              if line.startswith("row ") or line.startswith(f"{bench} ")]
     # signoff sim also exits 1 when a row is missed, so a run counts as failed only when it
