@@ -12,8 +12,9 @@ supply on g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po, and dra
             vbp, vbc               iout           osc, vring, nbias, pbias
  tempo_ref ─────────► tempo_trim ────────► tempo_ring ─────────────────────► tempo_schmitt ──► clk
  core, replica,       trim0..trim5        rail feed, shunt,                  hysteresis,      100 fF
- start-up             (48 + code) x 25 nA bias, 5 stages                     level shift
- (vbp, vbc also feed the rail of tempo_ring)
+ start-up             48 + 4/3 code       bias, 5 stages                     level shift
+                      units of 25 nA
+ (vbp also feeds the fixed part of tempo_ring's rail feed)
 ```
 
 | Pin | Direction | Function |
@@ -87,8 +88,11 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `ref-heads`, `ref-budget` | the head-rich dR sweep, and the drift split by transistor and resistor corner |
 | `ref-single`, `ref-area`, `ref-mismatch` | one mismatch source at a time, the area attempts, and 200 mismatch samples at typical |
 | `ref-settle`, `ref-drive` | the closed loop's time constant at each corner, and the mirror overdrive attempts |
+| `ref-links` | the core bench at three corners on the extracted core with and without the links between resistor segments, taken from the drawn geometry |
+| `step-caps` | supply_step at slow with the extracted core's capacitors on vbpc and vg removed or moved, one group at a time |
 | `ref-step1`, `ref-sign`, `ref-segment` | the first design steps of the reference, made on the earlier dR |
 | `ring-alone`, `ring-vring`, `ring-held`, `schmitt-trip` | the ring against supply, against a forced vring and with its current held, and the Schmitt trip points |
+| `trim-reach` | the whole circuit at codes 0 and 63 and the trim bench at the three corners |
 | `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
 | `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
 | `ref-corners`, `trim-corners` | those benches at the three corners |
