@@ -187,7 +187,7 @@ Third review
      - The reference tilt of V3 was the larger share. The ring's own share was measured with the
        reference current held, and four input-size variants were run. The drawn ring was kept.
      - ``make ring-held`` (doc/runs/ring_held.txt), first on the old reference and again on the
-       new one at the present trim codes. The ring's own share is now +1.24/−2.00% at slow and
+       new one at the codes of the trim before W3 (31, 56 and 16). The ring's own share is now +1.24/−2.00% at slow and
        −1.51/+2.19% at fast (−40/125 °C), the reference's +0.64/−0.46% and +0.18/+0.53%.
        freq_temperature at every corner, see the README, and at the range crossings
        (doc/runs/crossings.txt).

@@ -7,14 +7,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tempo import records, spice
+from tempo import records, spice, trim
 from tempo.corners import ROOT
 from tempo.run import assemble
 
 TEMPERATURES = [-40, 27, 125]
 # Trim codes that the clock bench chose at 3.3 V and 27 C on the present cells. The held
-# branch current is code c's share of a 1 uA reference, (48 + c)/80 of code 32's.
-CODES = {"tt": 31, "slow": 56, "fast": 16}
+# current is iout over 2 uA, trim.units(c)/80.
+CODES = {"tt": 23, "slow": 39, "fast": 10}
 VARIANTS = {
     "built": None,
     "nmos_w1.0": {"INPUT_N": (1.0, 4)},
@@ -81,7 +81,7 @@ def main(argv=None):
     for name in args.variants.split(","):
         cells_dir = cells(runs / f"cells_{name}", VARIANTS[name])
         for corner in corners:
-            hold = (48 + CODES[corner]) / 80
+            hold = trim.units(CODES[corner]) / 80
             for temp in TEMPERATURES:
                 folder = runs / f"{name}_{corner}_{temp}"
                 jobs.append(("benches/ring_held.sp", corner, temp, [f"hold_ua={hold:.4f}"],
