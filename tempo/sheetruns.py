@@ -211,8 +211,8 @@ def reference(args):
              "of the ref bench's "
              f"circuit in steps of {HOT_STEP:g} C up and {COLD_STEP:g} C down at each corner's supply "
              "(ref_temp/sweep_CORNER in the run folder)",
-             "# tempo_ref extracted from its layout, with tempo_trim at code 32 and the ring's rail "
-             "feed as load; iref is iout at code 32 over 2"]
+             "# tempo_ref extracted from its layout, with the trim mirror's 80-unit read-out and the "
+             "ring's fixed rail feed as load (benches/refload.sp); iref is the read-out over 2"]
     rows = []
     for name in CORNERS:
         corner = corners[name]
