@@ -152,6 +152,10 @@ PNP_PITCH = 6.44       # collector rings of neighbouring units overlap exactly
 RESISTOR_PITCH = 2.41
 RESISTOR_HEAD = 2.08   # poly beyond the body, around the 2 um contact slots
 RESISTOR_GAP = 0.6     # between segments in a column, poly.9 asks 0.48
+# A chain runs through every column end, so its terminals are wide and meet their track through
+# a row of vias, which keeps each link between columns to a few ohms.
+RESISTOR_TERMINAL_WIDTH = 1.2
+RESISTOR_TERMINAL_VIAS = (-0.32, 0.0, 0.32)
 KIT_GDS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 KIT_PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
@@ -253,7 +257,7 @@ class Drawing:
             self.cuts("mcon", x - half + 0.08, min(near, far) + 0.01, x + half - 0.08, max(near, far) - 0.01, 0.17, 0.19)
             self.box("met1", x - half + 0.05, end - sign * 0.055, x + half - 0.05, outer - sign * 0.03)
             if net is not None:
-                self.terminals.append((net, x, outer - sign * 0.03, "up" if sign > 0 else "down", "met1"))
+                self.terminals.append((net, x, outer - sign * 0.03, "up" if sign > 0 else "down", "met1r"))
 
     def capacitor(self, x, y, w, l, top, bottom):
         """MIM cap_mim_m3_1 with capm from x, y. Both plates leave upwards on met3."""
@@ -360,6 +364,13 @@ def resistor_columns():
     array = [next(order[kind]) for kind in kinds]
     dummy = [[(w, l, "vss", "vss") for w, l, *_ in column] for column in (array[0], array[-1])]
     return [dummy[0], *array, dummy[1]]
+
+
+def ends(terminals):
+    """(net, lowest x, highest x) that each terminal takes on its track."""
+    reach = max(abs(offset) for offset in RESISTOR_TERMINAL_VIAS)
+    return [(net, x - reach, x + reach) if layer == "met1r" else (net, x, x)
+            for net, x, _, _, layer in terminals]
 
 
 def pack(spans):
@@ -528,14 +539,14 @@ def build(plan):
         sys.exit("a port has no spine")
     if not plan:
         spine_order[:] = spined
-        spans = [{net: (spine_x(net) if net in spined else min(x for name, x, *_ in terminals if name == net),
-                        max(x for name, x, *_ in terminals if name == net))
+        spans = [{net: (spine_x(net) if net in spined else min(low for name, low, _ in ends(terminals) if name == net),
+                        max(high for name, _, high in ends(terminals) if name == net))
                   for net in tracks} for tracks, terminals in bands]
         return {"spined": spined, "spans": spans}
     reach = {}
     for tracks, terminals in bands:
         for net, track_y in tracks.items():
-            xs = [x for name, x, *_ in terminals if name == net]
+            xs = [edge for name, low, high in ends(terminals) if name == net for edge in (low, high)]
             if net in spined:
                 xs.append(spine_x(net))
                 drawing.via2(spine_x(net), track_y)
@@ -543,6 +554,11 @@ def build(plan):
             drawing.box("met2", min(xs) - 0.16, track_y - TRACK_WIDTH / 2, max(xs) + 0.16, track_y + TRACK_WIDTH / 2)
         for net, x, y, side, layer in terminals:
             track_y = tracks[net]
+            if layer == "met1r":
+                drawing.vertical("met1", x, min(y, track_y), max(y, track_y), RESISTOR_TERMINAL_WIDTH)
+                for offset in RESISTOR_TERMINAL_VIAS:
+                    drawing.via1(x + offset, track_y)
+                continue
             width = 0.32 if layer == "met1" else 0.4
             drawing.vertical(layer, x, min(y, track_y), max(y, track_y), width)
             if layer == "met1":

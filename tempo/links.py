@@ -19,8 +19,6 @@ CONFIG = ROOT / "signoff/tempo_ref.toml"
 # which is the larger tilt against dR's negative TC.
 TC1_METAL = 3.179e-3
 MCON_SIZE, MCON_SPACE = 0.17, 0.19
-VIA1_CUTS = 1                # each terminal meets its track through one via1
-TERMINAL_WIDTH = 0.32        # met1 from a column's end head to its track
 CONTACT_DEPTH = 2.0          # contact slots run this far out from the body end
 
 
@@ -66,12 +64,14 @@ def links(layout=None):
             if not ends:
                 # neighbours in a column, joined by met1 across the gap
                 length = 2 * (head - centre) + layout.RESISTOR_GAP
-                pieces = {"mcon": [contacts, contacts], "via1": 0, "met1": length / width, "met2": 0.0}
+                pieces = {"mcon": [contacts, contacts], "via1": [], "met1": length / width, "met2": 0.0}
             elif len(ends) == 2 and ends[0][2] == ends[1][2]:
                 # column to column, up or down to a met2 track
-                met1 = sum((head - 0.03 - centre) / width + abs(y - track) / TERMINAL_WIDTH for _, y, track in ends)
+                terminal = layout.RESISTOR_TERMINAL_WIDTH
+                met1 = sum((head - 0.03 - centre) / width + abs(y - track) / terminal for _, y, track in ends)
                 met2 = abs(ends[0][0] - ends[1][0]) / layout.TRACK_WIDTH
-                pieces = {"mcon": [contacts, contacts], "via1": 2 * VIA1_CUTS, "met1": met1, "met2": met2}
+                vias = len(layout.RESISTOR_TERMINAL_VIAS)
+                pieces = {"mcon": [contacts, contacts], "via1": [vias, vias], "met1": met1, "met2": met2}
             else:
                 raise LinkError(f"{net}: {len(ends)} terminals, a link needs none or two on one track")
             rows.append((net, pieces))
@@ -81,14 +81,13 @@ def links(layout=None):
 
 def expression(pieces):
     """Link resistance in the rescap file's parameters."""
-    contacts = " + ".join(f"rcl1/{count}" for count in pieces["mcon"])
-    return (f"{{{contacts} + rcvia*{pieces['via1']} + rm1*{pieces['met1']:.4f}"
-            f" + rm2*{pieces['met2']:.4f}}}")
+    cuts = [f"rcl1/{count}" for count in pieces["mcon"]] + [f"rcvia/{count}" for count in pieces["via1"]]
+    return f"{{{' + '.join(cuts)} + rm1*{pieces['met1']:.4f} + rm2*{pieces['met2']:.4f}}}"
 
 
 def typical(pieces):
     """Link resistance with the typical rescap values, in ohms."""
-    return (sum(9.3 / count for count in pieces["mcon"]) + 4.5 * pieces["via1"]
+    return (sum(9.3 / count for count in pieces["mcon"]) + sum(4.5 / count for count in pieces["via1"])
             + 0.125 * pieces["met1"] + 0.125 * pieces["met2"])
 
 
@@ -209,8 +208,8 @@ def main():
              "# links at typical values, in ohms"]
     for chain, rows in table.items():
         values = [typical(pieces) for _, pieces in rows]
-        kinds = {"column": [v for v, (_, p) in zip(values, rows) if p["via1"] == 0],
-                 "track": [v for v, (_, p) in zip(values, rows) if p["via1"] > 0]}
+        kinds = {"column": [v for v, (_, p) in zip(values, rows) if not p["via1"]],
+                 "track": [v for v, (_, p) in zip(values, rows) if p["via1"]]}
         summary = ", ".join(f"{len(v)} {kind} links {min(v):.2f} to {max(v):.2f}" for kind, v in kinds.items() if v)
         lines.append(f"#   {chain}: {len(rows)} links, total {sum(values):.1f}; {summary}")
     lines.append("netlist corner iref_ua drift_ppm")

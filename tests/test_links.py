@@ -8,8 +8,8 @@ from tempo import links
 CASES = Path(__file__).parent / "cases"
 LAYOUT = SimpleNamespace(RESISTORS={"r0": (1.41, 19.165, 2, 1, "s0", "e0"),
                                     "r1": (1.41, 0.51, 3, 3, "s1", "e1")})
-COLUMN = {"mcon": [24, 24], "via1": 0, "met1": 2.0, "met2": 0.0}
-TRACK = {"mcon": [24, 24], "via1": 2, "met1": 40.0, "met2": 10.0}
+COLUMN = {"mcon": [24, 24], "via1": [], "met1": 2.0, "met2": 0.0}
+TRACK = {"mcon": [24, 24], "via1": [3, 1], "met1": 40.0, "met2": 10.0}
 TABLE = {"r0": [("r0n1", TRACK)], "r1": [("r1n1", COLUMN), ("r1n2", TRACK)]}
 
 
@@ -26,7 +26,7 @@ def test_cut_count_matches_head_array():
 
 def test_typical_link_values():
     assert links.typical(COLUMN) == pytest.approx(2 * 9.3 / 24 + 0.25)
-    assert links.typical(TRACK) == pytest.approx(2 * 9.3 / 24 + 9.0 + 5.0 + 1.25)
+    assert links.typical(TRACK) == pytest.approx(2 * 9.3 / 24 + 1.5 + 4.5 + 5.0 + 1.25)
 
 
 def test_chain_walks_from_first_net():
@@ -73,4 +73,4 @@ def test_netlist_without_ends_fails():
 
 
 def test_expression_uses_corner_parameters():
-    assert links.expression(TRACK) == "{rcl1/24 + rcl1/24 + rcvia*2 + rm1*40.0000 + rm2*10.0000}"
+    assert links.expression(TRACK) == "{rcl1/24 + rcl1/24 + rcvia/3 + rcvia/1 + rm1*40.0000 + rm2*10.0000}"
