@@ -208,7 +208,10 @@ Supply step at slow after the trim change
    the wiring on vbpc), and the trim change moved the code and took 56 gates off vbp and 96
    off vbc. Adding 104 gate units from vbp to vdd in the ring made slow 6.35%, and 96 cascode
    gates on vbc brought tt only to 4.93%.
-   Fix: none yet. The row stands in signoff/pending until the core's wiring is fixed.
+   Fix: the core's spines were reordered (see Supply step slowed by the wiring on vbpc). With
+   the new trim, the core without its bias cascodes and the new layout, supply_step reads 2.87%
+   at slow and 2.11% at tt (``signoff sim signoff/jolt_tempo.toml supplystep`` on the cells of
+   commit dca413f).
 
 ngspice control language
 ------------------------
@@ -333,6 +336,18 @@ Implant over the pnp bases
    Fix: the guard ring's psdm is drawn as a ring. The contacts on its sides also stop 0.6 µm short
    of the corners, where overlapping cut arrays had made non-rectangular licon and mcon (licon.1,
    ct.1).
+
+Resistor links outside every simulation
+   Symptom: the extraction is capacitance only, so the 199 metal links between R1's segments and
+   the 15 of R0's were in no run, although dR is only about 3.8 kΩ. A review run with 10 Ω in
+   every link read ref_drift at 144.9 ppm/°C at slow.
+   Cause: signoff extracts capacitance only, and its resistance extraction stops on this cell.
+   R1 has 160 links inside its columns and 39 between columns, each of the latter through one
+   via1 at either end and a thin met1 line to its track.
+   Fix: ``make ref-links`` adds every link from the drawn geometry to the extracted netlist, and
+   the terminals at the column ends are now 1.2 µm wide with three via1s on their track. R1's
+   links fell from about 730 to 410 Ω at typical and R0's from about 260 to 130 Ω. ref_drift
+   with the links is in doc/runs/ref_links.txt and doc/reference.rst.
 
 Marker spacing between resistor segments
    Symptom: rpm.2 (0.84 µm) between every pair of neighbouring segments.
