@@ -261,12 +261,14 @@ extracted from its layout with the other cells on the schematic.
      - The 199 links of R1 and the 15 of R0 are in no simulation, and a review run with 10 Ω a link
        put ref_drift at 144.9 ppm/°C at slow.
      - high
-     - ``make ref-links`` takes every link's metal squares, contacts and vias from the layout
-       script, gives them the rescap file's values at the run's corner and the metals' TC1, adds
-       them to the extracted netlist and runs the core bench. signoff's resistance extraction
-       fails on this cell, which is listed as a tool row in signoff/pending.
-     - doc/runs/ref_links.txt: R1's links total about 730 Ω and R0's about 260 Ω at typical.
-       ref_drift with the links reads 23.9, 106.8 and 25.8 ppm/°C at tt, slow and fast, against
+     - The terminals at the column ends are 1.2 µm wide and meet their track through three
+       via1s. ``make ref-links`` takes every link's metal squares, contacts and vias from the
+       layout script, gives them the rescap file's values at the run's corner and the metals'
+       TC1, adds them to the extracted netlist and runs the core bench. signoff's resistance
+       extraction fails on this cell, which is listed as a tool row in signoff/pending.
+     - doc/runs/ref_links.txt: with wide terminals and three via1s at each column end, R1's
+       links total about 410 Ω and R0's about 130 Ω at typical (730 and 260 Ω with one via1).
+       ref_drift with the links reads 18.9, 88.6 and 28.2 ppm/°C at tt, slow and fast, against
        12.4, 67.0 and 31.3 without them, so the row holds at every corner.
    * - W3
      - At slow, 3.3 V, 27 °C code 63 gave only 256.5 kHz, because the fixed rail feed let vring

@@ -229,6 +229,43 @@ sign-off corners, ss with high resistors and ff with low, which is why slow and 
 60 and 35 ppm/°C. The crossings of transistors against passives add them instead, and ff with
 high resistors reaches 151 ppm/°C at 3.3 V.
 
+Resistor links
+--------------
+
+The extraction is capacitance only, so the metal between the segments of R0 and R1 is in no
+signoff run. R1 has 199 links, 160 inside its columns (contacts and a short met1 bridge, about
+1.0 Ω each) and 39 between columns, which run up or down to a met2 track. R0 has 15, all between
+columns. The column ends therefore have 1.2 µm wide terminals that meet their track through a
+row of three via1s. ``make ref-links`` takes every link's contacts, vias and metal squares from
+the layout script, writes them as resistors with the rescap file's values at the run's corner
+and met1's TC1 of 3.18e-3 /K (the kit gives contacts and vias no TC, so they take the metal's),
+and runs the core bench on the extracted netlist with and without them
+(doc/runs/ref_links.txt, cells and layout of commit 02c30b7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without links (ppm/°C)
+     - With links (ppm/°C)
+     - Current with links
+   * - tt
+     - 12.4
+     - 18.9
+     - 1.022 µA
+   * - slow
+     - 67.0
+     - 88.6
+     - 1.013 µA
+   * - fast
+     - 31.3
+     - 28.2
+     - 1.069 µA
+
+At typical R1's links add about 410 Ω and R0's about 130 Ω, so dR grows by about 7% and its TC
+falls. ref_drift holds with the links at every corner. With one via1 on each terminal the links
+were 730 and 260 Ω and the slow corner read 106.8 ppm/°C.
+
 Loop margin
 -----------
 
