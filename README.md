@@ -148,17 +148,17 @@ documents, not the cells, benches' circuits or figures.
 signoff/pending lists every open row and every part not built yet, and `make check` prints it.
 In short:
 
-- ref_drift_mismatch is missed. The head-rich dR that closed ref_drift at every corner makes the
-  PMOS mirror's ratio error the main term, the larger arrays that meet the row slow the
-  start-up past ref_startup, and a higher mirror overdrive is capped by the headroom at slow.
-  See doc/reference.rst.
-- At the range crossings outside the sign-off corners, ref_drift reads 159 ppm/°C with ff
-  devices and high passives. supply_step at slow and freq_temperature at ss, 5.0 V, 125 °C are
-  met with little margin (doc/design_review.rst).
-- The ring's rail-feed cascode sits below the architecture's 50 mV of headroom at slow, 3.0 V,
-  −40 °C (doc/failures.rst).
-- At slow the trim search picks code 56 of 63, which leaves little range for mismatch there.
-- Over 200 mismatch samples at tt, the model puts one trimmed part 6.7% off its 27 °C frequency
-  over temperature, outside the ±5% that freq_temperature sets at the corners
-  (doc/runs/model_spread.txt).
-- One search test of R7 is a listed miss (see doc/design_review.rst).
+- ref_drift_mismatch is missed after three recorded attempts. The head-rich dR that closed
+  ref_drift at every corner makes the PMOS mirror's ratio error the main term. Larger arrays
+  meet the row but slow the start-up past ref_startup, and a higher mirror overdrive is capped
+  by the headroom at slow. See doc/reference.rst, Start-up and Matching.
+- At the range crossings outside the sign-off corners, ref_drift with ff devices and high
+  passives is over its limit (doc/runs/crossings.txt).
+- Over mismatch samples, the model puts some trimmed fast parts more than 5% off their 27 °C
+  frequency over temperature, because the reference's mismatch tilt adds to the fast corner's
+  own deviation (doc/runs/model_spread_fast.txt).
+- One whole-circuit transient takes longer than the plan's CPU budget.
+- signoff extracts no resistance on tempo_ref and labels the command benches' rows as
+  schematic. `make ref-links` and tempo.results stand in.
+- The 1.8 V clock output and the production trim search in logic, the specification's later
+  work, are not built.
