@@ -5,7 +5,7 @@ RUNS ?= build/runs
 JOBS ?= 3
 APT_TOOLS = ngspice patch iverilog
 
-.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings loop-crossings step-caps \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
 	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
@@ -82,11 +82,6 @@ ring-held: setup
 
 crossings: setup
 	$(PYTHON) -m tempo.crossings --runs $(RUNS)
-
-# The loop-gain bench alone at the crossings, without rerunning the others
-loop-crossings: setup gds
-	$(PYTHON) -m tempo.crossings --runs $(RUNS) --benches loopgain --target loop-crossings \
-	  --out doc/runs/crossings_loopgain.txt
 
 step-caps: setup gds
 	$(PYTHON) -m tempo.stepcaps --corner slow --runs $(RUNS)

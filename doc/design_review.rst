@@ -290,7 +290,7 @@ extracted from its layout with the other cells on the schematic.
        (at least 45°) and ref_loop_gain_margin (at least 10 dB). The supply step was traced to
        wiring capacitance from vbpc to nets that hold still, and the spines were reordered.
      - Loop gain at the three corners, 104.7 to 109.5° and 19.7 to 23.5 dB (doc/reference.rst,
-       Loop gain), and at the crossings (``make crossings``). ``make step-caps``
+       Loop gain), and 104.1 to 110.6° and 20.1 to 23.6 dB at the crossings (``make crossings``). ``make step-caps``
        (doc/runs/step_caps.txt) finds the cause. supply_step with the merged cells and the new
        layout reads 2.87% at slow and 2.11% at tt (``signoff sim``, see doc/failures.rst).
    * - W5
@@ -323,18 +323,16 @@ Range crossings
 
 ``make crossings`` (doc/runs/crossings.txt) runs every bench once, outside CI, at the crossings
 that the ranges allow and the sign-off corners leave out: ss with high passives at 5.0 V and
-−40 °C, ff with low passives at 3.0 V and 125 °C, ss with low passives and ff with high passives.
-tempo_ref is extracted from its layout there, the other cells are schematic. Every block works
-at every crossing. Two results are worth noting:
+−40 °C, ff with low passives at 3.0 V and 125 °C, ss with low passives at 3.0 V and −40 °C, and
+ff with high passives at 5.0 V and 125 °C. tempo_ref is extracted from its layout there, the
+other cells are schematic, and the record was made on the cells and layout of commit 02c30b7.
+Every block works at every crossing, and every row holds except one:
 
-- ref_drift reads 159 ppm/°C with ff devices and high passives, where the transistor and the
+- ref_drift reads 162.2 ppm/°C with ff devices and high passives, where the transistor and the
   resistor corner add their tilts (doc/reference.rst, drift by cause). It is listed in
   signoff/pending.
-- supply_step reads 4.95% with ss devices and high passives at −40 °C, the same figure as the
-  slow corner of the sign-off run, against 0.98% on the schematic. The extracted wiring slows the
-  core's recovery after the step, so this row has little margin.
-- freq_temperature reads −4.72% at 125 °C with ss devices and high passives at 5.0 V, against
-  the 5% limit.
+- supply_step reads 1.78 to 2.56% at the crossings, the loop's phase margin 104.1 to 110.6° and
+  its gain margin 20.1 to 23.6 dB, and the trim reaches 210 and 295 kHz at each of them.
 - clock_typical and the stretch rows are also printed at the crossings, where they do not apply,
   because the specification sets them at the typical corner only.
 

@@ -332,8 +332,8 @@ The dominant pole is at vg, at a few hertz, where the two branches' transconduct
 gates of M0 and M1 against the output resistance of the cascodes. From about 100 to 300 kHz |T|
 flattens near −8 dB, because the positive path through MP0, vbpc and MP1 rolls off there and
 leaves the negative path through M1. The phase comes back to about −46° before the cascode nodes
-take it through −180° above 2.6 MHz. At the four range crossings the margins read 103.8° to
-110.3° and 20.1 to 23.5 dB (``make loop-crossings``, doc/runs/crossings_loopgain.txt). The
+take it through −180° above 2.6 MHz. At the four range crossings the margins read 104.1° to
+110.6° and 20.1 to 23.6 dB (``make crossings``, doc/runs/crossings.txt). The
 schematic core crosses unity 8% higher, at 27.5 to 28.3 kHz. The same unity frequency sets how
 fast vg recovers after a supply step (see the design failures).
 
