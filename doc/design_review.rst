@@ -290,9 +290,10 @@ extracted from its layout with the other cells on the schematic.
        (at least 45°) and ref_loop_gain_margin (at least 10 dB). The supply step was traced to
        wiring capacitance from vbpc to nets that hold still, and the spines were reordered.
      - Loop gain at the three corners, 104.7 to 109.5° and 19.7 to 23.5 dB (doc/reference.rst,
-       Loop gain), and 104.1 to 110.6° and 20.1 to 23.6 dB at the crossings (``make crossings``). ``make step-caps``
-       (doc/runs/step_caps.txt) finds the cause. supply_step with the merged cells and the new
-       layout reads 2.87% at slow and 2.11% at tt (``signoff sim``, see doc/failures.rst).
+       Loop gain), and 104.1 to 110.6° and 20.1 to 23.6 dB at the crossings (``make
+       crossings``). ``make step-caps`` (doc/runs/step_caps.txt) finds the cause. supply_step
+       with the merged cells and the new layout reads 2.87% at slow and 2.11% at tt (``signoff
+       sim``, see doc/failures.rst), and 1.78 to 2.56% at the crossings.
    * - W5
      - The reference note had two Start-up and Matching sections and figures that no record
        held, the design review described an older dR and start-up, and the start-up time of the
