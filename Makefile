@@ -34,14 +34,21 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core's configuration runs on one core, because KLayout's DRC takes the cores that
-# signoff is given and must run on one thread.
+# signoff is given and must run on one thread. It runs beside the others, which take the other
+# cores, and its output is printed after theirs.
+CORES ?= $(shell nproc)
+
 signoff: setup gds
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  cores=""; case $$config in signoff/tempo_ref.toml) cores="-j 1";; esac; \
-	  echo "== signoff run $$config $$cores"; \
-	  signoff run $$config $$cores || status=1; \
-	done; exit $$status
+	@status=0; \
+	echo "== signoff run signoff/tempo_ref.toml -j 1, beside the others"; \
+	signoff run signoff/tempo_ref.toml -j 1 > build/tempo_ref.signoff.log 2>&1 & core=$$!; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/tempo_ref.toml) continue;; esac; \
+	  echo "== signoff run $$config -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 ))"; \
+	  signoff run $$config -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )) || status=1; \
+	done; \
+	wait $$core || status=1; \
+	echo "== signoff run signoff/tempo_ref.toml -j 1"; cat build/tempo_ref.signoff.log; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

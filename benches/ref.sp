@@ -1,4 +1,4 @@
-jolt-tempo reference current, drift and line regulation at code 32
+jolt-tempo reference current, drift and line regulation
 .csparam vrun = {vdd}
 
 vsupply vdd 0 {vdd}

@@ -10,13 +10,14 @@ xtrim vdd 0 vbp vbc trim0 trim1 trim2 trim3 trim4 trim5 iout tempo_trim
 vsense iout ibias 0
 xring vdd 0 vbp vbc ibias osc vring nbias pbias tempo_ring
 
-* TRIM DRIVE AT CODE 32
+* TRIM DRIVE AT CODE 24
+* Code 24 is 80 units, twice the reference branch, so iout / 2 reads the reference current.
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
-rtrim3 0 trim3 1k
-rtrim4 0 trim4 1k
-rtrim5 vdd trim5 1k
+rtrim3 vdd trim3 1k
+rtrim4 vdd trim4 1k
+rtrim5 0 trim5 1k
 
 .control
 set num_threads=1
