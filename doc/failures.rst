@@ -323,6 +323,15 @@ Row lines without a netlist word
    Fix: the wrapper matches the verdict word on its own, and the record was written from the
    same run with --read.
 
+Reference start-up read through the new trim
+   Symptom: ref_startup read 120 µs at fast and 125 °C with both ramps in a CI run of commit
+   eb69494, while every other corner settled within 41 µs.
+   Cause: the refstart bench takes iout at code 32 over two as the reference current and gives
+   its whole tail unless that lies within 20% of 1 µA. With the 4/3-unit LSB code 32 is about
+   90 units instead of 80, and at fast and 125 °C the reading was 1.203 µA.
+   Fix: refstart drives code 24, which is 80 units. The same corner then reads 40.3 µs
+   (``signoff sim signoff/jolt_tempo.toml refstart --corner fast``).
+
 Layout
 ------
 
