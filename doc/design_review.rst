@@ -256,7 +256,8 @@ extracted from its layout with the other cells on the schematic.
        mirror, NMOS pair, pnp, heads and bodies. ``make ref-settle`` (doc/runs/ref_settle.txt):
        7.3 to 8.5 µs over the corners, dominant pole on vg. ``make ref-drive``
        (doc/runs/ref_drive.txt): attempts b1 to b3. The analysis is in doc/reference.rst
-       (Start-up, Matching).
+       (Start-up, Matching). The CI run of commit c5565af reads 12.7 to 392.3 ppm/°C over the 30
+       samples of the drawn core, 5 above 300.
    * - W2
      - The 199 links of R1 and the 15 of R0 are in no simulation, and a review run with 10 Ω a link
        put ref_drift at 144.9 ppm/°C at slow.
