@@ -139,7 +139,7 @@ true gmin stepping.
 | Path | Holds |
 |---|---|
 | spice/ | one subcircuit a file, and jolt_tempo.spice, the top |
-| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep, model) |
+| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep, model, trimreach, loopgain) |
 | model/ | jolt_tempo.sv, the real-number model, and jolt_tempo_tb.sv, the testbench that measures its period |
 | layout/ | tempo_ref.py, the klayout.db script of the drawn core, and plot.py |
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
