@@ -334,6 +334,8 @@ def generate(runs, pending, label, specs=None, corners=None):
         "Every figure is the transistors' after trim, except model_agreement, which sets the "
         "real-number model against the transistors, and model_freq_temperature, which is the "
         "model's own. Both use the model fitted to block runs on the run's netlist. "
+        "trim_reach_low and trim_reach_high are taken at codes 0 and 63, and the loop margins "
+        "on the reference alone. "
         "Min and Max run over every corner and "
         "condition of the signed-off run (E, or C for ref_drift_core). Typ is the value at the "
         "typical corner, 3.3 V and 27 °C, and for a row with mismatch samples the mean of the "
