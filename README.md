@@ -117,7 +117,8 @@ The CI run of commit c5565af (.ci/run on a clean clone, 8 cores, empty HOME) too
 against a target of 30: 23.1 minutes in the spec check of the models configuration on seven
 cores, 4.2 in its three faults, and the drawn core's configuration on the eighth core alongside
 (DRC 94 s, spec 129 s). The table above comes from that run. The commits after it change
-documents only.
+documents, the wording of the pending list and one sentence that the datasheet generator
+prints, and pytest passes on the last of them.
 
 A whole-circuit transient of 150 µs, the startup bench's run at tt, 3.3 V, 27 °C, takes 28.3 s
 of CPU with the extracted core and 21.7 s with the schematic core on an otherwise idle machine,
