@@ -269,6 +269,9 @@ were 730 and 260 Ω and the slow corner read 106.8 ppm/°C.
 Loop margin
 -----------
 
+The runs of this section, ``make ref-broken`` and ``make ref-loop``, were last made on the cell of
+commit 0f2802d, before the bias cascodes MPNC and MNSC2 were removed, and were not run again.
+
 The loop is cut at vg with the rest of the cell in place and the start-up held off (kick at
 vss), vg is swept in 50 mV steps from 0 V to the supply and back, and the current that the cell
 pushes into vg is recorded (``make ref-broken``, doc/runs/ref_broken.txt). This is done at 3.0
