@@ -1,0 +1,151 @@
+import math
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tempo import bench, measure
+from tempo.corners import ROOT
+
+SEARCH_TOP = ROOT / "spice" / "jolt_tempo_search.spice"
+SEARCH_RTL = [ROOT / "benches" / "tempo_search_cosim.sv", ROOT / "rtl" / "tempo_search.sv"]
+COSIM_LIBRARY = "ivlng"
+CODE_BITS = 6
+LEVEL_TOLERANCE = 0.1  # share of the rail that a settled logic level may miss by
+
+
+class ProductionError(bench.BenchError):
+    pass
+
+
+# SETTING
+
+def vccd_of(environ=None):
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_VCCD", "")
+    try:
+        vccd = float(text)
+    except ValueError:
+        raise ProductionError(f"SIGNOFF_VCCD={text!r} is not a number") from None
+    if not (math.isfinite(vccd) and 1.0 < vccd < 2.5):
+        raise ProductionError(f"vccd {vccd} V lies outside the 1.8 V domain")
+    return vccd
+
+
+def compile_search(folder):
+    """tempo_search and its vector wrapper, compiled for d_cosim into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "tempo_search.vvp"
+    for source in SEARCH_RTL:
+        if not source.is_file():
+            raise ProductionError(f"missing file {source}")
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in SEARCH_RTL],
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise ProductionError(f"iverilog did not start: {error}") from None
+    if result.returncode != 0 or not target.is_file():
+        raise ProductionError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
+    return target
+
+
+# DECK PIECES
+
+def models(vvp, vccd):
+    """Bridges at the 1.8 V domain's levels and the compiled logic."""
+    threshold = vccd / 2
+    return "\n".join([
+        # One threshold, so that a slow edge never reaches the logic as x.
+        f".model tempo_search_in adc_bridge(in_low={threshold:g} in_high={threshold:g})",
+        f'.model tempo_search d_cosim simulation="{COSIM_LIBRARY}" sim_args=["{vvp}"]',
+        f".model tempo_search_out dac_bridge(out_low=0 out_high={vccd:g} t_rise=1n t_fall=1n)",
+    ]) + "\n"
+
+
+def search_pins(fuse, supply, vccd_supply, rst_n, start):
+    """Sources, fuse code, tester pins and loads around one jolt_tempo_search."""
+    if not (isinstance(fuse, int) and 0 <= fuse <= 63):
+        raise ProductionError(f"fuse code {fuse!r} is not a whole number from 0 to 63")
+    lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd 1", "vground vss 0 0",
+             f"vvccd vccd_supply 0 {vccd_supply}", "rvccd vccd_supply vccd 1"]
+    for bit in range(CODE_BITS):
+        source = "supply" if fuse >> bit & 1 else "0"
+        lines.append(f"rpin{bit} {source} pin{bit} 1k")
+    lines += [
+        f"vrst rst_source 0 {rst_n}",
+        "rrst rst_source rst_n 1k",
+        f"vstart start_source 0 {start}",
+        "rstart start_source start 1k",
+        "cload clk vss 100f",
+        "cload18 clk_1v8 vss 50f",
+        "xdut vdd vss vccd pin0 pin1 pin2 pin3 pin4 pin5 rst_n start clk clk_1v8 "
+        "code0 code1 code2 code3 code4 code5 ten done fault jolt_tempo_search",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preamble(title, setting, vdd, vccd):
+    return (bench.preamble(title, setting.header, setting.netlist, vdd)
+            + f".include {SEARCH_TOP}\n.param vccd={vccd:g}\n")
+
+
+# MEASUREMENTS
+
+@dataclass
+class Levels:
+    """Lowest and highest voltage of each pin over a window."""
+    lowest: np.ndarray
+    highest: np.ndarray
+
+
+def levels(time, pins, start, stop):
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    values = np.asarray([np.asarray(pin, dtype=float)[inside] for pin in pins])
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("pin voltages are not finite")
+    return Levels(values.min(axis=1), values.max(axis=1))
+
+
+def wrong_bits(window, code, rail, tolerance=LEVEL_TOLERANCE):
+    """Pins of a window that left the rail of their bit of code, the lowest bit first."""
+    if rail <= 0:
+        raise measure.MeasureError(f"rail {rail} V")
+    count = 0
+    for bit, (lowest, highest) in enumerate(zip(window.lowest, window.highest)):
+        if code >> bit & 1:
+            count += lowest < (1 - tolerance) * rail
+        else:
+            count += highest > tolerance * rail
+    return int(count)
+
+
+def read_code(values, rail):
+    """Code from the settled level of each bit, the lowest bit first, or an error on a mid level."""
+    code = 0
+    for bit, value in enumerate(values):
+        if value > (1 - LEVEL_TOLERANCE) * rail:
+            code |= 1 << bit
+        elif value > LEVEL_TOLERANCE * rail:
+            raise measure.MeasureError(f"bit {bit} sits at {value:.3f} V of {rail:g} V")
+    return code
+
+
+def first_rise(time, signal, threshold):
+    """Time at which signal first rises through threshold, interpolated, or None."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal > threshold
+    if above.size == 0 or above[0]:
+        return None if above.size == 0 else float(time[0])
+    index = np.flatnonzero(above)
+    if index.size == 0:
+        return None
+    later = index[0]
+    before = later - 1
+    share = (threshold - signal[before]) / (signal[later] - signal[before])
+    return float(time[before] + share * (time[later] - time[before]))
