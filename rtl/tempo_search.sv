@@ -149,12 +149,17 @@ module tempo_search #(
                 trial[bit_index - 1'b1] <= 1'b1;
                 bit_index <= bit_index - 1'b1;
               end
-              else if (too_slow && trial == 6'd63) state <= FAILED;
               else phase <= LOWER;
             end
             LOWER: begin
-              // Code 0 faster than the target leaves the target below the range.
+              // Code 0 faster than the target, or code 63 slower, leaves the target beyond the
+              // range. Both ends are judged on the long window, and code 63 has no upper
+              // neighbour, so it ends the search.
               if (trial == 6'd0 && cycles <= COUNT_BITS'(LONG_TARGET)) state <= FAILED;
+              else if (trial == 6'd63) begin
+                if (cycles > COUNT_BITS'(LONG_TARGET)) state <= FAILED;
+                else state <= FINISHED;
+              end
               else begin
                 lower_cycles <= cycles;
                 trial <= trial + 1'b1;
@@ -162,8 +167,12 @@ module tempo_search #(
               end
             end
             default: begin
-              if (!upper_nearer) trial <= trial - 1'b1;
-              state <= FINISHED;
+              // Code 63 can be the upper neighbour when the short window has read it as fast.
+              if (trial == 6'd63 && cycles > COUNT_BITS'(LONG_TARGET)) state <= FAILED;
+              else begin
+                if (!upper_nearer) trial <= trial - 1'b1;
+                state <= FINISHED;
+              end
             end
           endcase
         end
