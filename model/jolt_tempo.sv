@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module jolt_tempo #(
-  parameter PARAMETERS = "model.params"  // fitted block figures, one "key supply j k value" a line
+  parameter PARAMETERS = "model.params"  // fitted block figures, one "key supply j k value" a line, # for comments
 ) (
   input  real        vdd,
   input  real        temp,
@@ -27,21 +27,24 @@ module jolt_tempo #(
   real iref, iout, ratio, period_ns;
 
   // PARAMETER FILE
+  // Lines that start with '#' are comments, such as the generator's own first line.
   initial begin
     int fd, count, index, j, k, lines;
     real value;
+    string line, rest;
 
     supplies = 0;
     lines = 0;
     fd = $fopen(PARAMETERS, "r");
     if (fd == 0) $fatal(1, "model: cannot open %s", PARAMETERS);
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %d %d %d %g\n", key, index, j, k, value);
+    while ($fgets(line, fd) > 0) begin
+      lines++;
+      if (line.len() > 0 && line[0] == "#") continue;
+      count = $sscanf(line, "%s %d %d %d %g %s", key, index, j, k, value, rest);
       if (count <= 0) continue;
-      if (count != 5) $fatal(1, "model: %s line %0d is not 'key supply j k value'", PARAMETERS, lines + 1);
+      if (count != 5) $fatal(1, "model: %s line %0d is not 'key supply j k value'", PARAMETERS, lines);
       if (index < 0 || index >= SUPPLIES) $fatal(1, "model: supply index %0d", index);
       if (j < 0 || j > 6 || k < 0 || k >= REF_TERMS) $fatal(1, "model: term %0d %0d", j, k);
-      lines++;
       // Icarus compares strings in if, not in case.
       if (key == "supply") begin
         supply_volts[index] = value;

@@ -145,9 +145,13 @@ def worst(values):
 
 # PARAMETER FILE
 
-def write_parameters(path, supplies):
-    """The model's parameter file, one 'key supply j k value' a line."""
+def write_parameters(path, supplies, comments=()):
+    """The model's parameter file, one 'key supply j k value' a line, after '#' comment lines."""
     lines = []
+    for comment in comments:
+        if "\n" in comment:
+            raise ModelError(f"comment spans lines: {comment!r}")
+        lines.append(f"# {comment}")
     for index, supply in enumerate(sorted(supplies, key=lambda item: item.vdd)):
         lines.append(f"supply {index} 0 0 {supply.vdd:.6f}")
         for k, value in enumerate(supply.reference_terms):
