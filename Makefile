@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -132,6 +132,20 @@ model-spread: setup gds
 	for corner in slow fast; do \
 	  $(PYTHON) -m tempo.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
 	    --jobs $(JOBS) --runs $(RUNS) || exit 1; \
+	done
+
+# The logic bench's parameter files, one a corner, from the modelparams bench's run folder
+model-params: setup gds
+	mkdir -p model/params
+	for corner in tt slow fast; do \
+	  rm -rf $(RUNS)/model-params_$$corner; \
+	  signoff sim signoff/records/model.toml modelparams --corner $$corner --samples 0 -j 1 \
+	    --out $(RUNS)/model-params_$$corner || exit 1; \
+	  found=$$(find $(RUNS)/model-params_$$corner -name tempo.params); \
+	  if [ $$(echo $$found | wc -w) -ne 1 ]; then \
+	    echo "model-params: not one tempo.params under $(RUNS)/model-params_$$corner: $$found" >&2; exit 1; \
+	  fi; \
+	  cp $$found model/params/$$corner.params || exit 1; \
 	done
 
 trim-reach: setup gds
