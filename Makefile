@@ -7,7 +7,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -71,6 +71,11 @@ gds:
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/tempo_ref.gds doc/tempo_ref_layout.png
+
+# LOGIC FLOW
+# tempo_search through the kit's stock OpenROAD flow, results under build/flow
+flow:
+	flow/run.sh build/flow
 
 # GENERATED NETLISTS
 gen:
