@@ -13,6 +13,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 CORNER_SCRIPT = ROOT / "benches" / "flow_corner.tcl"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FOLDERS = ("RESULTS_DIR", "LOG_DIR", "REPORTS_DIR")
+TOOLS = ("OPENROAD_EXE",)
 
 # Generous bounds on runs that take about 3 minutes and 10 s here
 FLOW_TIMEOUT = 3600
@@ -34,8 +35,8 @@ def run(command, log, timeout, environment=None):
 
 
 def flow_variables(work, folder):
-    """Ask the flow for its folders and each corner's Liberty."""
-    names = [*FOLDERS, *CORNERS.values()]
+    """Ask the flow for its folders, its openroad and each corner's Liberty."""
+    names = [*FOLDERS, *TOOLS, *CORNERS.values()]
     text = run([str(FLOW), str(work), *(f"print-{name}" for name in names)],
                folder / "flow_variables.log", 120)
     values = {}
@@ -70,7 +71,7 @@ def flow(folder):
             raise FlowError(f"{name} should name one Liberty file, not {variables[name]!r}")
         environment = dict(os.environ, CORNER_LIBERTY=str(existing(liberty[0])),
                            FLOW_ODB=str(odb), FLOW_SDC=str(existing(SDC)), FLOW_SPEF=str(spef))
-        text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+        text = run([variables["OPENROAD_EXE"], "-no_init", "-no_splash", "-threads", "1", "-exit",
                     str(CORNER_SCRIPT)], folder / f"sta_{corner}.log", CORNER_TIMEOUT, environment)
         for check, figure in (("max", "setup"), ("min", "hold")):
             group, endpoint, slack = worst_slack(text, check)

@@ -133,6 +133,7 @@ def test_bench_fails_when_the_flow_leaves_no_database(tmp_path, monkeypatch, cap
     script = tmp_path / "run.sh"
     script.write_text("#!/bin/sh\n"
                       f"for name in RESULTS_DIR LOG_DIR REPORTS_DIR; do echo \"$name: {tmp_path}\"; done\n"
+                      "echo 'OPENROAD_EXE: openroad'\n"
                       "echo 'SLOW_LIB_FILES: slow.lib'\necho 'FAST_LIB_FILES: fast.lib'\n")
     script.chmod(0o755)
     monkeypatch.setattr(bench, "FLOW", script)
