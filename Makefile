@@ -1,5 +1,8 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+# The flow bench reads both from the environment.
+export FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 3
@@ -7,7 +10,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -71,6 +74,11 @@ gds:
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/tempo_ref.gds doc/tempo_ref_layout.png
+
+# LOGIC FLOW
+# tempo_search through the kit's stock OpenROAD flow, results under build/flow
+flow:
+	flow/run.sh build/flow
 
 # GENERATED NETLISTS
 gen:
