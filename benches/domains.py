@@ -38,7 +38,8 @@ def domains(setting):
     vccd = production.vccd_of()
     folder = setting.folder / "domains"
     vvp = production.compile_search(folder)
-    result = spice.run(deck(setting, vvp, vccd), folder, "domains", temperature=setting.temp)
+    result = spice.run(deck(setting, vvp, vccd), folder, "domains", temperature=setting.temp,
+                       excused=lambda log: production.reversals(log, bench.MAX_STEP)[0])
     table = spice.read_table(folder / "domains.txt")
     time = table["time"]
     pins = [table[f"v(xdut.trim{bit})"] for bit in range(production.CODE_BITS)]

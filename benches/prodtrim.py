@@ -33,7 +33,9 @@ def production_trim(setting):
 
     folder = setting.folder / "prodtrim"
     vvp = production.compile_search(folder)
-    result = spice.run(deck(setting, vvp, vccd), folder, "prodtrim", temperature=bench.TRIM_TEMP)
+    result = spice.run(deck(setting, vvp, vccd), folder, "prodtrim", temperature=bench.TRIM_TEMP,
+                       excused=lambda log: production.reversals(log, bench.MAX_STEP)[0])
+    _, lead = production.reversals(result.log, bench.MAX_STEP)
     table = spice.read_table(folder / "prodtrim.txt")
     time = table["time"]
 
@@ -45,6 +47,11 @@ def production_trim(setting):
     last = time >= time[-1] - 1e-6
     fault = production.read_code([table["v(fault)"][last].mean()], vccd)
     code = production.read_code([table[f"v(code{bit})"][last].mean() for bit in range(6)], vccd)
+
+    reports = production.logic_reports(result.log)
+    if not reports or reports[-1][1:] != (code, 1 - fault, 1, fault):
+        raise measure.MeasureError(f"the pins read code {code}, fault {fault}, but the logic's last "
+                                   f"report is {reports[-1] if reports else 'missing'}")
 
     rising, _ = measure.edges(time, table["v(clk)"], bench.TRIM_VDD / 2, 0.1 * bench.TRIM_VDD)
     after = rising[rising > done]
@@ -63,6 +70,7 @@ def production_trim(setting):
         "code_difference": code - project_code,
         "fault": fault,
         "search_us": (done - START) * 1e6,
+        "logic_lead_ns": lead * 1e9,
         "cpu_s": result.cpu_seconds,
     }
 

@@ -15,6 +15,12 @@ module tempo_search_cosim #(
 
   always #(REF_HALF_PERIOD) ref_clk = ~ref_clk;
 
+  // REPORT
+  // The testbench checks the code that reached the analog pins against these lines.
+  always @(outputs[5:0] or outputs[8:6])
+    $display("tempo_search %0.1f ns: code %0d ten %b done %b fault %b", $realtime, outputs[5:0],
+             outputs[6], outputs[7], outputs[8]);
+
   tempo_search search (
     .ref_clk(ref_clk),
     .rst_n(inputs[2]),

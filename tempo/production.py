@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +15,10 @@ SEARCH_RTL = [ROOT / "benches" / "tempo_search_cosim.sv", ROOT / "rtl" / "tempo_
 COSIM_LIBRARY = "ivlng"
 CODE_BITS = 6
 LEVEL_TOLERANCE = 0.1  # share of the rail that a settled logic level may miss by
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$",
+                      re.MULTILINE)
+REPORT = re.compile(r"^tempo_search ([\d.]+) ns: code (\d+) ten ([01]) done ([01]) fault ([01])\s*$",
+                    re.MULTILINE)
 
 
 class ProductionError(bench.BenchError):
@@ -50,6 +55,33 @@ def compile_search(folder):
     if result.returncode != 0 or not target.is_file():
         raise ProductionError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
     return target
+
+
+# CO-SIMULATION LOG
+
+def reversals(log, bound):
+    """The log less Icarus's time-reversal lines, and the largest reversal in seconds.
+
+    d_cosim holds an output of the logic that falls inside a timestep and cuts the step short,
+    so the analog time can fall back behind the logic's by a fraction of a step. The shim
+    prints that as an error. Any reversal beyond bound is a real fault of the run.
+    """
+    largest = 0.0
+    for match in REVERSAL.finditer(log):
+        ahead, behind = float(match.group(1)), float(match.group(2))
+        if not (math.isfinite(ahead) and math.isfinite(behind)):
+            raise ProductionError(f"unreadable line: {match.group(0)}")
+        largest = max(largest, ahead - behind)
+    if largest > bound:
+        raise ProductionError(f"the logic ran {largest * 1e9:.1f} ns ahead of the analog time, "
+                              f"more than {bound * 1e9:.1f} ns")
+    return REVERSAL.sub("", log), largest
+
+
+def logic_reports(log):
+    """(time in s, code, ten, done, fault) for each change of the logic's outputs."""
+    return [(float(match.group(1)) * 1e-9, int(match.group(2)), int(match.group(3)),
+             int(match.group(4)), int(match.group(5))) for match in REPORT.finditer(log)]
 
 
 # DECK PIECES

@@ -33,10 +33,11 @@ def _cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck, folder, name, temperature=None):
+def run(deck, folder, name, temperature=None, excused=None):
     """Run one deck in ngspice batch mode inside folder, keeping deck and log beside each other.
 
-    When temperature is given, every analysis in the log must have run at it.
+    When temperature is given, every analysis in the log must have run at it. excused(log) may
+    return the log less the lines that its caller has checked itself.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +60,7 @@ def run(deck, folder, name, temperature=None):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
 
-    failure = FAILURES.search(log)
+    failure = FAILURES.search(excused(log) if excused else log)
     if failure:
         raise SimulationError(f"{name}: {failure.group(0).strip()}, see {folder / name}.log")
     if result.returncode != 0:

@@ -92,3 +92,34 @@ def test_broken_logic_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(production, "SEARCH_RTL", [source])
     with pytest.raises(production.ProductionError):
         production.compile_search(tmp_path / "run")
+
+
+LOG = """Circuit: production trim
+Error: time reversal (7.585e-05->7.584526491e-05) in Icarus Shim VPI!
+tempo_search 12250.0 ns: code 32 ten 0 done 0 fault 0
+Error: time reversal (0.00015565->0.0001556349242) in Icarus Shim VPI!
+tempo_search 975650.0 ns: code 23 ten 1 done 1 fault 0
+"""
+
+
+def test_reversals_are_removed_and_the_largest_is_kept():
+    rest, largest = production.reversals(LOG, 20e-9)
+    assert "time reversal" not in rest and "tempo_search 975650.0 ns" in rest
+    assert largest == pytest.approx(0.00015565 - 0.0001556349242)
+
+
+def test_a_reversal_beyond_the_bound_fails():
+    with pytest.raises(production.ProductionError):
+        production.reversals(LOG, 10e-9)
+
+
+def test_other_errors_stay_in_the_log():
+    rest, _ = production.reversals(LOG + "Error: measure tdone failed!\n", 20e-9)
+    assert "Error: measure tdone failed!" in rest
+
+
+def test_logic_reports_in_order():
+    reports = production.logic_reports(LOG)
+    assert reports[0] == pytest.approx((12.25e-6, 32, 0, 0, 0))
+    assert reports[-1][1:] == (23, 1, 1, 0)
+    assert production.logic_reports("tempo_search at noon: code 3\n") == []
