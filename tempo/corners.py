@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "jolt_tempo.limits.toml"
-LEAF_CELLS = ("tempo_ref", "tempo_trim", "tempo_ring", "tempo_schmitt")
+LEAF_CELLS = ("tempo_ref", "tempo_trim", "tempo_ring", "tempo_schmitt", "tempo_out18", "tempo_trimup")
 
 RESCAP = {"nom": "typical", "typ": "typical", "high": "high", "low": "low"}
 
@@ -48,6 +48,7 @@ def model_header(corner, temp=None, vdd=None, seed=None):
         f".temp {corner['temp'] if temp is None else temp}",
         f".param vdd={corner['vdd'] if vdd is None else vdd}",
     ]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
 
