@@ -5,7 +5,7 @@ RUNS ?= build/runs
 JOBS ?= 3
 APT_TOOLS = ngspice patch iverilog
 
-.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings step-caps \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
 	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots clean
 
@@ -89,6 +89,10 @@ ring-held: setup
 
 crossings: setup
 	$(PYTHON) -m tempo.crossings --runs $(RUNS)
+
+# The up-shifters' weakest case: ss, -40 C, 5.0 V with vccd at 1.62 V.
+crossings-trimup: setup gds
+	$(PYTHON) -m tempo.crossings --corners slow_5v --benches trimup --out doc/runs/crossings_trimup.txt --target crossings-trimup
 
 step-caps: setup gds
 	$(PYTHON) -m tempo.stepcaps --corner slow --runs $(RUNS)

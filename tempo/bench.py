@@ -35,12 +35,14 @@ class Setting:
     vdd: float
     temp: float
     seed: str
+    vccd: float = None
 
     @classmethod
     def from_environment(cls, environ=None):
         environ = os.environ if environ is None else environ
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(name)]
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VCCD")
+                   if not environ.get(name)]
         if missing:
             raise BenchError(f"environment lacks {', '.join(missing)}")
         header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
@@ -49,15 +51,20 @@ class Setting:
                 raise BenchError(f"missing file {path}")
         try:
             vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+            vccd = float(environ["SIGNOFF_VCCD"])
         except ValueError:
-            raise BenchError(f"SIGNOFF_VDD={environ['SIGNOFF_VDD']!r} or "
-                             f"SIGNOFF_TEMP={environ['SIGNOFF_TEMP']!r} is not a number") from None
+            raise BenchError(f"SIGNOFF_VDD={environ['SIGNOFF_VDD']!r}, "
+                             f"SIGNOFF_TEMP={environ['SIGNOFF_TEMP']!r} or "
+                             f"SIGNOFF_VCCD={environ['SIGNOFF_VCCD']!r} is not a number") from None
         if not (math.isfinite(vdd) and math.isfinite(temp) and vdd > 0):
             raise BenchError(f"bad supply {vdd} V or temperature {temp} C")
+        if not (math.isfinite(vccd) and vccd > 0):
+            raise BenchError(f"bad 1.8 V supply {vccd} V")
         folder = Path(environ["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         return cls(header.resolve(), netlist.resolve(), folder, environ.get("SIGNOFF_CORNER", ""),
-                   environ.get("SIGNOFF_PROCESS", ""), vdd, temp, environ.get("SIGNOFF_SEED", ""))
+                   environ.get("SIGNOFF_PROCESS", ""), vdd, temp, environ.get("SIGNOFF_SEED", ""),
+                   vccd)
 
 
 @dataclass
@@ -71,6 +78,16 @@ class Clock:
     current: float
     periods: int
     cpu_seconds: float
+    table: Path = None
+    window: tuple = None
+
+
+@dataclass
+class Output18:
+    duty: float
+    swing: float
+    current: float
+    periods: int
 
 
 def report(text):
@@ -116,17 +133,19 @@ def control(temp, analysis, table, vectors):
     ]) + "\n"
 
 
-def pins(code, supply):
+def pins(code, supply, supply18="{vccd}"):
+    """Sources and loads around jolt_tempo. vccd comes from the header's parameter unless given."""
     if not (isinstance(code, int) and 0 <= code <= 63):
         raise BenchError(f"trim code {code!r} is not a whole number from 0 to 63")
     # Every deck holds the same elements in the same order, so that one mismatch seed gives
     # the same device draws in the trim runs and in the measurement.
-    lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd 1", "vground vss 0 0"]
+    lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd 1", "vground vss 0 0",
+             f"vsupply18 supply18 0 {supply18}", "rsupply18 supply18 vccd 1"]
     for bit in range(6):
         source = "supply" if code >> bit & 1 else "0"
         lines.append(f"rtrim{bit} {source} trim{bit} 1k")
-    lines += ["cload clk vss 100f",
-              "xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk jolt_tempo"]
+    lines += ["cload clk vss 100f", "cload18 clk_1v8 vss 50f",
+              "xdut vdd vss vccd trim0 trim1 trim2 trim3 trim4 trim5 clk clk_1v8 jolt_tempo"]
     return "\n".join(lines) + "\n"
 
 
@@ -138,7 +157,7 @@ def clock_deck(setting, code, vdd, temp, stop):
             + "\n" + pins(code, "{vdd}")
             + ".ic v(xdut.xring.stage1)=0\n\n"
             + control(temp, f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}", "clock.txt",
-                      ["v(clk)", "i(vsupply)"]))
+                      ["v(clk)", "i(vsupply)", "v(clk_1v8)", "i(vsupply18)"]))
 
 
 def measure_clock(setting, code, vdd, temp, guess, name, slack=0.9):
@@ -165,11 +184,49 @@ def measure_clock(setting, code, vdd, temp, guess, name, slack=0.9):
                   swing=measure.swing(time, clk, start, end),
                   current=measure.average(time, current, start, end),
                   periods=window.size - 1,
-                  cpu_seconds=result.cpu_seconds)
+                  cpu_seconds=result.cpu_seconds,
+                  table=folder / "clock.txt",
+                  window=(start, end))
     report(f"{name}: code {code}, {vdd:g} V, {temp:g} C, {clock.frequency / 1e3:.3f} kHz over "
            f"{clock.periods} periods, {stop * 1e6:.0f} us simulated, "
            f"cpu {result.cpu_seconds:.1f} s")
     return clock
+
+
+# 1.8 V CLOCK
+
+def output18(time, signal, current, vccd, start, end):
+    """Duty and swing of clk_1v8 and the average vccd current, over start to end of a clk run.
+
+    The duty is taken over the whole periods of clk_1v8 that begin at or after start.
+    """
+    try:
+        vccd = float(vccd)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"1.8 V supply {vccd!r} is not a number") from None
+    if not (math.isfinite(vccd) and vccd > 0):
+        raise measure.MeasureError(f"bad 1.8 V supply {vccd} V")
+    rising, falling = measure.edges(time, signal, vccd / 2, 0.1 * vccd)
+    window = rising[rising >= start]
+    if window.size - 1 < FEWEST_PERIODS:
+        raise measure.MeasureError(f"{max(window.size - 1, 0)} whole periods of clk_1v8 after "
+                                   f"{start * 1e6:.1f} us, at least {FEWEST_PERIODS} needed")
+    return Output18(duty=measure.duty(window, falling),
+                    swing=measure.swing(time, signal, start, end),
+                    current=measure.average(time, current, start, end),
+                    periods=window.size - 1)
+
+
+def measure_output18(clock, vccd):
+    """The 1.8 V clock of a clk run, read from the run's own table."""
+    if clock.table is None or clock.window is None:
+        raise BenchError("the clock run kept no table to read clk_1v8 from")
+    table = spice.read_table(clock.table)
+    for name in ("v(clk_1v8)", "i(vsupply18)"):
+        if name not in table:
+            raise BenchError(f"{clock.table} holds no {name}")
+    start, end = clock.window
+    return output18(table["time"], table["v(clk_1v8)"], -table["i(vsupply18)"], vccd, start, end)
 
 
 # TRIM

@@ -11,7 +11,8 @@ CONFIG = "signoff/records/crossings.toml"
 CORNERS = ["slow_5v", "fast_3v", "ss_passives_low", "ff_passives_high"]
 # processes for each signoff sim, so that two workers keep to four cores
 JOBS = 2
-BENCHES = ["ref", "trim", "trimreach", "refstart", "clock", "tempco", "startup", "supplystep", "loopgain"]
+BENCHES = ["ref", "trim", "trimreach", "refstart", "clock", "tempco", "startup", "supplystep", "loopgain",
+           "trimup"]
 
 
 def simulate(job):
