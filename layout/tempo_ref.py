@@ -595,7 +595,10 @@ def build(plan):
 def main(path):
     drawing = build(build(None))
     path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(path))
+    # No timestamps, so that the same script gives the same file and its hash names the layout.
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(str(path), options)
     area = drawing.top.dbbox()
     print(f"{path}: {area.width():.2f} x {area.height():.2f} um")
 

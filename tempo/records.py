@@ -1,5 +1,11 @@
+import hashlib
+import subprocess
 import sys
 from pathlib import Path
+
+from tempo.corners import ROOT
+
+LAYOUT = ROOT / "build" / "gds" / "tempo_ref.gds"
 
 
 def write(path, lines, echo=True):
@@ -27,3 +33,20 @@ def bench_figures(line):
         if not equals:
             return where, None
     return where, values
+
+
+def provenance(layout=LAYOUT):
+    """Head lines that name the commit and the drawn core's GDS that a record ran on."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"git cannot name the commit: {error}") from None
+    layout = Path(layout)
+    if not layout.is_file():
+        raise RuntimeError(f"missing {layout}")
+    digest = hashlib.sha256(layout.read_bytes()).hexdigest()
+    state = " with uncommitted changes" if dirty else ""
+    return [f"# commit {commit}{state}; tempo_ref from {layout.relative_to(ROOT)}, sha256 {digest}"]
