@@ -35,7 +35,7 @@ def deck(setting, vvp, vccd):
 
 
 def domains(setting):
-    vccd = production.vccd_of()
+    vccd = production.vccd_of(setting)
     folder = setting.folder / "domains"
     vvp = production.compile_search(folder)
     result = spice.run(deck(setting, vvp, vccd), folder, "domains", temperature=setting.temp,

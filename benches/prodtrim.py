@@ -28,7 +28,7 @@ def deck(setting, vvp, vccd):
 
 
 def production_trim(setting):
-    vccd = production.vccd_of()
+    vccd = production.vccd_of(setting)
     project_code, _ = bench.trim(setting)
 
     folder = setting.folder / "prodtrim"

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -27,14 +26,10 @@ class ProductionError(bench.BenchError):
 
 # SETTING
 
-def vccd_of(environ=None):
-    environ = os.environ if environ is None else environ
-    text = environ.get("SIGNOFF_VCCD", "")
-    try:
-        vccd = float(text)
-    except ValueError:
-        raise ProductionError(f"SIGNOFF_VCCD={text!r} is not a number") from None
-    if not (math.isfinite(vccd) and 1.0 < vccd < 2.5):
+def vccd_of(setting):
+    """The run's vccd, which must lie in the 1.8 V domain for the logic to be powered."""
+    vccd = setting.vccd
+    if not (isinstance(vccd, float) and math.isfinite(vccd) and 1.0 < vccd < 2.5):
         raise ProductionError(f"vccd {vccd} V lies outside the 1.8 V domain")
     return vccd
 

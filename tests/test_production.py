@@ -1,17 +1,19 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from tempo import measure, production
 
 
-def test_vccd_is_read_from_the_corner():
-    assert production.vccd_of({"SIGNOFF_VCCD": "1.62"}) == pytest.approx(1.62)
+def test_vccd_is_the_corner_own():
+    assert production.vccd_of(SimpleNamespace(vccd=1.62)) == pytest.approx(1.62)
 
 
-@pytest.mark.parametrize("text", ["", "high", "0", "3.3", "nan"])
-def test_vccd_outside_the_domain_fails(text):
+@pytest.mark.parametrize("value", [None, 0.0, 3.3, float("nan")])
+def test_vccd_outside_the_domain_fails(value):
     with pytest.raises(production.ProductionError):
-        production.vccd_of({"SIGNOFF_VCCD": text})
+        production.vccd_of(SimpleNamespace(vccd=value))
 
 
 def test_levels_span_only_the_window():
