@@ -12,6 +12,8 @@ from tempo.corners import LIMITS, ROOT
 # Rows come from the locked table, then from the project's own rows and the drawn core's table.
 SPEC_FILES = [LIMITS, ROOT / "signoff" / "jolt_tempo.toml", ROOT / "signoff" / "tempo_ref.limits.toml"]
 NETLIST = {"schematic": "schematic", "layout": "extracted core"}
+# Benches of the logic, which simulate no transistor
+LOGIC = {"logic": "logic on the model", "reset": "logic", "flow": "routed logic"}
 
 
 def core_netlist(folder):
@@ -140,7 +142,10 @@ def table(values, specs, run, judged=None, spec_folder=None):
         if spec.get("stretch"):
             status += " (stretch)"
         source = NETLIST.get(record["netlist"], record["netlist"])
-        if spec["figure"].split(".")[0] == "model":
+        bench = spec["figure"].split(".")[0]
+        if bench in LOGIC:
+            source = LOGIC[bench]
+        elif bench == "model":
             # The model bench's figures come from the model fitted to block runs on that netlist.
             source = f"model on the {source}"
         lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | "

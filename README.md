@@ -10,23 +10,34 @@ supply on g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po, and dra
 
 ```
             vbp, vbc               iout           osc, vring, nbias, pbias
- tempo_ref ─────────► tempo_trim ────────► tempo_ring ─────────────────────► tempo_schmitt ──► clk
- core, replica,       trim0..trim5        rail feed, shunt,                  hysteresis,      100 fF
- start-up             48 + 4/3 code       bias, 5 stages                     level shift
-                      units of 25 nA
- (vbp also feeds the fixed part of tempo_ring's rail feed)
+ tempo_ref ─────────► tempo_trim ────────► tempo_ring ─────────────────────► tempo_schmitt ──┬──► clk
+ core, replica,       48 + 4/3 code       rail feed, shunt,                  hysteresis,      │    100 fF
+ start-up             units of 25 nA      bias, 5 stages                     level shift      │
+ (vbp also feeds the fixed part of the ring's rail feed)                                      ▼
+                         ▲ trim0..trim5                              vccd domain:  tempo_out18 ──┬──► clk_1v8
+                         │                                                                       │    50 fF
+                  tempo_trimup ◄── code[5:0], ten ◄──────────────────────── tempo_search ◄───────┘
+                  up-shifters,                                              count, SAR ◄── ref_clk, rst_n, start
+                  2:1 select ◄── pin0..pin5 (fuse code)                     ──► done, fault
 ```
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd | supply | 3.0 to 5.0 V |
 | vss | ground | ground and substrate |
+| vccd | supply | 1.8 V domain, 1.62 to 1.98 V, or 0 V while it is absent |
 | trim0 to trim5 | input, CMOS at vdd | ring-current trim, trim5 is the MSB |
 | clk | output | 250 kHz after trim |
+| clk_1v8 | output | the same clock at vccd, into 50 fF |
+
+The production-trim interface, jolt_tempo_search, puts tempo_trimup in front of the trim pins
+and tempo_search, a logic block on vccd, behind clk_1v8. While the test enable ten is 0, and
+always while vccd is absent, the fuse code pin0 to pin5 drives the trim. The datasheet gives its
+pins and the production trim procedure.
 
 The reference core, tempo_ref, is drawn (layout/tempo_ref.py, plot in doc/tempo_ref_layout.png)
-and every row of the models configuration simulates its extracted netlist, with the other three
-cells on the schematic. A real-number SystemVerilog model of the period against temperature,
+and every row of the models configuration simulates its extracted netlist, with the other cells
+on the schematic. A real-number SystemVerilog model of the period against temperature,
 supply and trim code (model/jolt_tempo.sv, described in doc/model.rst) takes its parameters from
 block runs at each corner and runs the long sweeps and the trim tables. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row of
@@ -100,9 +111,12 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `trim-reach` | the whole circuit at codes 0 and 63 and the trim bench at the three corners |
 | `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
 | `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
+| `crossings-trimup` | the trimup bench at slow_5v (ss, −40 °C, 5.0 V, vccd 1.62 V), the up-shifters' weakest case |
 | `ref-corners`, `trim-corners` | those benches at the three corners |
 | `model-sweeps` | the model's 1 °C sweeps at 3.0, 3.3 and 5.0 V and its trim table at every corner, with checks against the whole circuit |
 | `model-spread` | the model's temperature deviation after trim over 200 mismatch samples at typical, five of them checked against the whole circuit |
+| `model-params` | model/params/tt.params, slow.params and fast.params, the model fitted at 3.3 V at each corner, for the logic bench |
+| `flow` | tempo_search through the kit's stock OpenROAD flow (flow/run.sh), results in build/flow |
 | `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
 | `signoff-schematic` | build/schematic.toml, the models configuration without its layout key, and its signoff run in build/signoff/schematic |
 | `datasheet` | the specification table of doc/datasheet.rst, from the last runs of `signoff` and `signoff-schematic` |
@@ -139,9 +153,11 @@ true gmin stepping.
 
 | Path | Holds |
 |---|---|
-| spice/ | one subcircuit a file, and jolt_tempo.spice, the top |
-| benches/ | ngspice decks (ref, core, refstart, trim and the ring-alone decks) and the command benches (clock, tempco, startup, supplystep, model, trimreach, loopgain) |
-| model/ | jolt_tempo.sv, the real-number model, and jolt_tempo_tb.sv, the testbench that measures its period |
+| spice/ | one subcircuit a file, jolt_tempo.spice, the top, and jolt_tempo_search.spice, the production-trim top |
+| rtl/ | tempo_search.sv, the production trim search |
+| flow/ | the OpenROAD flow's configuration, constraints and run script for tempo_search |
+| benches/ | ngspice decks (ref, core, refstart, trim, trimup and the ring-alone decks), the command benches (clock, tempco, startup, supplystep, model, trimreach, loopgain, prodtrim, domains, logic, reset, flow) and tempo_search's d_cosim wrapper |
+| model/ | jolt_tempo.sv, the real-number model, jolt_tempo_tb.sv, the testbench that measures its period, params/, its fits for the logic bench, and the testbench and reset test of tempo_search |
 | layout/ | tempo_ref.py, the klayout.db script of the drawn core, and plot.py |
 | tempo/ | measurements, the trim search, the bench driver and the design runs |
 | tests/ | pytest tests, cases/ and the planted faults under faults/ |
@@ -165,5 +181,3 @@ In short:
 - One whole-circuit transient takes longer than the plan's CPU budget.
 - signoff extracts no resistance on tempo_ref and labels the command benches' rows as
   schematic. `make ref-links` and tempo.results stand in.
-- The 1.8 V clock output and the production trim search in logic, the specification's later
-  work, are not built.
