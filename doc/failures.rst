@@ -247,6 +247,18 @@ Vectors lost after a new analysis
    plot.
    Fix: figures are copied into control variables with set before the next analysis.
 
+Vectors lost between transients of one deck
+   Symptom: the power-up checks of the trimup bench voided the run ("the measure ... found
+   nothing").
+   Cause: as above, the vectors of the first transient were gone once the next one ran.
+   Fix: the counts are carried from one transient to the next in set variables.
+
+A comparison read as a redirection
+   Symptom: the trimup bench left a stray file in its folder and computed nothing.
+   Cause: ``>`` inside a let expression is taken as output redirection, and max(a, b) is not a
+   two-value maximum.
+   Fix: comparisons use gt, and the maximum is written out with it.
+
 Ring
 ----
 
@@ -304,6 +316,64 @@ Strings in case statements
    model's bench ran its sweep when asked for the codes.
    Cause: Icarus 13 cannot compare string variables in a case statement.
    Fix: if and else if chains compare the strings.
+
+1.8 V domain
+------------
+
+Test enable settled by mismatch
+   Symptom: with vccd at 0 and vdd ramping, a copy of ten's up-shifter with equal pull-ups and
+   no hold device came up high or mid-rail in 68 of 80 runs (20 seeds, −40 and 125 °C, 10 µs
+   and 1 ms ramps), and the trimup bench read 6 pins off the fuse code at slow.
+   Cause: both pull-downs of a cross-coupled shifter are off without vccd, so the latch settles
+   by mismatch, as the review's P1 showed.
+   Fix: the true output has a pull-down gated by its own complement and a weaker pull-up
+   (L = 20 against 8), so the latch comes up at 0 with no static current. It came up at 0 in
+   80 of 80 such runs, and trimup_powerup holds it at every corner.
+
+Production trim
+---------------
+
+Unknown levels lost the start edge
+   Symptom: in the first d_cosim run the search never started.
+   Cause: an adc_bridge gives x while its input lies between in_low and in_high, so each edge of
+   start and clk_in reached the synchroniser as x, and the edge detector saw no clean 0 to 1.
+   Fix: the input bridges have one threshold, vccd/2.
+
+Reference clock through a bridge
+   Symptom: 50 µs of the production-trim deck took 73 s of CPU with ref_clk from an analog
+   source, against 13 s for the same circuit without the logic.
+   Cause: every edge that crosses a bridge is a breakpoint, and the solver restarts with a short
+   step after each one, 20 million times a second at 10 MHz.
+   Fix: ref_clk is made inside the d_cosim wrapper, because it reaches only the logic. The same
+   50 µs then take 23 s.
+
+Time reversal in the Icarus shim
+   Symptom: the production-trim run stopped on "Error: time reversal (7.585e-05->7.584526491e-05)
+   in Icarus Shim VPI!", once at each change of the code.
+   Cause: d_cosim cuts the analog step short when the logic's output falls inside it, so the
+   analog time falls back behind the logic's by part of a step. The shim prints that as an
+   error although the run goes on.
+   Fix: the benches excuse exactly these lines, fail on a reversal longer than the largest step
+   (20 ns), print the largest as logic_lead_ns, and check the code on the pins against the
+   logic's own report.
+
+Code 63 judged on the short window
+   Symptom: a target 0.1% above code 63's frequency ended the search on code 63 with no fault.
+   Cause: the 16-period window read code 63 as fast, and code 63's upper neighbour wrapped to
+   code 0.
+   Fix: code 63 is judged on the 64-period window like code 0, and a count above 2560 there
+   raises fault.
+
+Unknown outputs counted on known values
+   Symptom: the reset test counted all 59555 checks as unknown while every output printed 0.
+   Cause: $isunknown misreads the concatenated outputs in this Icarus.
+   Fix: the test reduces the outputs with ^ and compares the result with 1'bx.
+
+Unconstrained asynchronous inputs
+   Symptom: the flow's check_setup listed rst_n, start and clk_in without an input delay and two
+   synchroniser endpoints as unconstrained.
+   Cause: the constraints gave those inputs only a max delay and a hold false path.
+   Fix: each also has an input delay of 0 against ref_clk.
 
 Sign-off runs
 -------------
@@ -392,3 +462,9 @@ Magic's width rule on 0.5 µm resistor bodies
    Fix: R1 segments are 0.51 µm long, and R0 segments grew by 0.125 µm to keep dR and its TC
    (16 × 28.8 Ω of body against 200 × 2.3 Ω). The drift at the three corners moved by less than
    5 ppm/°C in a scratch run.
+
+GDS that differed on every build
+   Symptom: two builds of the drawn core from the same script gave two GDS hashes, so a record
+   could not name the layout it ran on.
+   Cause: KLayout writes the time of writing into the GDS header.
+   Fix: the layout script writes no timestamps.
