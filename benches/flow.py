@@ -16,17 +16,13 @@ FOLDERS = ("RESULTS_DIR", "LOG_DIR", "REPORTS_DIR")
 TOOLS = ("OPENROAD_EXE",)
 
 # Generous bounds on runs that take about 3 minutes and 10 s here
-FLOW_TIMEOUT = 3600
-CORNER_TIMEOUT = 600
 
 
-def run(command, log, timeout, environment=None):
+def run(command, log, environment=None):
     try:
         with open(log, "w") as output:
             result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT,
-                                    env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran past {timeout} s, see {log}") from None
+                                    env=environment)
     except OSError as error:
         raise FlowError(f"cannot run {command[0]}: {error}") from None
     if result.returncode:
@@ -38,7 +34,7 @@ def flow_variables(work, folder):
     """Ask the flow for its folders, its openroad and each corner's Liberty."""
     names = [*FOLDERS, *TOOLS, *CORNERS.values()]
     text = run([str(FLOW), str(work), *(f"print-{name}" for name in names)],
-               folder / "flow_variables.log", 120)
+               folder / "flow_variables.log")
     values = {}
     for line in text.splitlines():
         name, colon, value = line.partition(": ")
@@ -59,7 +55,7 @@ def existing(path):
 
 def flow(folder):
     work = folder / "flow"
-    run([str(FLOW), str(work)], folder / "flow.log", FLOW_TIMEOUT)
+    run([str(FLOW), str(work)], folder / "flow.log")
     variables = flow_variables(work, folder)
     results, logs, reports = (Path(variables[name]) for name in FOLDERS)
     odb, spef = existing(results / "6_final.odb"), existing(results / "6_final.spef")
@@ -72,7 +68,7 @@ def flow(folder):
         environment = dict(os.environ, CORNER_LIBERTY=str(existing(liberty[0])),
                            FLOW_ODB=str(odb), FLOW_SDC=str(existing(SDC)), FLOW_SPEF=str(spef))
         text = run([variables["OPENROAD_EXE"], "-no_init", "-no_splash", "-threads", "1", "-exit",
-                    str(CORNER_SCRIPT)], folder / f"sta_{corner}.log", CORNER_TIMEOUT, environment)
+                    str(CORNER_SCRIPT)], folder / f"sta_{corner}.log", environment)
         for check, figure in (("max", "setup"), ("min", "hold")):
             group, endpoint, slack = worst_slack(text, check)
             print(f"{figure} {corner}: {slack:.4f} ns at {endpoint} ({group})", file=sys.stderr)

@@ -8,20 +8,26 @@ differential resistance ΔR, with the mismatch compensation of Temperature Stabl
 Based on the Mismatch Compensation of the Biasing Current, Sections II to IV. A cascoded mirror
 with a 6-bit trim copies that current as 2 µA into a five-stage ring that is starved on both
 rails and runs from a local rail, vring. A Schmitt trigger turns one ring node into a
-rail-to-rail clock on clk.
+rail-to-rail clock on clk, and tempo_out18 copies it into the chip's 1.8 V domain, vccd, as
+clk_1v8. The clock runs before vccd exists, because it times the soft-start.
 
 ::
 
               vbp, vbc               iout           osc, vring, nbias, pbias
-   tempo_ref ─────────► tempo_trim ────────► tempo_ring ─────────────────────► tempo_schmitt ──► clk
-   core, replica,       trim0..trim5        rail feed, shunt,                  hysteresis,      100 fF
-   start-up             48 + 4/3 code       bias, 5 stages                     level shift
-                        units of 25 nA
-   (vbp also feeds the fixed part of tempo_ring's rail feed)
+   tempo_ref ─────────► tempo_trim ────────► tempo_ring ─────────────────────► tempo_schmitt ──┬──► clk
+   core, replica,       48 + 4/3 code       rail feed, shunt,                  hysteresis,      │    100 fF
+   start-up             units of 25 nA      bias, 5 stages                     level shift      │
+   (vbp also feeds the fixed part of the ring's rail feed)                                      ▼
+                           ▲ trim0..trim5                              vccd domain:  tempo_out18 ──┬──► clk_1v8
+                           │                                                                       │    50 fF
+                    tempo_trimup ◄── code[5:0], ten ◄──────────────────────── tempo_search ◄───────┘
+                    up-shifters,                                              count, SAR ◄── ref_clk, rst_n, start
+                    2:1 select ◄── pin0..pin5 (fuse code)                     ──► done, fault
 
 The IP uses g5v0d10v5 transistors, pnp_05v5, cap_mim_m3_1 and res_high_po only. The reference
-core, tempo_ref, is drawn. The trim mirror, the ring and the Schmitt trigger are schematic cells
-with estimated wire loads.
+core, tempo_ref, is drawn. The trim mirror, the ring, the Schmitt trigger, tempo_out18 and
+tempo_trimup are schematic cells with estimated wire loads. tempo_search is logic in
+sky130_fd_sc_hd on vccd, placed and routed by the kit's stock OpenROAD flow.
 
 Pins
 ----
@@ -42,6 +48,10 @@ Pins
      - ground
      - 0 V
      - ground and substrate
+   * - vccd
+     - supply
+     - 1.62 to 1.98 V, or 0 V
+     - the 1.8 V domain, absent during soft-start
    * - trim0 to trim5
      - input
      - CMOS, referred to vdd
@@ -50,6 +60,10 @@ Pins
      - output
      - rail to rail
      - 250 kHz after trim, into 100 fF
+   * - clk_1v8
+     - output
+     - 0 to vccd
+     - the same clock, into 50 fF
 
 The trim inputs are static. Every code gives a defined ring current of 48 units of 25 nA and
 4/3 of a unit for each LSB, which is 1.21 µA at code 0, 2.29 µA at code 32 and 3.33 µA at code
@@ -70,13 +84,19 @@ Operating conditions
      - Note
    * - Supply, vdd
      - 3.0 to 5.0 V
-     - one supply, no sequencing
+     - the IP's own supply
+   * - 1.8 V supply, vccd
+     - 1.62 to 1.98 V, or 0 V
+     - no sequencing against vdd
    * - Temperature
      - −40 to 125 °C
      -
    * - Load on clk
      - 100 fF
      - every clock row is measured with it
+   * - Load on clk_1v8
+     - 50 fF
+     -
    * - Trim
      - one code a part
      - chosen at 3.3 V and 27 °C
@@ -114,8 +134,9 @@ The figures hold at three corners of process, passives, supply and temperature.
      - 5.0 V
      - 125 °C
 
-A row that names other supplies or temperatures keeps its corner's process and passives and
-replaces the corner's supply or temperature. Mismatch is run with 30 fixed-seed samples at tt.
+vccd is 1.8 V at tt, 1.62 V at slow and 1.98 V at fast. A row that names other supplies or
+temperatures keeps its corner's process and passives and replaces the corner's supply or
+temperature. Mismatch is run with 30 fixed-seed samples at tt.
 
 Specification
 -------------
@@ -583,6 +604,116 @@ Layout of the reference core
    common-centroid array with Q1 in the centre, R0 and R1 are interdigitated with a dummy at each
    end, and the mirror and NMOS pairs are interdigitated stacks with dummies.
 
+1.8 V clock output
+------------------
+
+tempo_out18 is an inverter pair on vccd whose first gate takes clk, with its PMOS in a well of
+their own on vccd. clk reaches the vccd domain through gates alone, so no current can flow from
+vdd into vccd, and with vccd at 0 V clk and every row above behave as before. clk_1v8 adds
+XXIDD18 to vccd's current at 250 kHz into 50 fF (the clock bench's idd18_ua at tt, run E). Its
+swing and duty are the rows clk18_swing and clk18_duty of the table.
+
+Production trim
+---------------
+
+At production test the part trims itself against a 10 MHz reference from the tester.
+tempo_search, a logic block on vccd, counts ref_clk over periods of clk_1v8 and, while its test
+enable ten is 1, drives the trim pins through tempo_trimup. The code it finds is then blown into
+the fuses that drive pin0 to pin5. The interface is the top jolt_tempo_search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 22 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ref_clk
+     - input
+     - 0 to vccd
+     - the tester's reference, 10 MHz
+   * - rst_n
+     - input
+     - 0 to vccd
+     - asynchronous reset of tempo_search, released on ref_clk
+   * - start
+     - input
+     - 0 to vccd
+     - a rising edge starts a search when none is running
+   * - pin0 to pin5
+     - input
+     - CMOS at vdd
+     - the fuse code, which drives the trim while ten is 0
+   * - code[5:0]
+     - output
+     - 0 to vccd
+     - the search's code, on the trim while ten is 1
+   * - ten
+     - output
+     - 0 to vccd
+     - test enable, 1 from start until reset or a fault
+   * - done
+     - output
+     - 0 to vccd
+     - the search has ended
+   * - fault
+     - output
+     - 0 to vccd
+     - the search ended without a code
+
+The procedure is:
+
+1. Power vdd and vccd with rst_n low. The clock runs at the fuse code.
+2. Release rst_n, run ref_clk at 10 MHz and raise start.
+3. Wait for done, which rises about 0.95 ms later. With fault at 0, code[5:0] holds the code
+   whose frequency lies nearest 250 kHz, and ten stays at 1, so clk runs at that code and can be
+   measured.
+4. Blow the code into the fuses and pull rst_n low. ten falls, and the fuse code takes over.
+
+tempo_search takes clk_1v8 through two flip-flops and an edge detector and counts ref_clk over
+whole periods. After each change of the code it discards two periods while the mirror and the
+ring settle. The approximation runs from trim5 down to trim0, and a count above the target keeps
+the bit under test, because the frequency rises with the code. The code found and its upper
+neighbour are then counted over longer windows, because above code 40 a trim step falls below
+four counts of a 16-period window, and the nearer of the two is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 36
+
+   * - Step
+     - Periods
+     - Target count
+     - Decision
+   * - bit 5 to bit 0, one each
+     - 2 + 16
+     - 640
+     - a count above 640 keeps the bit
+   * - the code found
+     - 2 + 64
+     - 2560
+     - code 0 counting 2560 or fewer raises fault
+   * - its upper neighbour
+     - 2 + 64
+     - 2560
+     - the code nearer 2560 is kept, the lower one on a tie, and code 63 counting more than
+       2560 raises fault
+
+A count is 0.16% of the period in the short windows and 0.04% in the long ones. fault also rises
+when no edge of clk_1v8 arrives within 4096 cycles of ref_clk, and after a fault ten returns to
+0. A search takes six steps of 18 periods and two of 66, XXSEARCH from start to done in the
+logic bench (run E).
+
+In run E the search trims the transistor circuit at 3.3 V and 27 °C to XXPRODTRIM, the
+same codes as the project's trim search (the production_trim row). With vccd at 0 V while vdd
+ramps up, with vccd ramping under a running clock and with rst_n held through two start pulses,
+every trim pin stays on the fuse code's rail at every corner (the fuse rows), and the clock
+moves by at most XXSHIFT between those states. The logic bench checks XXCASES searches of the
+real-number model, across the trim range, beyond both ends, with the clock stopped, reset during
+a search and start while busy, and the reset test finds no unknown output. The routed logic has
+XXCELLS cells and XXFLOW (the flow rows).
+
 Limitations
 -----------
 
@@ -597,7 +728,10 @@ Limitations
 - The resistor links between R0's and R1's segments are not in the signed-off runs, because the
   extraction is capacitance only. With the links from the drawn geometry added to the extracted core, ref_drift reads 18.9,
   88.6 and 28.2 ppm/°C at tt, slow and fast (``make ref-links``, doc/runs/ref_links.txt).
-- The 1.8 V clock output and the production trim search are not built.
+- ten must return to 0 before vccd is removed. Without vccd both pull-downs of every
+  up-shifter are off, so if vccd is lost while ten is 1 the latches keep their states and the
+  trim pins keep the search's last code until leakage flips the test enable back. Cycling vdd,
+  or raising vccd again with ten at 0, restores the fuse code. No recorded run covers this case.
 - The clock has no noise or jitter figure. ngspice has no periodic noise analysis, and none is
   estimated yet.
 

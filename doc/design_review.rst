@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the requirements before design work started, and again in a second
 reading of the plan and the specification. Each finding below keeps its ID. The second reading's
 cases are S1 and S2. A third review ran scratch copies of the landed cells and found V1 to V8, and a fourth review of
-the cells, benches and records found W1 to W7.
+the cells, benches and records found W1 to W7. The plan of the 1.8 V clock output and the
+production trim search had a review of its own, P1 and P2.
 Every result names its run, and every figure comes from the schematic unless it says extracted.
 Where a row of the specification is still open it is also listed in signoff/pending.
 
@@ -319,6 +320,47 @@ extracted from its layout with the other cells on the schematic.
        feed is no longer cascoded.
      - ``make headroom`` (doc/runs/headroom.txt): every conducting device has 112 mV or more
        (MPN), and the feed 0.18 V.
+
+Production trim and the 1.8 V clock
+-----------------------------------
+
+The plan for the 1.8 V clock output and the production trim search was reviewed in the same way
+before it was built, and found P1 and P2. Run E is the CI run named in the README, with tempo_ref
+extracted from its layout and the other cells on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - P1
+     - Nobody owns the trim pins while vccd is absent, ramping or in reset. Without vccd both
+       pull-downs of each up-shifter are off, the latches settle by mismatch, and the clock can
+       run anywhere from code 0 to code 63. Fuses on the same pins would fight the search.
+     - high
+     - tempo_trimup holds a six-bit 2:1 selection in the vdd domain that passes the fuse code
+       unless ten selects the search's code. ten's up-shifter has a pull-down on its true output
+       gated by its own complement and a weaker pull-up, so it comes up at 0 without vccd and
+       draws no static current.
+     - The fuse rows of the domains bench on jolt_tempo_search at every corner, run E: no trim
+       pin leaves the fuse code's rail with vccd at 0 V while vdd ramps up, while vccd ramps under
+       a running clock, or with rst_n held through two start pulses. XXP1DOM. The trimup rows at
+       every corner, run E, XXP1TRIMUP, and ``make crossings-trimup``
+       (doc/runs/crossings_trimup.txt) at ss, −40 °C, 5.0 V with vccd at 1.62 V: codes 0, 63
+       and 0 written with no pin off its rail, 0.26 nA static, power-up on the fuse code.
+   * - P2
+     - A 16-period window cannot choose between neighbours above code 40, where a step is less
+       than four counts, so the search can keep a code other than the project's trim search.
+     - medium
+     - The code found and its upper neighbour are counted over 64 periods each (0.04% a count)
+       and the nearer is kept. A search takes about 0.95 ms.
+     - production_trim at every corner, run E: XXP2PROD. The logic bench, run E: XXP2LOGIC.
+       The model's steps are 0.70% or more, so the bench shows no tie as close as P2's
+       transistor case, which only the production-trim run covers.
 
 Range crossings
 ---------------

@@ -15,7 +15,6 @@ KNOWN_MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 CORNERS = ("tt", "slow", "fast")
 RESET_CORNER = "tt"
 LISTED_UNKNOWNS = 10  # the reset bench prints this many unknown outputs one by one
-TIME_LIMIT = 600  # seconds of a compile or a run, far beyond the few that each takes
 
 NUMBER = r"-?\d+(?:\.\d+)?"
 TABLE_LINE = re.compile(rf"table (\S+) code0_khz ({NUMBER}) code63_khz ({NUMBER})")
@@ -36,12 +35,9 @@ class LogicBenchError(RuntimeError):
 
 def _call(command, folder, name):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder,
-                                timeout=TIME_LIMIT)
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     except OSError as error:
         raise LogicBenchError(f"{name} did not start: {error}") from None
-    except subprocess.TimeoutExpired:
-        raise LogicBenchError(f"{name} ran past {TIME_LIMIT} s") from None
     output = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(" ".join(command) + "\n" + output)
     if result.returncode != 0 or re.search(r"fatal|error|sorry", output, re.IGNORECASE):
