@@ -142,8 +142,9 @@ Specification
 -------------
 
 Every row comes from the specification, except supply_step, model_freq_temperature,
-trim_reach_low, trim_reach_high, ref_loop_phase_margin and ref_loop_gain_margin, which we added,
-and ref_drift_core, which holds the drawn core alone. The limits are the specification's. A stretch
+trim_reach_low, trim_reach_high, ref_loop_phase_margin, ref_loop_gain_margin and every row from
+clk18_swing on, which we added, and ref_drift_core, which holds the drawn core alone. The rows
+from clk18_swing on cover the 1.8 V clock output and the production trim. The limits are the specification's. A stretch
 row is printed and gates nothing. Three signoff runs feed the table. Run E is the signoff run of
 the models configuration, where tempo_ref is extracted from its layout and the other cells are
 schematic. Run S is the same configuration with every cell on the schematic, and run C is the
@@ -610,7 +611,7 @@ Layout of the reference core
 tempo_out18 is an inverter pair on vccd whose first gate takes clk, with its PMOS in a well of
 their own on vccd. clk reaches the vccd domain through gates alone, so no current can flow from
 vdd into vccd, and with vccd at 0 V clk and every row above behave as before. clk_1v8 adds
-XXIDD18 to vccd's current at 250 kHz into 50 fF (the clock bench's idd18_ua at tt, run E). Its
+22 nA to vccd's current at 250 kHz into 50 fF (the clock bench's idd18_ua at tt, run E). Its
 swing and duty are the rows clk18_swing and clk18_duty of the table.
 
 Production trim
@@ -702,17 +703,20 @@ four counts of a 16-period window, and the nearer of the two is kept.
 
 A count is 0.16% of the period in the short windows and 0.04% in the long ones. fault also rises
 when no edge of clk_1v8 arrives within 4096 cycles of ref_clk, and after a fault ten returns to
-0. A search takes six steps of 18 periods and two of 66, XXSEARCH from start to done in the
-logic bench (run E).
+0. A search takes six steps of 18 periods and two of 66, 963.5 µs at tt, 961.0 µs at slow and
+935.6 µs at fast from start to done in the logic bench (run E).
 
-In run E the search trims the transistor circuit at 3.3 V and 27 °C to XXPRODTRIM, the
+In run E the search trims the transistor circuit at 3.3 V and 27 °C to code 23 at tt (248.57 kHz), 39 at slow
+(250.45 kHz) and 10 at fast (247.93 kHz), done 964, 959 and 937 µs after start, with, the
 same codes as the project's trim search (the production_trim row). With vccd at 0 V while vdd
 ramps up, with vccd ramping under a running clock and with rst_n held through two start pulses,
 every trim pin stays on the fuse code's rail at every corner (the fuse rows), and the clock
-moves by at most XXSHIFT between those states. The logic bench checks XXCASES searches of the
+moves by at most 0.03% between those states. The logic bench checks 183 searches of the
 real-number model, across the trim range, beyond both ends, with the clock stopped, reset during
 a search and start while busy, and the reset test finds no unknown output. The routed logic has
-XXCELLS cells and XXFLOW (the flow rows).
+611 cells on 12,832 µm². It has no routing violation, its worst setup slack is 19.27 ns at the
+slow Liberty and 19.81 ns at the fast one, and its worst hold slack 0.80 and 0.094 ns (the
+flow rows).
 
 Limitations
 -----------

@@ -325,7 +325,7 @@ Production trim and the 1.8 V clock
 -----------------------------------
 
 The plan for the 1.8 V clock output and the production trim search was reviewed in the same way
-before it was built, and found P1 and P2. Run E is the CI run named in the README, with tempo_ref
+before it was built, and found P1 and P2. Run E is the CI run of commit f366235, with tempo_ref
 extracted from its layout and the other cells on the schematic.
 
 .. list-table::
@@ -347,20 +347,24 @@ extracted from its layout and the other cells on the schematic.
        gated by its own complement and a weaker pull-up, so it comes up at 0 without vccd and
        draws no static current.
      - The fuse rows of the domains bench on jolt_tempo_search at every corner, run E: no trim
-       pin leaves the fuse code's rail with vccd at 0 V while vdd ramps up, while vccd ramps under
-       a running clock, or with rst_n held through two start pulses. XXP1DOM. The trimup rows at
-       every corner, run E, XXP1TRIMUP, and ``make crossings-trimup``
-       (doc/runs/crossings_trimup.txt) at ss, −40 °C, 5.0 V with vccd at 1.62 V: codes 0, 63
-       and 0 written with no pin off its rail, 0.26 nA static, power-up on the fuse code.
+       pin leaves the fuse code's rail with vccd at 0 V while vdd ramps up, while vccd ramps
+       under a running clock, or with rst_n held through two start pulses. The clock moves by
+       at most 0.03% between those states, and the vccd supply carries at most 0.06 nA while it
+       sits at 0 V. The trimup rows at every corner, run E: no pin off its rail after codes 0,
+       63 and 0 are written, at most 2.0 nA static (fast), and power-up on the fuse code after
+       10 µs and 1 ms ramps. ``make crossings-trimup`` (doc/runs/crossings_trimup.txt) at ss,
+       −40 °C, 5.0 V with vccd at 1.62 V: the same three checks pass, 0.26 nA static.
    * - P2
      - A 16-period window cannot choose between neighbours above code 40, where a step is less
        than four counts, so the search can keep a code other than the project's trim search.
      - medium
      - The code found and its upper neighbour are counted over 64 periods each (0.04% a count)
        and the nearer is kept. A search takes about 0.95 ms.
-     - production_trim at every corner, run E: XXP2PROD. The logic bench, run E: XXP2LOGIC.
-       The model's steps are 0.70% or more, so the bench shows no tie as close as P2's
-       transistor case, which only the production-trim run covers.
+     - production_trim at every corner, run E: the search ends on the project's own code at
+       every corner (23, 39 and 10), at 248.57, 250.45 and 247.93 kHz. The logic bench, run E:
+       183 cases over the three corners' fits, no failure and no listed miss. The model's steps
+       are 0.70% or more, so that bench shows no tie as close as P2's transistor case, which
+       only the production-trim run covers.
 
 Range crossings
 ---------------
