@@ -958,17 +958,17 @@ when no edge of clk_1v8 arrives within 4096 cycles of ref_clk, and after a fault
 0. A search takes six steps of 18 periods and two of 66, 963.5 µs at tt, 961.0 µs at slow and
 935.6 µs at fast from start to done in the logic bench (run E).
 
-In run E the search trims the transistor circuit at 3.3 V and 27 °C to code 23 at tt
-(248.57 kHz), 39 at slow (250.45 kHz) and 10 at fast (247.93 kHz), done 964, 959 and 937 µs
-after start. These are the codes of the project's own trim search (the production_trim row). With vccd at 0 V while vdd
-ramps up, with vccd ramping under a running clock and with rst_n held through two start pulses,
-every trim pin stays on the fuse code's rail at every corner (the fuse rows), and the clock
-moves by at most 0.03% between those states. The logic bench checks 183 searches of the
-real-number model, across the trim range, beyond both ends, with the clock stopped, reset during
-a search and start while busy, and the reset test finds no unknown output. The routed logic has
-611 cells on 12,832 µm². It has no routing violation, its worst setup slack is 19.27 ns at the
-slow Liberty and 19.81 ns at the fast one, and its worst hold slack 0.80 and 0.094 ns (the
-flow rows).
+In run E the search trims the transistor circuit at 3.3 V and 27 °C to code 23 at tt (248.57
+kHz), 39 at slow (250.45 kHz) and 10 at fast (247.93 kHz), done 964, 959 and 937 µs after start.
+These are the codes of the project's own trim search (the production_trim row). With vccd at 0 V
+while vdd ramps up, with vccd ramping under a running clock and with rst_n held through two
+start pulses, every trim pin stays on the fuse code's rail at every corner (the fuse rows), and
+the clock moves by at most 0.03% between those states. The logic bench checks 183 searches of
+the real-number model, across the trim range, beyond both ends, with the clock stopped, reset
+during a search and start while busy, and the reset test finds no unknown output. The routed
+logic has 611 cells on 12,832 µm². It has no routing violation, its worst setup slack is 19.27
+ns at the slow Liberty and 19.81 ns at the fast one, and its worst hold slack 0.80 and 0.094 ns
+(the flow rows).
 
 Limitations
 -----------

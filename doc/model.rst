@@ -203,3 +203,10 @@ runs draw the whole circuit's mismatch as well, because unpowered copies of temp
 tempo_trim come ahead of the ring in the deck, which makes a ring run six times slower. The model
 agreed within 0.22% at every point. In a first run without those copies, which was not kept, the same
 samples were off by up to 3.8%, which is the ring's own mismatch.
+
+``make model-params`` fits the model at 3.3 V over the ring temperatures at each corner and
+writes model/params/tt.params, slow.params and fast.params. The logic bench runs tempo_search
+around the model on these files, because benches share no results. Each file begins with a
+comment line that names its generator and corner, and the model's reader skips lines that start
+with ``#``. The files were made on the cells that the CI run of f366235 signed off, with
+tempo_ref extracted, and give code 23 at tt, 39 at slow and 11 at fast at 3.3 V and 27 °C.
