@@ -208,5 +208,6 @@ samples were off by up to 3.8%, which is the ring's own mismatch.
 writes model/params/tt.params, slow.params and fast.params. The logic bench runs tempo_search
 around the model on these files, because benches share no results. Each file begins with a
 comment line that names its generator and corner, and the model's reader skips lines that start
-with ``#``. The files were made on the cells that the CI run of f366235 signed off, with
-tempo_ref extracted, and give code 23 at tt, 39 at slow and 11 at fast at 3.3 V and 27 °C.
+with ``#``. The files were made on the same tempo_ref (extracted), tempo_trim, tempo_ring and
+tempo_schmitt as the CI run of f366235, and the logic bench of that run reads code 23 at tt, 39
+at slow and 11 at fast from them at 3.3 V and 27 °C.
