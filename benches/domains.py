@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tempo import bench, measure, production, spice  # noqa: E402
+from tempo import bench, measure, production  # noqa: E402
 
 FUSE = 0b101010
 VCCD_RISE = (100e-6, 120e-6)
@@ -36,11 +36,8 @@ def deck(setting, vvp, vccd):
 
 def domains(setting):
     vccd = production.vccd_of(setting)
-    folder = setting.folder / "domains"
-    vvp = production.compile_search(folder)
-    result = spice.run(deck(setting, vvp, vccd), folder, "domains", temperature=setting.temp,
-                       excused=lambda log: production.reversals(log, bench.MAX_STEP)[0])
-    table = spice.read_table(folder / "domains.txt")
+    result, table, _ = production.simulate(setting, "domains",
+                                           lambda vvp: deck(setting, vvp, vccd), setting.temp)
     time = table["time"]
     pins = [table[f"v(xdut.trim{bit})"] for bit in range(production.CODE_BITS)]
 

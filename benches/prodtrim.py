@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tempo import bench, measure, production, spice  # noqa: E402
+from tempo import bench, measure, production  # noqa: E402
 
 FUSE = 0b010101  # differs from every code that the corners trim to in its two lowest bits
 RESET_RELEASE = 2e-6
@@ -31,17 +31,14 @@ def production_trim(setting):
     vccd = production.vccd_of(setting)
     project_code, _ = bench.trim(setting)
 
-    folder = setting.folder / "prodtrim"
-    vvp = production.compile_search(folder)
-    result = spice.run(deck(setting, vvp, vccd), folder, "prodtrim", temperature=bench.TRIM_TEMP,
-                       excused=lambda log: production.reversals(log, bench.MAX_STEP)[0])
-    _, lead = production.reversals(result.log, bench.MAX_STEP)
-    table = spice.read_table(folder / "prodtrim.txt")
+    result, table, lead = production.simulate(setting, "prodtrim",
+                                              lambda vvp: deck(setting, vvp, vccd), bench.TRIM_TEMP)
     time = table["time"]
 
-    done = production.first_rise(time, table["v(done)"], vccd / 2)
-    if done is None:
+    rises, _ = measure.edges(time, table["v(done)"], vccd / 2, 0.1 * vccd)
+    if rises.size == 0:
         raise measure.MeasureError(f"done never rose in {LENGTH * 1e6:.0f} us")
+    done = rises[0]
     if done < START:
         raise measure.MeasureError(f"done rose at {done * 1e6:.1f} us, before the start")
     last = time >= time[-1] - 1e-6

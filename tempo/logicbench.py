@@ -1,9 +1,9 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from tempo import icarus
 from tempo.corners import ROOT
 
 SEARCH = ROOT / "rtl" / "tempo_search.sv"
@@ -34,15 +34,7 @@ class LogicBenchError(RuntimeError):
 # ICARUS
 
 def _call(command, folder, name):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    except OSError as error:
-        raise LogicBenchError(f"{name} did not start: {error}") from None
-    output = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(" ".join(command) + "\n" + output)
-    if result.returncode != 0 or re.search(r"fatal|error|sorry", output, re.IGNORECASE):
-        raise LogicBenchError(f"{name} failed ({result.returncode}): {output.strip()[-400:]}")
-    return result.stdout
+    return icarus.call(command, folder, name, LogicBenchError, r"fatal|error|sorry")[0]
 
 
 def compile_bench(folder, name, top, bench, parameters):

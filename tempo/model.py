@@ -1,12 +1,10 @@
 import math
-import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from tempo import bench, measure, spice
+from tempo import bench, icarus, measure, spice
 from tempo import trim as trimming
 from tempo.corners import ROOT
 
@@ -329,15 +327,7 @@ class Model:
         self._call(command, "iverilog")
 
     def _call(self, command, name):
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, cwd=self.folder)
-        except OSError as error:
-            raise ModelError(f"{name} did not start: {error}") from None
-        output = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(" ".join(command) + "\n" + output)
-        if result.returncode != 0 or re.search(r"fatal|error", output, re.IGNORECASE):
-            raise ModelError(f"{name} failed ({result.returncode}): {output.strip()[-400:]}")
-        return output
+        return icarus.call(command, self.folder, name, ModelError)[1]
 
     def _periods(self, arguments, key):
         output = self._call(["vvp", "-n", str(self.binary)] + arguments, "vvp")

@@ -1,12 +1,11 @@
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tempo import bench, measure
+from tempo import bench, icarus, measure, spice
 from tempo.corners import ROOT
 
 SEARCH_TOP = ROOT / "spice" / "jolt_tempo_search.spice"
@@ -42,13 +41,10 @@ def compile_search(folder):
     for source in SEARCH_RTL:
         if not source.is_file():
             raise ProductionError(f"missing file {source}")
-    try:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in SEARCH_RTL],
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise ProductionError(f"iverilog did not start: {error}") from None
-    if result.returncode != 0 or not target.is_file():
-        raise ProductionError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
+    icarus.call(["iverilog", "-g2012", "-o", str(target)] + [str(source) for source in SEARCH_RTL],
+                folder, "iverilog", ProductionError, r"fatal|error|sorry")
+    if not target.is_file():
+        raise ProductionError(f"iverilog wrote no {target}")
     return target
 
 
@@ -77,6 +73,21 @@ def logic_reports(log):
     """(time in s, code, ten, done, fault) for each change of the logic's outputs."""
     return [(float(match.group(1)) * 1e-9, int(match.group(2)), int(match.group(3)),
              int(match.group(4)), int(match.group(5))) for match in REPORT.finditer(log)]
+
+
+# RUN
+
+def simulate(setting, name, deck, temperature):
+    """Compile the logic, run deck(vvp) in the run's folder NAME and read its NAME.txt.
+
+    Returns the run, its table and the logic's largest lead over the analog time.
+    """
+    folder = setting.folder / name
+    vvp = compile_search(folder)
+    result = spice.run(deck(vvp), folder, name, temperature=temperature,
+                       excused=lambda log: reversals(log, bench.MAX_STEP)[0])
+    _, lead = reversals(result.log, bench.MAX_STEP)
+    return result, spice.read_table(folder / f"{name}.txt"), lead
 
 
 # DECK PIECES
@@ -161,18 +172,3 @@ def read_code(values, rail):
         elif value > LEVEL_TOLERANCE * rail:
             raise measure.MeasureError(f"bit {bit} sits at {value:.3f} V of {rail:g} V")
     return code
-
-
-def first_rise(time, signal, threshold):
-    """Time at which signal first rises through threshold, interpolated, or None."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    above = signal > threshold
-    if above.size == 0 or above[0]:
-        return None if above.size == 0 else float(time[0])
-    index = np.flatnonzero(above)
-    if index.size == 0:
-        return None
-    later = index[0]
-    before = later - 1
-    share = (threshold - signal[before]) / (signal[later] - signal[before])
-    return float(time[before] + share * (time[later] - time[before]))

@@ -58,14 +58,6 @@ def test_code_on_a_mid_level_fails():
         production.read_code([1.8, 0.9], 1.8)
 
 
-def test_first_rise_interpolates():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    signal = np.array([0.0, 0.0, 1.0, 1.0])
-    assert production.first_rise(time, signal, 0.25) == pytest.approx(1.25)
-    assert production.first_rise(time, signal[::-1], 0.5) == pytest.approx(0.0)
-    assert production.first_rise(time, np.zeros(4), 0.5) is None
-
-
 def test_models_follow_vccd():
     text = production.models("/run/tempo_search.vvp", 1.62)
     assert "in_low=0.81 in_high=0.81" in text
