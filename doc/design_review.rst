@@ -325,7 +325,7 @@ Production trim and the 1.8 V clock
 -----------------------------------
 
 The plan for the 1.8 V clock output and the production trim search was reviewed in the same way
-before it was built, and found P1 and P2. Run E is the CI run of commit f366235, with tempo_ref
+before it was built, and found P1 and P2. Run E is the CI run of commit 835855a, with tempo_ref
 extracted from its layout and the other cells on the schematic.
 
 .. list-table::

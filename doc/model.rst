@@ -209,5 +209,5 @@ writes model/params/tt.params, slow.params and fast.params. The logic bench runs
 around the model on these files, because benches share no results. Each file begins with a
 comment line that names its generator and corner, and the model's reader skips lines that start
 with ``#``. The files were made on the same tempo_ref (extracted), tempo_trim, tempo_ring and
-tempo_schmitt as the CI run of f366235, and the logic bench of that run reads code 23 at tt, 39
+tempo_schmitt as the CI run of 835855a, and the logic bench of that run reads code 23 at tt, 39
 at slow and 11 at fast from them at 3.3 V and 27 °C.
