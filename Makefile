@@ -58,7 +58,7 @@ pending:
 
 # README results table from the last signoff run
 results:
-	$(PYTHON) -m tempo.results build/signoff/jolt_tempo/spec/values.csv build/signoff/tempo_ref/spec/values.csv \
+	$(PYTHON) -m publish.results build/signoff/jolt_tempo/spec/values.csv build/signoff/tempo_ref/spec/values.csv \
 	  --report build/signoff/jolt_tempo/report.json --report build/signoff/tempo_ref/report.json \
 	  --run "CI of $$(date +%F)"
 
@@ -87,62 +87,62 @@ gen:
 
 # RECORDED RUNS
 ring-alone: setup
-	$(PYTHON) -m tempo.ringruns supply --runs $(RUNS)
+	$(PYTHON) -m design.ringruns supply --runs $(RUNS)
 
 ring-vring: setup
-	$(PYTHON) -m tempo.ringruns rail --runs $(RUNS)
+	$(PYTHON) -m design.ringruns rail --runs $(RUNS)
 
 ring-held: setup
-	$(PYTHON) -m tempo.ringtemp --runs $(RUNS)
+	$(PYTHON) -m design.ringtemp --runs $(RUNS)
 
 crossings: setup
-	$(PYTHON) -m tempo.crossings --runs $(RUNS)
+	$(PYTHON) -m design.crossings --runs $(RUNS)
 
 # The up-shifters' weakest case: ss, -40 C, 5.0 V with vccd at 1.62 V.
 crossings-trimup: setup gds
-	$(PYTHON) -m tempo.crossings --corners slow_5v --benches trimup --out doc/runs/crossings_trimup.txt --target crossings-trimup
+	$(PYTHON) -m design.crossings --corners slow_5v --benches trimup --out doc/runs/crossings_trimup.txt --target crossings-trimup
 
 step-caps: setup gds
-	$(PYTHON) -m tempo.stepcaps --corner slow --runs $(RUNS)
+	$(PYTHON) -m design.stepcaps --corner slow --runs $(RUNS)
 
 headroom: setup
-	$(PYTHON) -m tempo.headroom --corner slow --runs $(RUNS)
+	$(PYTHON) -m design.headroom --corner slow --runs $(RUNS)
 
 schmitt-trip: setup
-	$(PYTHON) -m tempo.ringruns schmitt --runs $(RUNS)
+	$(PYTHON) -m design.ringruns schmitt --runs $(RUNS)
 
 ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-budget: setup
-	$(PYTHON) -m tempo.refdesign $(subst ref-,,$@)
+	$(PYTHON) -m design.refdesign $(subst ref-,,$@)
 
 ref-single: setup
-	$(PYTHON) -m tempo.refdesign single --jobs $(JOBS)
+	$(PYTHON) -m design.refdesign single --jobs $(JOBS)
 
 ref-area: setup
-	$(PYTHON) -m tempo.refarea --jobs $(JOBS)
+	$(PYTHON) -m design.refarea --jobs $(JOBS)
 
 ref-settle: setup
-	$(PYTHON) -m tempo.refsettle --jobs $(JOBS)
+	$(PYTHON) -m design.refsettle --jobs $(JOBS)
 
 ref-drive: setup
-	$(PYTHON) -m tempo.refdrive --jobs $(JOBS)
+	$(PYTHON) -m design.refdrive --jobs $(JOBS)
 
 # Link resistances come from the layout script, so this runs under the Python that has klayout.
 ref-links: setup gds
-	$(PYTHON_EXE) -m tempo.links
+	$(PYTHON_EXE) -m design.links
 
 ref-mismatch: setup gds
-	$(PYTHON) -m tempo.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)
+	$(PYTHON) -m design.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)
 
 model-sweeps: setup gds
-	$(PYTHON) -m tempo.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
+	$(PYTHON) -m design.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
 
 # The process corners get fewer samples and no checks, because a sample there takes about 90 s of CPU.
 SPREAD_CORNER_SAMPLES ?= 20
 
 model-spread: setup gds
-	$(PYTHON) -m tempo.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)
+	$(PYTHON) -m design.modelruns spread --samples 200 --jobs $(JOBS) --runs $(RUNS)
 	for corner in slow fast; do \
-	  $(PYTHON) -m tempo.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
+	  $(PYTHON) -m design.modelruns spread --corner $$corner --samples $(SPREAD_CORNER_SAMPLES) --checks 0 \
 	    --jobs $(JOBS) --runs $(RUNS) || exit 1; \
 	done
 
@@ -161,7 +161,7 @@ model-params: setup gds
 	done
 
 trim-reach: setup gds
-	$(PYTHON) -m tempo.trimruns --runs $(RUNS)
+	$(PYTHON) -m design.trimruns --runs $(RUNS)
 
 ref-corners trim-corners: setup
 	for corner in tt slow fast; do \
@@ -179,25 +179,25 @@ signoff-schematic: setup gds
 	signoff run build/schematic.toml -j $(JOBS) || test -f build/signoff/schematic/report.json
 
 datasheet: setup
-	$(PYTHON) -m tempo.datasheet --run "$(DATASHEET_RUN)" --write doc/datasheet.rst
+	$(PYTHON) -m publish.datasheet --run "$(DATASHEET_RUN)" --write doc/datasheet.rst
 
 freq-supply: setup gds
-	$(PYTHON) -m tempo.sheetruns supply --jobs $(JOBS)
-	$(PYTHON) -m tempo.plots freq_supply
+	$(PYTHON) -m design.sheetruns supply --jobs $(JOBS)
+	$(PYTHON) -m publish.plots freq_supply
 
 startup-wave: setup gds
-	$(PYTHON) -m tempo.sheetruns startup
-	$(PYTHON) -m tempo.plots startup
+	$(PYTHON) -m design.sheetruns startup
+	$(PYTHON) -m publish.plots startup
 
 ref-temp: setup gds
-	$(PYTHON) -m tempo.sheetruns ref --jobs $(JOBS)
-	$(PYTHON) -m tempo.plots ref_temp
+	$(PYTHON) -m design.sheetruns ref --jobs $(JOBS)
+	$(PYTHON) -m publish.plots ref_temp
 
 plots: setup
-	$(PYTHON) -m tempo.plots transistors
+	$(PYTHON) -m publish.plots transistors
 
 model-plots: setup
-	$(PYTHON) -m tempo.plots model
+	$(PYTHON) -m publish.plots model
 
 clean:
 	rm -rf build

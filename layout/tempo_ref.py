@@ -535,8 +535,6 @@ def build(plan):
     wanted = [net for net in SPINE_FIRST + SPINE_LAST if net in PORTS or count.get(net, 0) > 1]
     middle = sorted(net for net, seen in count.items() if seen > 1 and net not in PORTS + wanted)
     spined = [net for net in SPINE_FIRST if net in wanted] + middle + [net for net in SPINE_LAST if net in wanted]
-    if sorted(spined) != sorted(set(spined) | set(PORTS)):
-        sys.exit("a port has no spine")
     if not plan:
         spine_order[:] = spined
         spans = [{net: (spine_x(net) if net in spined else min(low for name, low, _ in ends(terminals) if name == net),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tempo import datasheet
+from publish import datasheet
 from tempo.corners import load_corners
 
 CASES = Path(__file__).parent / "cases" / "datasheet"

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tempo import links
+from design import links
 
 CASES = Path(__file__).parent / "cases"
 LAYOUT = SimpleNamespace(RESISTORS={"r0": (1.41, 19.165, 2, 1, "s0", "e0"),

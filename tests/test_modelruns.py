@@ -1,6 +1,6 @@
 import pytest
 
-from tempo import modelruns
+from design import modelruns
 
 
 def sample(error, saturated=0):

@@ -4,7 +4,7 @@ from pathlib import Path
 import matplotlib.image
 import pytest
 
-from tempo import plots
+from publish import plots
 
 CASES = Path(__file__).parent / "cases" / "plots"
 

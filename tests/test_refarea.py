@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from tempo import refarea, refdesign, refmismatch
+from design import refarea, refdesign, refmismatch
 
 CELL = """.subckt tempo_ref vdd vss vbp vbc
 xmp0 p0 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tempo import refsettle
+from design import refsettle
 
 START = 2e-6
 

@@ -1,4 +1,4 @@
-from tempo import results
+from publish import results
 
 SPECS = [
     {"name": "logic_failures", "figure": "logic.failures", "max": 0, "corners": ["tt"]},

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tempo import sheetruns
+from design import sheetruns
 
 CASES = Path(__file__).parent / "cases" / "sheetruns"
 AT = {"vdd": [3.0, 5.0], "temp": [27]}

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tempo import stepcaps
+from design import stepcaps
 from tempo.measure import MeasureError
 
 CELLS = (Path(__file__).resolve().parent / "cases" / "stepcaps_cells.spice").read_text()

@@ -1,4 +1,4 @@
-* two res_high_po chains in the shape of the extracted core, for tempo.links
+* two res_high_po chains in the shape of the extracted core, for design.links
 .subckt tempo_ref vdd vss vbp vbc
 X0 vss vss e0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 X1 s0 net_a vss sky130_fd_pr__res_high_po_1p41 l=19.165

@@ -1,0 +1,45 @@
+"""Benches run through signoff sim at several corners, and the record that lists their printout."""
+import math
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tempo import records
+
+
+def simulate(config, bench, corner, folder, samples=None, jobs=1):
+    """Row and figure lines of one signoff sim, ending in a failure line when the run measured nothing.
+
+    signoff sim also exits 1 when a row is missed, so the exit code alone decides nothing. The run
+    fails when it printed no figure at its corner, a figure that is not a finite number, or a row
+    that was not measured.
+    """
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", str(jobs), "--out", str(folder)]
+    if samples is not None:
+        command[6:6] = ["--samples", str(samples)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines()
+             if line.startswith("row ") or line.startswith(f"{bench} ")]
+    printed = [records.bench_figures(line)[1] for line in lines if line.startswith(f"{bench} {corner}")]
+    finite = printed and all(values is not None and all(map(math.isfinite, values.values())) for values in printed)
+    if not finite or any("not measured" in line for line in lines):
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        lines.append(f"{bench} {corner}: signoff sim failed (exit {result.returncode}): " + " | ".join(tail))
+    return lines
+
+
+def run_and_record(config, corners, benches, runs, out, head, workers=2, samples=None, jobs=1):
+    """Every bench at every corner, written to out under head; 1 when any run failed, else 0."""
+    work = [(corner, bench) for corner in corners for bench in benches]
+
+    def one(job):
+        corner, bench = job
+        return simulate(config, bench, corner, Path(runs) / corner / bench, samples, jobs)
+
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(one, work))
+    body = []
+    for (corner, bench), lines in zip(work, results):
+        body += [f"## {corner} {bench}"] + lines
+    records.write(out, head + body)
+    return 1 if any("signoff sim failed" in line for lines in results for line in lines) else 0

@@ -1,0 +1,62 @@
+import subprocess
+
+from design import simruns
+
+
+def fake_run(stdout, returncode=0):
+    def run(command, capture_output, text):
+        return subprocess.CompletedProcess(command, returncode, stdout, "")
+    return run
+
+
+def simulate(corner="slow"):
+    return simruns.simulate("config.toml", "trimreach", corner, "unused")
+
+
+def test_printed_figures_are_kept(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run(
+        "trimreach slow: code0_khz=140.36, code63_khz=306.26\n"
+        "row trim_reach_high, met on the schematic: 306.257 kHz (at least 295) at slow\n"
+        "Not a sign-off.\n"))
+    assert simulate() == ["trimreach slow: code0_khz=140.36, code63_khz=306.26",
+                          "row trim_reach_high, met on the schematic: 306.257 kHz (at least 295) at slow"]
+
+
+def test_a_missed_row_is_a_result(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run(
+        "trimreach slow: code0_khz=140.36, code63_khz=290.00\n"
+        "row trim_reach_high, missed on the schematic: 290 kHz (at least 295) at slow\n", 1))
+    assert "signoff sim failed" not in simulate()[-1]
+
+
+def test_a_run_that_printed_no_figure_fails(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("Traceback\nBenchError\n", 1))
+    assert simulate("fast")[-1].startswith("trimreach fast: signoff sim failed (exit 1)")
+
+
+def test_a_garbled_figure_fails(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("trimreach tt: code0_khz=nope, code63_khz=364.79\n"))
+    assert "signoff sim failed" in simulate("tt")[-1]
+
+
+def test_a_nan_figure_fails(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("trimreach tt: code0_khz=nan, code63_khz=364.79\n"))
+    assert "signoff sim failed" in simulate("tt")[-1]
+
+
+def test_a_row_not_measured_fails(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run(
+        "trimreach tt: code0_khz=140.36, code63_khz=364.79\nrow trim_reach_low, not measured at tt\n", 1))
+    assert "signoff sim failed" in simulate("tt")[-1]
+
+
+def test_samples_go_before_the_jobs(monkeypatch):
+    seen = []
+
+    def run(command, capture_output, text):
+        seen.append(command)
+        return subprocess.CompletedProcess(command, 0, "trimreach tt: code0_khz=1\n", "")
+    monkeypatch.setattr(simruns.subprocess, "run", run)
+    simruns.simulate("config.toml", "trimreach", "tt", "out", samples=0, jobs=2)
+    assert seen[0] == ["signoff", "sim", "config.toml", "trimreach", "--corner", "tt", "--samples", "0",
+                       "-j", "2", "--out", "out"]
