@@ -1,12 +1,12 @@
 * NEXT STAGE AS LOAD
 * The trim mirror and the ring's rail feed, from the same kit units as tempo_trim and tempo_ring,
 * so that vbp and vbc carry their gates and the read-out sees the trim mirror's own cascoded copy.
-* The read-out takes 80 units, twice the reference branch. The trim's other 79 gates on vbp (52
+* The read-out takes 80 units, twice the reference branch. The trim's other 76 gates on vbp (49
 * units and the 27 members of its thirds) and 55 cascodes on vbc go to the dump. Parallel units
 * are one kit instance with m and mult.
 xloadmirror loadmid vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 mult=80
 xloadcascode iout vbc loadmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 mult=80
-xdumpmirror dumpmid vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=79 mult=79
+xdumpmirror dumpmid vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=76 mult=76
 xdumpcascode dump vbc dumpmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=55 mult=55
 xdumpswitch 0 0 dump vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
 vsense iout ibias 0

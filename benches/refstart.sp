@@ -61,6 +61,29 @@ if settle_us lt 0
   let settle_us = 0
 end
 
+* LANDING
+* From the later of the ramp's end and the first point at 90% of the final value, the
+* largest error against the final value, and when that window opens.
+let ramp_s = ramp * 1e-6
+let k = 0
+let kland = -1
+while k le last
+  if time[k] ge ramp_s
+    if iref[k] ge 0.9 * ifinal
+      let kland = k
+      break
+    end
+  end
+  let k = k + 1
+end
+let landing_pct = 100
+let land_us = tail_us
+if kland ge 0
+  let window = abs(iref[kland,last] / ifinal - 1)
+  let landing_pct = vecmax(window) * 100
+  let land_us = time[kland] * 1e6 - ramp
+end
+
 * A reference that rests at zero, or on the upper crossing, settles just as well, so
 * a final current more than 20% from 1 uA is given the whole tail as its settling time.
 if abs(ifinal * 1e6 - 1) gt 0.2
@@ -70,6 +93,8 @@ end
 let ifinal_ua = ifinal * 1e6
 echo settle_us = $&settle_us
 echo ifinal_ua = $&ifinal_ua
+echo landing_pct = $&landing_pct
+echo land_us = $&land_us
 .endc
 
 .end

@@ -35,18 +35,46 @@ def bench_figures(line):
     return where, values
 
 
-def provenance(layout=LAYOUT):
-    """Head lines that name the commit and the drawn core's GDS that a record ran on."""
+def commit():
+    """The short hash of HEAD, with a note when tracked files differ from it."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RuntimeError(f"git cannot name the commit: {error}") from None
-    layout = Path(layout)
-    if not layout.is_file():
-        raise RuntimeError(f"missing {layout}")
-    digest = hashlib.sha256(layout.read_bytes()).hexdigest()
-    state = " with uncommitted changes" if dirty else ""
-    return [f"# commit {commit}{state}; tempo_ref from {layout.relative_to(ROOT)}, sha256 {digest}"]
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"missing {path}")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def provenance(layout=LAYOUT, netlist=None, codes=None):
+    """Head lines that name the commit, the netlists and the trim codes that a record ran on.
+
+    layout is the drawn core's GDS, or None where tempo_ref ran as a schematic. netlist is a
+    tempo_ref netlist other than the project's own, such as an attempt's copy, and codes says which
+    trim codes the runs used.
+    """
+    if layout is not None:
+        core = f"tempo_ref extracted from {shown(layout)}, sha256 {digest(layout)}"
+        if netlist is not None:
+            core += f", against the schematic {shown(netlist)}, sha256 {digest(netlist)}"
+    elif netlist is not None:
+        core = f"tempo_ref schematic {shown(netlist)}, sha256 {digest(netlist)}"
+    else:
+        core = "tempo_ref schematic from spice/"
+    lines = [f"# commit {commit()}; {core}; the other cells schematic from spice/"]
+    if codes:
+        lines.append(f"# trim codes: {codes}")
+    return lines
