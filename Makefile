@@ -10,7 +10,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
+	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-agreement model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -135,6 +135,9 @@ ref-mismatch: setup gds
 
 model-sweeps: setup gds
 	$(PYTHON) -m design.modelruns sweeps --jobs $(JOBS) --runs $(RUNS)
+
+model-agreement: setup gds
+	$(PYTHON) -m design.modelruns agreement --jobs $(JOBS) --runs $(RUNS)
 
 # The process corners get fewer samples and no checks, because a sample there takes about 90 s of CPU.
 SPREAD_CORNER_SAMPLES ?= 20
