@@ -32,26 +32,32 @@ def device_line(name, drain, gate, source, bulk, kind, width, length=20):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def array(text, name, parallel, series, width=None):
-    """The cell with device name redrawn as series positions of parallel L20 units.
+def array(text, name, parallel, series, width=None, length=20):
+    """The cell with device name, one instance or a chain, redrawn as series positions of parallel units.
 
     Every unit is its own instance, so each keeps its own mismatch draw and LVS sees the drawn devices.
     """
-    drain, gate, source, bulk, kind, unit = PAIRS[name]
-    if width is None:
-        width = unit if unit is not None else refdesign.m1_width(text)
     lines = text.splitlines()
     pattern = re.compile(rf"^{name}[a-z]* ")
     places = [k for k, line in enumerate(lines) if pattern.match(line)]
     if not places:
         raise ValueError(f"the cell holds no {name}")
+    terminals = [lines[k].split() for k in places]
+    sources = {fields[3] for fields in terminals} - {fields[1] for fields in terminals}
+    drains = {fields[1] for fields in terminals} - {fields[3] for fields in terminals}
+    if len(sources) != 1 or len(drains) != 1:
+        raise ValueError(f"{name} is not one device or one chain")
+    drain, gate, source, bulk = drains.pop(), terminals[0][2], sources.pop(), terminals[0][4]
+    kind = re.search(r"sky130_fd_pr__([np]fet)_g5v0d10v5", lines[places[0]]).group(1)
+    if width is None:
+        width = PAIRS[name][5] if PAIRS.get(name, (None,) * 6)[5] is not None else refdesign.m1_width(text)
     prefix = name[1:] + "s"
     nodes = [drain] + [f"{prefix}{k}" for k in range(1, series)] + [source]
     units = []
     for position in range(series):
         for column in range(parallel):
             units.append(device_line(f"{name}{refdesign.chain_name(position * parallel + column)}",
-                                     nodes[position], gate, nodes[position + 1], bulk, kind, width))
+                                     nodes[position], gate, nodes[position + 1], bulk, kind, width, length))
     kept = [line for k, line in enumerate(lines) if k not in places]
     kept[places[0]:places[0]] = units
     return "\n".join(kept) + "\n"

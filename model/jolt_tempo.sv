@@ -73,12 +73,18 @@ module jolt_tempo #(
 
   // TRIM MIRROR
   // iout = (48 + 4/3 code) 25 nA with equal units; each bit's own share is used instead,
-  // scaled so that code 32 gives exactly 2 I, I being half of iout at code 32.
-  function automatic real mirror_ratio(int s, logic [5:0] code);
+  // scaled so that code 24 gives exactly 2 I, I being half of iout at code 24 (80 units).
+  localparam logic [5:0] READ_CODE = 6'd24;
+
+  function automatic real mirror_total(int s, logic [5:0] code);
     real units = mirror_units[s][0];
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if (code[bit_index]) units += mirror_units[s][bit_index + 1];
-    return 2.0 * units / (mirror_units[s][0] + mirror_units[s][6]);
+    return units;
+  endfunction
+
+  function automatic real mirror_ratio(int s, logic [5:0] code);
+    return 2.0 * mirror_total(s, code) / mirror_total(s, READ_CODE);
   endfunction
 
   // RING

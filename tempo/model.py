@@ -17,6 +17,8 @@ REF_STEPS = 7  # eight temperatures for a cubic
 RING_TEMPS = (-40.0, 0.0, 27.0, 60.0, 95.0, 125.0)
 RING_CODES = (0, 16, 32, 48, 63)
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32)
+# Code 24 is 80 units, twice the reference branch, as in the ref bench's read-out.
+READ_CODE = 24
 REF_TERMS = 4  # cubic in temperature
 RATIO_TERMS = 4
 TEMP_TERMS = 3
@@ -94,12 +96,15 @@ def fit_mirror(currents):
     return np.array(units)
 
 
-def mirror_ratio(units, code):
-    """iout over the reference current, with code 32 at exactly 2."""
+def mirror_units_at(units, code):
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= 63):
         raise ModelError(f"trim code {code!r} is not a whole number from 0 to 63")
-    total = units[0] + sum(units[bit + 1] for bit in range(6) if code >> bit & 1)
-    return 2.0 * total / (units[0] + units[6])
+    return units[0] + sum(units[bit + 1] for bit in range(6) if code >> bit & 1)
+
+
+def mirror_ratio(units, code):
+    """iout over the reference current, with READ_CODE at exactly 2."""
+    return 2.0 * mirror_units_at(units, code) / mirror_units_at(units, READ_CODE)
 
 
 def _charge_basis(ratio, temp, temp_terms):
@@ -174,7 +179,7 @@ def _supply_pins():
 def reference_deck(setting, voltages):
     """tempo_ref and tempo_trim as in the whole circuit, iout read into a ring bias diode.
 
-    Each supply gets a temperature sweep at code 32, then code 0 and each trim bit alone at 27 C.
+    Each supply gets a temperature sweep at READ_CODE, then code 0 and each trim bit alone at 27 C.
     """
     lines = [bench.preamble("jolt_tempo reference and trim mirror blocks", setting.header,
                             setting.netlist, voltages[0], top=False),
@@ -191,8 +196,9 @@ def reference_deck(setting, voltages):
     low, high = REF_RANGE
     step = (high - low) / REF_STEPS
     for index, vdd in enumerate(voltages):
-        lines += [f"alterparam supply={vdd:g}", "reset", f"alter vtrim5 dc={vdd:g}",
-                  f"dc temp {low:g} {high + step / 2:g} {step:.10g}",
+        lines += [f"alterparam supply={vdd:g}", "reset"]
+        lines += [f"alter vtrim{bit} dc={vdd if READ_CODE >> bit & 1 else 0:g}" for bit in range(6)]
+        lines += [f"dc temp {low:g} {high + step / 2:g} {step:.10g}",
                   f"wrdata reference{index}.txt i(vsense)", "destroy all", "option temp=27"]
         for code in BIT_CODES:
             for bit in range(6):

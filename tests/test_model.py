@@ -7,13 +7,18 @@ from tempo import model, spice
 from tempo.corners import ROOT
 
 CASES = ROOT / "tests" / "cases"
-EQUAL_UNITS = np.array([48.0, 1, 2, 4, 8, 16, 32]) * 25e-9
+# The trim's LSB is 4/3 of a unit, so code 24 is 80 units.
+TRIM_UNITS = np.array([48.0, 4 / 3, 8 / 3, 16 / 3, 32 / 3, 64 / 3, 128 / 3]) * 25e-9
+
+
+def units_at(code):
+    return 48 + 4 / 3 * code
 
 
 def synthetic_supply(vdd=3.3, current=1e-6, slope=0.01, charge_value=1.6e-12):
     supply = model.Supply(vdd)
     supply.reference_terms = np.array([current, current * slope, 0.0, 0.0])
-    supply.mirror_units = EQUAL_UNITS.copy()
+    supply.mirror_units = TRIM_UNITS.copy()
     supply.charge_terms = np.zeros((model.RATIO_TERMS, model.TEMP_TERMS))
     supply.charge_terms[0, 0] = charge_value
     return supply
@@ -46,20 +51,20 @@ def test_reference_fit_rejects_too_few_temperatures_and_a_nan():
 
 # MIRROR
 
-def test_mirror_with_equal_units_is_48_plus_code_over_40():
-    currents = {code: (48 + code) * 25e-9 for code in model.BIT_CODES}
+def test_mirror_of_the_trim_units_is_its_units_over_40():
+    currents = {code: units_at(code) * 25e-9 for code in model.BIT_CODES}
     units = model.fit_mirror(currents)
-    assert units == pytest.approx(EQUAL_UNITS)
-    for code in (0, 1, 2, 31, 32, 63):
-        assert model.mirror_ratio(units, code) == pytest.approx((48 + code) / 40)
+    assert units == pytest.approx(TRIM_UNITS)
+    for code in (0, 1, 2, 24, 31, 32, 63):
+        assert model.mirror_ratio(units, code) == pytest.approx(units_at(code) / 40)
 
 
 def test_mirror_ratio_follows_each_bit_and_not_its_neighbour():
-    units = EQUAL_UNITS.copy()
-    units[2] *= 1.5  # bit 1 carries three units in place of two
-    assert model.mirror_ratio(units, 2) == pytest.approx(51 / 40)
-    assert model.mirror_ratio(units, 1) == pytest.approx(49 / 40)
-    assert model.mirror_ratio(units, 32) == pytest.approx(2.0)
+    units = TRIM_UNITS.copy()
+    units[2] *= 1.5  # bit 1 carries four units in place of 8/3
+    assert model.mirror_ratio(units, 2) == pytest.approx(52 / 40)
+    assert model.mirror_ratio(units, 1) == pytest.approx(units_at(1) / 40)
+    assert model.mirror_ratio(units, 24) == pytest.approx(2.0)
 
 
 def test_mirror_fit_rejects_a_missing_code_and_a_dead_bit():
@@ -72,7 +77,7 @@ def test_mirror_fit_rejects_a_missing_code_and_a_dead_bit():
     with pytest.raises(model.ModelError, match="positive"):
         model.fit_mirror(currents)
     with pytest.raises(model.ModelError, match="whole number"):
-        model.mirror_ratio(EQUAL_UNITS, 64)
+        model.mirror_ratio(TRIM_UNITS, 64)
 
 
 # RING
@@ -153,18 +158,19 @@ def test_model_clock_matches_the_equations(tmp_path):
     clock = model.Model([supply], tmp_path)
     periods = clock.codes(3.3, 27.0)
     for code in (0, 31, 63):
-        expected = 5 * 1.6e-12 / ((48 + code) / 40 * 1e-6)
+        expected = 5 * 1.6e-12 / (units_at(code) / 40 * 1e-6)
         assert periods[code] == pytest.approx(expected, rel=1e-6)
-    sweep = clock.sweep(3.3, 32, -40, 125, 55)
+    sweep = clock.sweep(3.3, 24, -40, 125, 55)
     assert sorted(sweep) == [-40.0, 15.0, 70.0, 125.0]
     assert sweep[125.0] == pytest.approx(4e-6 / (1 + 0.01 * 0.98), rel=1e-6)
 
 
 def test_model_trim_picks_the_nearest_code(tmp_path):
-    # 250 kHz at code 32 needs 2 uA, so a reference 1% high puts it between codes 31 and 32.
+    # 250 kHz at code 24 needs 2 uA, so a reference 1% high puts it between codes 23 and 24,
+    # nearer 23 (-0.7% against +1.0%).
     clock = model.Model([synthetic_supply(current=1.01e-6)], tmp_path)
     code, _, saturated = clock.trim()
-    assert (code, saturated) == (31, False)
+    assert (code, saturated) == (23, False)
 
 
 @pytest.mark.parametrize("current, expected", [(0.5e-6, 63), (2e-6, 0)])
