@@ -10,7 +10,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-agreement model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
+	ref-links ref-c1 ref-c2 ref-c3 ref-c4 ref-corners trim-corners trim-reach model-sweeps model-spread model-agreement model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -129,6 +129,10 @@ ref-drive: setup
 # Link resistances come from the layout script, so this runs under the Python that has klayout.
 ref-links: setup gds
 	$(PYTHON_EXE) -m design.links
+
+# Attempts on ref_drift_mismatch, each drawn and extracted, so they run under the Python that has klayout.
+ref-c1 ref-c2 ref-c3 ref-c4: setup gds
+	$(PYTHON_EXE) -m design.refattempts $(subst ref-,,$@) --jobs $(JOBS)
 
 ref-mismatch: setup gds
 	$(PYTHON) -m design.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)
