@@ -22,6 +22,8 @@ CORNERS = ("tt", "slow", "fast")
 SOURCES = ("pmos", "nmos", "pnp", "head", "body")
 TAU_POINTS = (("slow", -40), ("slow", 125), ("fast", -40), ("fast", 125))
 SAMPLES = 30
+# The larger arrays settle on 30 us or more, so their step runs five times longer than make ref-settle's.
+TAU_STOP = 400e-6
 LIMIT = refarea.LIMIT
 START_LIMIT = 50
 # The cell and drawing of today's start-up, before the start-up of c2.
@@ -282,7 +284,7 @@ def tilts(text, jobs):
 
 def taus(text, jobs):
     with ThreadPoolExecutor(jobs) as pool:
-        values = pool.map(lambda point: refsettle.loop_tau(text, *point) * 1e6, TAU_POINTS)
+        values = pool.map(lambda point: refsettle.loop_tau(text, *point, stop=TAU_STOP) * 1e6, TAU_POINTS)
     return dict(zip(TAU_POINTS, values))
 
 

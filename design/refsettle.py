@@ -52,7 +52,7 @@ def time_constant(time, current, start):
     return max(crossing, start) - start
 
 
-def step_response(text, corner, temp, node, probe_cap=None):
+def step_response(text, corner, temp, node, probe_cap=None, stop=STOP):
     """Branch current after a small current step into node of the running cell, with eight trim units."""
     settings = load_corners()[corner]
     vdd = settings["vdd"]
@@ -65,14 +65,14 @@ def step_response(text, corner, temp, node, probe_cap=None):
     deck = (f"reference loop step\n{model_header(settings, temp, vdd)}{cell}\nvdd vdd 0 {vdd}\n"
             f"xref vdd 0 vbp vbc tempo_ref\n{refdesign.unit_load()}"
             f".control\nset num_threads=1\noption temp={temp}\nsave {probe}\n"
-            f"tran 50n {STOP:g}\nlet core = abs({probe})\nwrdata step.dat core\n.endc\n.end\n")
+            f"tran {stop / 1600:.3g} {stop:g}\nlet core = abs({probe})\nwrdata step.dat core\n.endc\n.end\n")
     data = refdesign.simulate(deck)["step.dat"]
     refdesign.check_working(data[:, 1], f"loop step at {corner}, {temp} C")
     return data[:, 0], data[:, 1]
 
 
-def loop_tau(text, corner, temp, node="vg", probe_cap=None):
-    time, current = step_response(text, corner, temp, node, probe_cap)
+def loop_tau(text, corner, temp, node="vg", probe_cap=None, stop=STOP):
+    time, current = step_response(text, corner, temp, node, probe_cap, stop)
     return time_constant(time, current, STEP_AT)
 
 

@@ -209,5 +209,4 @@ In short:
   frequency over temperature, because the reference's mismatch tilt adds to the fast corner's
   own deviation (doc/runs/model_spread_fast.txt).
 - One whole-circuit transient takes longer than the plan's CPU budget.
-- signoff extracts no resistance on tempo_ref and labels the command benches' rows as
-  schematic. `make ref-links` and tempo.results stand in.
+- signoff extracts no resistance on tempo_ref, so `make ref-links` adds the resistor links by hand.
