@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from design import refdesign, table
+from tempo import records
 from tempo.corners import ROOT
 
 CONFIG = ROOT / "signoff" / "jolt_tempo.toml"
@@ -146,6 +147,7 @@ def main(argv=None):
             "# attempt m0 m1 mp0 mp1 mp2 (parallel x series of W um) area_m0_m1_mp0_mp1_um2 m1_unit_um "
             "sigma_nmos_mV sigma_pmos_mV drift_tt drift_slow drift_fast line_max_pct_v "
             "mismatch_min mismatch_max above_300"]
+    head.insert(1, records.provenance(layout=None)[0])
     record = table.Attempts(args.out, head, args.attempts)
     for attempt in args.attempts:
         folder = ROOT / args.runs / attempt

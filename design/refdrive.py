@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from design import refarea, refdesign, refsettle, table
+from tempo import records
 from tempo import spice
 from tempo.corners import ROOT, load_corners, model_header
 
@@ -166,6 +167,7 @@ def main(argv=None):
             "worst settle_us at each corner, both temperatures and ramps",
             "# attempt mirror pair area_mp_um2 m1_unit_um gm_id margin_V tilt_pmos tilt_nmos tau_-40 tau_125 "
             "drift_tt drift_slow drift_fast mismatch_min mismatch_max above_300 start_tt start_slow start_fast"]
+    head.insert(1, records.provenance(layout=None)[0])
     record = table.Attempts(ROOT / args.out, head, args.attempts)
     for attempt in args.attempts:
         folder = ROOT / args.runs / attempt
