@@ -10,7 +10,7 @@ APT_TOOLS = ngspice patch iverilog
 
 .PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
-	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
+	ref-links ref-local-loops ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
 # SET-UP
 # The stamp keeps the installs to one pass per clone, however many targets ask for them.
@@ -106,7 +106,7 @@ step-caps: setup gds
 	$(PYTHON) -m design.stepcaps --corner slow --runs $(RUNS)
 
 headroom: setup
-	$(PYTHON) -m design.headroom --corner slow --runs $(RUNS)
+	$(PYTHON) -m design.headroom --runs $(RUNS)
 
 schmitt-trip: setup
 	$(PYTHON) -m design.ringruns schmitt --runs $(RUNS)
@@ -129,6 +129,10 @@ ref-drive: setup
 # Link resistances come from the layout script, so this runs under the Python that has klayout.
 ref-links: setup gds
 	$(PYTHON_EXE) -m design.links
+
+# The main loop's bench cuts vg. This cuts vnc and vbc the same way, on the schematic and the drawn core.
+ref-local-loops: setup gds
+	$(PYTHON) -m design.localloops --runs $(RUNS)
 
 ref-mismatch: setup gds
 	$(PYTHON) -m design.refmismatch signoff/jolt_tempo.toml --samples 200 --jobs $(JOBS)

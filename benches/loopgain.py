@@ -1,4 +1,5 @@
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,23 +20,37 @@ VOLTAGE_TOLERANCE = 1e-3
 WORKING_STATE = (0.1e-6, 2e-6)
 
 
-def deck(setting, title, cell_line, body):
+@dataclass
+class Cut:
+    net: str
+    drive: str  # top-level node on the driving side of the probe
+    gate: str  # top-level node of the moved gates
+    cell_line: str  # the cut copy of the cell between its supplies and the load
+    observed: str  # node of the closed loop that the cut must rest at
+    load: Path = LOAD
+
+
+MAIN = Cut(NET, "vgdrive", "vggate", f"xref vdd 0 vbp vbc vgdrive vggate {CELL}_cut",
+           f"xref.{NET}")
+
+
+def deck(setting, title, cell_line, body, load=LOAD):
     return (bench.preamble(title, setting.header, setting.netlist, setting.vdd, top=False)
-            + f"\nvsupply vdd 0 {{vdd}}\n{cell_line}\n.include {LOAD}\n\n"
+            + f"\nvsupply vdd 0 {{vdd}}\n{cell_line}\n.include {load}\n\n"
             + ".control\nset num_threads=1\n"
             + f"option temp={setting.temp:g}\noptran 1 1 1 0 0 0\n" + body + ".endc\n.end\n")
 
 
-def closed_loop(setting):
+def closed_loop(setting, cut=MAIN):
     body = ("op\n"
             "if $sim_status ne 0\n  echo loopgain: no operating point\n  quit 1\nend\n"
-            f"let closed_current = i(vsense) / 2\nlet closed_vg = v(xref.{NET})\n"
-            "print closed_current closed_vg\n")
+            f"let closed_current = i(vsense) / 2\nlet closed_voltage = v({cut.observed})\n"
+            "print closed_current closed_voltage\n")
     text = deck(setting, "tempo_ref loop closed, operating point",
                 f"xref vdd 0 vbp vbc {CELL}", body)
     result = spice.run(text, setting.folder / "closed", "closed", temperature=setting.temp)
-    values = spice.read_values(result.log, ["closed_current", "closed_vg"])
-    current, voltage = values["closed_current"], values["closed_vg"]
+    values = spice.read_values(result.log, ["closed_current", "closed_voltage"])
+    current, voltage = values["closed_current"], values["closed_voltage"]
     low, high = WORKING_STATE
     if not low <= current <= high:
         raise bench.BenchError(f"the closed loop rests at {current:.4g} A a branch, outside the "
@@ -43,29 +58,30 @@ def closed_loop(setting):
     return current, voltage
 
 
-def broken_loop(setting, netlist, current, voltage):
+def broken_loop(setting, netlist, current, voltage, cut=MAIN):
     """Return ratio from both injections at the cut, after an operating point that must match
     the closed loop's."""
     body = ("op\n"
             "if $sim_status ne 0\n  echo loopgain: no operating point with the loop cut\n"
             "  quit 1\nend\n"
-            "let broken_current = i(vsense) / 2\nlet broken_vg = v(vgdrive)\n"
-            "print broken_current broken_vg\n"
+            f"let broken_current = i(vsense) / 2\nlet broken_voltage = v({cut.drive})\n"
+            "print broken_current broken_voltage\n"
             f"if abs(broken_current - {current:.12g}) gt {CURRENT_TOLERANCE * current:.6g}\n"
             "  echo loopgain: the cut loop rests at another current than the closed loop\n"
             "  quit 1\nend\n"
-            f"if abs(broken_vg - {voltage:.12g}) gt {VOLTAGE_TOLERANCE:g}\n"
-            "  echo loopgain: the cut loop rests at another vg than the closed loop\n"
+            f"if abs(broken_voltage - {voltage:.12g}) gt {VOLTAGE_TOLERANCE:g}\n"
+            f"  echo loopgain: the cut loop rests at another {cut.net} than the closed loop\n"
             "  quit 1\nend\n"
-            + loop.injections(SWEEP, "vgdrive", "vggate"))
-    cell = f"xref vdd 0 vbp vbc vgdrive vggate {CELL}_cut\n" + loop.probe("vgdrive", "vggate")
+            + loop.injections(SWEEP, cut.drive, cut.gate))
+    cell = f"{cut.cell_line}\n" + loop.probe(cut.drive, cut.gate)
     # The cut copy of the cell comes with the run's own cells, in a file of its own.
     cut_setting = bench.Setting(setting.header, netlist, setting.folder, setting.corner,
                                 setting.process, setting.vdd, setting.temp, setting.seed)
     folder = setting.folder / "broken"
-    result = spice.run(deck(cut_setting, "tempo_ref loop cut at vg, Tian's injections", cell, body),
+    result = spice.run(deck(cut_setting, f"tempo_ref loop cut at {cut.net}, Tian's injections",
+                            cell, body, cut.load),
                        folder, "broken", temperature=setting.temp)
-    spice.read_values(result.log, ["broken_current", "broken_vg"])
+    spice.read_values(result.log, ["broken_current", "broken_voltage"])
     return loop.read_injections(folder)
 
 

@@ -125,6 +125,15 @@ def margins(frequency, ratio):
                    False)
 
 
+def peak(frequency, ratio):
+    """Largest |T| in dB over the sweep, and the frequency where it lies."""
+    frequency, (ratio,) = _spectrum(frequency, ratio)
+    index = int(np.argmax(np.abs(ratio)))
+    if ratio[index] == 0:
+        raise MeasureError("the return ratio is zero over the whole sweep")
+    return float(20 * np.log10(np.abs(ratio[index]))), float(frequency[index])
+
+
 # INJECTION RUNS
 
 PROBE_LINES = "vprobe {gate} {drive} dc 0 ac 1\niprobe 0 {drive} dc 0 ac 0\n"
@@ -215,34 +224,80 @@ def _mosfet(words):
     return words[1:5], words[5].lower(), sizes
 
 
-def gates_on(text, cell, net):
-    """Sorted (model, w, l) of every MOSFET gate on net in cell, one entry per parallel unit."""
-    _, body, _ = subcircuit(text, cell)
+def _devices(body):
+    """Name, nodes, model and sizes of every kit MOSFET in the body lines of a netlist."""
     found = []
     for line in body:
-        device = _mosfet(line.split("$")[0].lower().split())
-        if device and device[0][1] == net:
-            nodes, model, sizes = device
-            units = sizes.get("m", 1)
-            if units != int(units) or units < 1:
-                raise NetlistError(f"{line.split()[0]}: m={units} is not a whole count")
-            found += [(model, round(sizes["w"], 4), round(sizes["l"], 4))] * int(units)
+        words = line.split("$")[0].lower().split()
+        device = _mosfet(words)
+        if device:
+            found.append((words[0], *device))
+    return found
+
+
+def mosfets(text, cell):
+    """Name, (drain, gate, source, bulk), model and sizes of every kit MOSFET in cell."""
+    return _devices(subcircuit(text, cell)[1])
+
+
+def _units(name, sizes):
+    units = sizes.get("m", 1)
+    if units != int(units) or units < 1:
+        raise NetlistError(f"{name}: m={units} is not a whole count")
+    return int(units)
+
+
+def diodes_on(text, cell, net):
+    """Names of the MOSFETs whose gate on net belongs to a diode of net.
+
+    A diode has its gate and a channel end on net. The members of its series stack share the gate
+    and meet it at inner nodes of the cell, which no other channel touches, so they are part of the
+    diode too.
+    """
+    header, body, _ = subcircuit(text, cell)
+    ports = {word.lower() for word in header[2:]}
+    devices = _devices(body)
+    on_gate = {name: nodes for name, nodes, _, _ in devices if nodes[1] == net}
+    channels = {}
+    for name, nodes, _, _ in devices:
+        for node in (nodes[0], nodes[2]):
+            channels.setdefault(node, set()).add(name)
+    found = {name for name, nodes in on_gate.items() if net in (nodes[0], nodes[2])}
+    reached = list(found)
+    while reached:
+        nodes = on_gate[reached.pop()]
+        for node in (nodes[0], nodes[2]):
+            if node == net or node in ports or not channels[node] <= set(on_gate):
+                continue
+            for name in channels[node] - found:
+                found.add(name)
+                reached.append(name)
     return sorted(found)
 
 
-def cut_gates(text, cell, net, gate_net, expected):
-    """Netlist text with a copy of cell, named cell_cut, in which every MOSFET gate on net moves
-    to gate_net, and both nets are added to its ports.
+def gates_on(text, cell, net, keep_diodes=False):
+    """Sorted (model, w, l) of every MOSFET gate on net in cell, one entry per parallel unit.
 
-    Drains, sources and capacitors stay on net. expected is gates_on() of the schematic, and the
-    cut must move exactly those gates. Any other device that touches net is an error.
+    With keep_diodes, the gates of diodes_on() are left out.
     """
-    header, body, _ = subcircuit(text, cell)
-    ports = [word.lower() for word in header[2:]]
-    if net in ports or gate_net in ports:
-        raise NetlistError(f"{net} or {gate_net} is already a port of {cell}")
+    _, body, _ = subcircuit(text, cell)
+    kept = set(diodes_on(text, cell, net)) if keep_diodes else set()
+    found = []
+    for name, nodes, model, sizes in _devices(body):
+        if nodes[1] == net and name not in kept:
+            found += [(model, round(sizes["w"], 4), round(sizes["l"], 4))] * _units(name, sizes)
+    return sorted(found)
+
+
+def _move_gates(lines, net, gate_net, kept=()):
+    """Lines with every MOSFET gate on net moved to gate_net, except those of the devices in kept.
+
+    Returns the lines, the moved gates as (model, w, l) a parallel unit and the count of devices
+    that drive net. Drains, sources, kept gates and capacitors stay on net. Any other device that
+    touches net is an error.
+    """
     moved, driving, rewritten = [], 0, []
-    for line in body:
+    for line in lines:
         words = line.split("$")[0].lower().split()
         if not words or words[0].startswith(("*", ".")):
             rewritten.append(line)
@@ -252,10 +307,13 @@ def cut_gates(text, cell, net, gate_net, expected):
         device = _mosfet(words)
         if device:
             nodes, model, sizes = device
-            if nodes[1] == net:
+            if nodes[1] == net and words[0] in kept:
+                driving += 1
+            elif nodes[1] == net:
                 if net in (nodes[0], nodes[2]):
                     raise NetlistError(f"{words[0]} has its gate and a channel end on {net}")
-                moved.append((model, round(sizes["w"], 4), round(sizes["l"], 4)))
+                moved += [(model, round(sizes["w"], 4), round(sizes["l"], 4))] \
+                    * _units(words[0], sizes)
                 words[2] = gate_net
             elif net in nodes[::2]:
                 driving += 1
@@ -268,11 +326,44 @@ def cut_gates(text, cell, net, gate_net, expected):
                 raise NetlistError(f"{words[0]} touches {net} and is neither a MOSFET nor a "
                                    "capacitor")
         rewritten.append(line)
+    return rewritten, moved, driving
+
+
+def cut_gates(text, cell, net, gate_net, expected, keep_diodes=False):
+    """Netlist text with a copy of cell, named cell_cut, in which every MOSFET gate on net moves
+    to gate_net, and both nets are added to its ports.
+
+    expected is gates_on() of the schematic, and the cut must move exactly those gates. With
+    keep_diodes, the gates of diodes_on() stay on net, so that a diode load is not cut from its own
+    drain. A port net stays where it is, and only gate_net is added, so the caller moves the gates
+    outside the cell.
+    """
+    header, body, _ = subcircuit(text, cell)
+    ports = [word.lower() for word in header[2:]]
+    if gate_net in ports:
+        raise NetlistError(f"{gate_net} is already a port of {cell}")
+    kept = set(diodes_on(text, cell, net)) if keep_diodes else set()
+    rewritten, moved, driving = _move_gates(body, net, gate_net, kept)
     if sorted(moved) != sorted(expected):
         raise NetlistError(f"the cut moves {len(moved)} gates {sorted(moved)}, the schematic has "
                            f"{len(expected)} {sorted(expected)}")
     if not moved or not driving:
         raise NetlistError(f"{net} in {cell} has {len(moved)} gates and {driving} driving devices")
-    cut = [f".subckt {cell}_cut {' '.join(header[2:])} {net} {gate_net}"] + rewritten \
-        + [f".ends {cell}_cut"]
+    added = [gate_net] if net in ports else [net, gate_net]
+    cut = [f".subckt {cell}_cut {' '.join(header[2:] + added)}"] + rewritten + [f".ends {cell}_cut"]
     return text.rstrip("\n") + "\n\n" + "\n".join(cut) + "\n", len(moved), driving
+
+
+def cut_load(text, net, gate_net):
+    """A flat deck fragment with every MOSFET gate on net moved to gate_net, and the parallel units
+    moved. Subcircuits in it are an error, because their gates would stay behind."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not handled")
+    for line in lines:
+        words = line.lower().split()
+        if words and (words[0] == ".subckt" or words[0] == ".include"
+                      or (words[0][0] == "x" and not _mosfet(words))):
+            raise NetlistError(f"the load holds {words[0]}, whose gates cannot be followed")
+    rewritten, moved, _ = _move_gates(lines, net, gate_net)
+    return "\n".join(rewritten) + "\n", len(moved)

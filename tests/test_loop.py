@@ -210,3 +210,107 @@ def test_cut_fails_on_an_unexpected_netlist(edit, message):
     expected = loop.gates_on(SCHEMATIC.read_text(), "tempo_ref", "vg")
     with pytest.raises(loop.NetlistError, match=message):
         loop.cut_gates(text, "tempo_ref", "vg", "vgl", expected)
+
+
+# DIODES AND PORTS
+
+def test_diodes_on_follow_a_stack_to_its_supply_end():
+    text = (CASES / "loop_diodes.spice").read_text()
+    assert loop.diodes_on(text, "diodes", "vbc") == ["xlower", "xupper"]
+    assert loop.diodes_on(text, "diodes", "vnc") == ["xdiode"]
+    assert loop.diodes_on(text, "diodes", "vbp") == []
+
+
+def test_diodes_on_stop_at_a_port():
+    text = (CASES / "loop_diodes.spice").read_text().replace("vdd vss vbc iout", "vdd vss vbc iout mid")
+    assert loop.diodes_on(text, "diodes", "vbc") == ["xupper"]
+
+
+def test_diodes_of_the_reference():
+    text = SCHEMATIC.read_text()
+    assert loop.diodes_on(text, "tempo_ref", "vnc") == ["xmnb0"]
+    assert loop.diodes_on(text, "tempo_ref", "vbc") == ["xmpb0", "xmpb1"]
+    assert loop.diodes_on(text, "tempo_ref", "vg") == []
+
+
+def test_gates_on_leave_out_the_diodes_when_asked():
+    text = (CASES / "loop_diodes.spice").read_text()
+    assert len(loop.gates_on(text, "diodes", "vbc")) == 5
+    assert loop.gates_on(text, "diodes", "vbc", keep_diodes=True) \
+        == [("sky130_fd_pr__pfet_g5v0d10v5", 1.0, 2.0)] * 3
+
+
+def test_cut_keeps_a_diode_on_its_drain():
+    text = (CASES / "loop_diodes.spice").read_text()
+    expected = loop.gates_on(text, "diodes", "vnc", keep_diodes=True)
+    cut, moved, driving = loop.cut_gates(text, "diodes", "vnc", "vncgate", expected,
+                                         keep_diodes=True)
+    assert (moved, driving) == (1, 2)
+    body = cut.split(".subckt diodes_cut vdd vss vbc iout vnc vncgate\n")[1]
+    assert "xdiode vnc vnc nb0 vss" in body
+    assert "xgate nrep vncgate vss vss" in body
+    assert "cw vbc vnc 1f" in body
+
+
+def test_cut_refuses_a_diode_unless_asked():
+    text = (CASES / "loop_diodes.spice").read_text()
+    expected = loop.gates_on(text, "diodes", "vnc")
+    with pytest.raises(loop.NetlistError, match="gate and a channel end"):
+        loop.cut_gates(text, "diodes", "vnc", "vncgate", expected)
+
+
+def test_cut_of_a_port_adds_only_the_gate_net():
+    text = (CASES / "loop_diodes.spice").read_text()
+    expected = loop.gates_on(text, "diodes", "vbc", keep_diodes=True)
+    cut, moved, driving = loop.cut_gates(text, "diodes", "vbc", "vbcgate", expected,
+                                         keep_diodes=True)
+    assert (moved, driving) == (3, 3)
+    body = cut.split(".subckt diodes_cut vdd vss vbc iout vbcgate\n")[1]
+    assert "xcascode iout vbcgate tap vdd" in body
+    assert "xlower mid vbc vdd vdd" in body
+
+
+def test_cut_of_the_reference_at_vnc_and_vbc():
+    text = SCHEMATIC.read_text()
+    for net, moved in (("vnc", 3), ("vbc", 23)):
+        expected = loop.gates_on(text, "tempo_ref", net, keep_diodes=True)
+        _, count, _ = loop.cut_gates(text, "tempo_ref", net, net + "gate", expected,
+                                     keep_diodes=True)
+        assert count == moved
+
+
+def test_cut_load_moves_every_unit():
+    text = (Path(__file__).resolve().parent.parent / "benches" / "refload.sp").read_text()
+    cut, moved = loop.cut_load(text, "vbc", "vbcgate")
+    assert moved == 135
+    assert "cvbc vbc 0 20f" in cut
+    assert "xloadcascode iout vbcgate loadmid vdd" in cut
+    assert " vbc " not in " ".join(line for line in cut.splitlines() if line.startswith("x"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xinner a vbc b sub", "cannot be followed"),
+    (".include other.sp", "cannot be followed"),
+    ("xdiode vbc vbc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1", "gate and a channel end"),
+    ("rleak vbc 0 1meg", "neither a MOSFET nor a capacitor"),
+])
+def test_cut_load_fails_on_what_it_cannot_follow(line, message):
+    text = "cload vbc 0 1f\n" + line + "\n"
+    with pytest.raises(loop.NetlistError, match=message):
+        loop.cut_load(text, "vbc", "vbcgate")
+
+
+# PEAK
+
+def test_peak_of_a_resonant_loop():
+    ratio = 0.1 / (1 - (FREQUENCY / 1e5) ** 2 + 1j * 0.1 * FREQUENCY / 1e5)
+    peak_db, peak_hz = loop.peak(FREQUENCY, ratio)
+    assert peak_db == pytest.approx(0.0, abs=0.05)
+    assert peak_hz == pytest.approx(1e5, rel=0.03)
+
+
+def test_peak_rejects_a_nan():
+    ratio = poles(0.5, 2)
+    ratio[3] = np.nan
+    with pytest.raises(MeasureError):
+        loop.peak(FREQUENCY, ratio)
