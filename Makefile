@@ -8,7 +8,7 @@ RUNS ?= build/runs
 JOBS ?= 3
 APT_TOOLS = ngspice patch iverilog
 
-.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps \
+.PHONY: setup sim test gds layout-plot signoff check pending results ring-alone ring-vring schmitt-trip headroom ring-held crossings crossings-trimup step-caps supply-events \
 	ref-step1 ref-sign ref-segment ref-loop ref-broken ref-heads ref-single ref-budget ref-area ref-settle ref-drive ref-mismatch \
 	ref-links ref-corners trim-corners trim-reach model-sweeps model-spread model-params gen signoff-schematic datasheet freq-supply startup-wave ref-temp plots model-plots flow clean
 
@@ -104,6 +104,10 @@ crossings-trimup: setup gds
 
 step-caps: setup gds
 	$(PYTHON) -m design.stepcaps --corner slow --runs $(RUNS)
+
+# Two workers, each signoff sim and ngspice run on one thread.
+supply-events: setup gds
+	$(PYTHON) -m design.supplyevents --workers 2 --runs $(RUNS)
 
 headroom: setup
 	$(PYTHON) -m design.headroom --corner slow --runs $(RUNS)
