@@ -13,11 +13,12 @@ import numpy as np
 
 from design import links, refarea, refdesign, refdrive, refsettle, simruns, table
 from tempo import records
-from tempo.corners import ROOT
+from tempo.corners import ROOT, load_corners, model_header
 
 CONFIG = ROOT / "signoff" / "jolt_tempo.toml"
 CORE_CONFIG = ROOT / "signoff" / "tempo_ref.toml"
 LAYOUT = ROOT / "layout" / "tempo_ref.py"
+LOAD = ROOT / "benches" / "refload.sp"
 CORNERS = ("tt", "slow", "fast")
 SOURCES = ("pmos", "nmos", "pnp", "head", "body")
 TAU_POINTS = (("slow", -40), ("slow", 125), ("fast", -40), ("fast", 125))
@@ -55,11 +56,12 @@ def gated(text, net):
             if re.match(r"^x\S+ \S+ (\S+) ", line) and line.split()[2] == net]
 
 
-def follow(text, factor):
+def follow(text, factor, drawn=()):
     """Every other gate on vbpc redrawn at factor times its W/L, so that each keeps its share of the
-    mirror's current. W and the L bin stay, and the length is split into series units of 20 um or less."""
-    mirror = [name for name in gated(text, "vbpc") if re.match(r"^xmp[01][a-z]*$", name)]
-    for name in sorted(set(gated(text, "vbpc")) - set(mirror)):
+    mirror's current. W and the L bin stay, and the length is split into series units of 20 um or less.
+    The families in drawn are already redrawn and stay as they are."""
+    kept = re.compile(rf"^({'|'.join(('xmp0', 'xmp1', *drawn))})[a-z]*$")
+    for name in sorted(name for name in gated(text, "vbpc") if not kept.match(name)):
         (width, length), = refdesign.devices(text, rf"{name} ")
         total = length / factor
         series = math.ceil(total / 20 - 1e-9)
@@ -71,23 +73,43 @@ def r0_length(text):
     return float(re.search(rf"^xr0a .*{refdesign.SEGMENT}", text, re.M).group(1))
 
 
-def renull(text, low=17.0, high=21.0):
-    """R0's segment length that levels the two ends at tt, M1 retuned to 1 uA each time."""
+def readout_curve(text, corner="tt"):
+    """The ref bench's read-out, half of iout at 80 units, against temperature, swept outwards from 27 C."""
+    settings = load_corners()[corner]
+    vdd = settings["vdd"]
+    sweeps = "".join(f"dc temp {sweep}\nlet out = i(vsense) / 2\nwrdata {name}.dat out\n"
+                     for name, sweep in (("hot", "27 125 7"), ("cold", "27 -40 -6.7")))
+    deck = (f"reference read-out against temperature\n{model_header(settings, 27, vdd)}{text}\n"
+            f"vsupply vdd 0 {vdd}\nxref vdd 0 vbp vbc tempo_ref\n.include {LOAD}\n"
+            f".control\nset num_threads=1\noptran 1 1 1 0 0 0\n{sweeps}.endc\n.end\n")
+    data = refdesign.simulate(deck)
+    hot, cold = data["hot.dat"], data["cold.dat"]
+    temp = np.concatenate([cold[::-1, 0], hot[1:, 0]])
+    current = np.concatenate([cold[::-1, 1], hot[1:, 1]])
+    refdesign.check_working(current, f"read-out against temperature at {corner}, {vdd:g} V")
+    return temp, current
+
+
+def renull(text, spread=0.6):
+    """R0's segment length that levels the two ends of the ref bench's read-out at tt, with M1 retuned
+    to 1 uA each time. The search starts at the present length, because far from it the loop of a
+    resized core can rest at zero."""
     count = len(re.findall(r"^xr0[a-z]+ ", text, re.M))
+    start = r0_length(text)
 
     def tilt(length):
-        shaped = refdesign.resistor_chain(text, "0", count, length)
-        width = refdesign.tune_width(shaped)
-        shaped = refdesign.variant(shaped, width)
-        _, _, cold, hot = refdesign.ends(*refdesign.temperature_curve(shaped))
+        shaped = refdesign.variant(refdesign.resistor_chain(text, "0", count, length))
+        shaped = refdesign.variant(shaped, refdesign.tune_width(shaped))
+        _, _, cold, hot = refdesign.ends(*readout_curve(shaped))
         return cold - hot, shaped
 
+    low, high = start - spread / 2, start + spread / 2
     (tilt_low, _), (tilt_high, shaped) = tilt(low), tilt(high)
     for _ in range(6):
         if abs(tilt_high) < 5e-4 or tilt_high == tilt_low:
             break
         length = high - tilt_high * (high - low) / (tilt_high - tilt_low)
-        length = round(min(max(length, 8.0), 40.0), 2)
+        length = round(min(max(length, start - 4), start + 4), 2)
         low, tilt_low = high, tilt_high
         high = length
         tilt_high, shaped = tilt(high)
@@ -104,15 +126,16 @@ VARIANTS = {
     "c1": {"a1": (TODAY, lambda text: retuned(refarea.sized(text, "a1"))),
            "a2": (TODAY, lambda text: retuned(refarea.sized(text, "a2")))},
     "c2": {"c2": (None, lambda text: text)},
-    "c3": {"c3": (None, lambda text: renull(follow(mirror_array(text, 2, 3), 2 / 3)))},
+    "c3": {"c3": (None, lambda text: renull(follow(refarea.array(mirror_array(text, 2, 3), "xmp2", 1, 3, 20.0),
+                                                   2 / 3, drawn=("xmp2",))))},
     "c4": {"c4": (None, lambda text: renull(refdrive.pair(follow(mirror_array(text, 1, 3, 14.14, 18.86), 1 / 4), 2)))},
 }
 SHAPES = {
     "a1": "ref-area a1: MP0, MP1 2x2 W20 L20; M0, M1 2x6 L20; MP2 1x2 W20",
     "a2": "ref-area a2: MP0, MP1 3x3 W20 L20; M0, M1 2x6 L20; MP2 3x3 W10",
     "c2": "the present cell with the start-up of c2",
-    "c3": "c2 with MP0, MP1 as 2 parallel x 3 series W20 L20 units (6x today's area, W/L 2/3), the other gates on "
-          "vbpc lengthened to keep their shares, dR re-nulled at tt",
+    "c3": "c2 with MP0, MP1 as 2 parallel x 3 series W20 L20 units (6x today's area, W/L 2/3), MP2 as 3 series "
+          "units of the same kind, the other gates on vbpc lengthened to keep their shares, dR re-nulled at tt",
     "c4": "b2 (two-unit M0, M1 stacks) with MP0, MP1 as 3 series W14.14 L18.86 units (W/L 1/4, 2x today's area), "
           "the other gates on vbpc lengthened to keep their shares, dR re-nulled at tt, the start-up of c2",
 }

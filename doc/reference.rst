@@ -408,6 +408,50 @@ against 61 for the NMOS pair, 37 for the pnp and 28 and 13 for the resistor head
 244 in quadrature. Note that the kit scales the pnp's XTI with the same draw as its IS, which
 makes the pnp's share mostly a tilt.
 
+Budget
+~~~~~~
+
+A sample's box drift is close to the size of its own tilt plus the nominal drift, and its tilt is
+the sum of independent draws, so it is Gaussian with the σ given in quadrature above. The worst
+of 30 such samples lies near 2.28 σ (the median of the largest of 30 draws of a Gaussian's
+magnitude), and one run in ten goes past 2.9 σ. With 11 to 25 ppm/°C of nominal drift at tt, the
+row therefore needs about 110 to 125 ppm/°C of tilt per σ in total, half of today's 244. Taken
+alone, the mirror's share would have to fall from 231 to about 80, so the mirror needs about six
+to nine times today's ratio accuracy in area at equal overdrive.
+
+Area on vbpc and vg slows the loop (1.3 to 1.5 µs per pF on vbpc and 3.0 to 3.3 µs per pF on vg,
+see Start-up), so the budget is also one of time constant. Once the start-up lets the core
+land within an error e of its working point at a time t_land after the ramp, the current settles
+to 1% at about
+
+.. code-block:: text
+
+   t_settle = t_land + τ ln(e / 1%)
+
+and ref_startup's 50 µs, less 5 µs of margin, allows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Landing error e
+     - τ allowed, t_land = 5 µs
+     - τ allowed, t_land = 10 µs
+   * - 38% (today's start-up, schematic, slow, −40 °C)
+     - 11.0 µs
+     - 9.6 µs
+   * - 10%
+     - 17.4 µs
+     - 15.2 µs
+   * - 5%
+     - 24.9 µs
+     - 21.7 µs
+   * - 3%
+     - 36.4 µs
+     - 31.9 µs
+
+Six times the mirror's area adds about 8 pF on vbpc, or 11 to 12 µs, which puts τ near 20 µs at
+slow. Such a mirror therefore needs a start-up that lands within about 5% by 10 µs after the ramp.
+
 The loop's error is the small difference between the incremental resistances of the two
 branches, each of which holds R, a pnp and the NMOS stack's 1/gm. A ratio error of the mirror
 shifts the whole of branch 1 against branch 0, so it is multiplied by the ratio of a branch's
