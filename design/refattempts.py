@@ -120,24 +120,41 @@ def retuned(text):
     return refdesign.variant(text, refdesign.tune_width(text))
 
 
+# The start-up of c2 adds a pull on vbp to today's kick. vbp slews from vdd on the 0.5 uA of mns1 into
+# its gate load, about 10 us at slow, so mvi pulls it down as well until the copy mvd carries more than
+# mvr sinks, a little above its working value.
+VBP_PULL = """xmvd vbpdet vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvr vbpdet nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvk vbpdet kick2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvs vbppull vbpdet vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvi vbppull nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+"""
+
+
+def vbp_pull(text):
+    return text.replace(".ends tempo_ref", VBP_PULL + ".ends tempo_ref")
+
+
 # VARIANTS
-# c1 keeps today's start-up; c2 to c4 take the start-up of the working tree.
+# Every attempt starts from the cell and drawing of TODAY. c1 and c4 keep its start-up.
 VARIANTS = {
     "c1": {"a1": (TODAY, lambda text: retuned(refarea.sized(text, "a1"))),
            "a2": (TODAY, lambda text: retuned(refarea.sized(text, "a2")))},
-    "c2": {"c2": (None, lambda text: text)},
-    "c3": {"c3": (None, lambda text: renull(follow(refarea.array(mirror_array(text, 2, 3), "xmp2", 1, 3, 20.0),
-                                                   2 / 3, drawn=("xmp2",))))},
-    "c4": {"c4": (None, lambda text: renull(refdrive.pair(follow(mirror_array(text, 1, 3, 14.14, 18.86), 1 / 4), 2)))},
+    "c2": {"c2": (TODAY, vbp_pull)},
+    "c3": {"c3": (TODAY, lambda text: vbp_pull(renull(follow(refarea.array(mirror_array(text, 2, 3), "xmp2", 1, 3,
+                                                                           20.0), 2 / 3, drawn=("xmp2",)))))},
+    "c4": {"c4": (TODAY, lambda text: renull(refdrive.pair(follow(mirror_array(text, 1, 3, 14.14, 18.86), 1 / 4),
+                                                           2)))},
 }
 SHAPES = {
     "a1": "ref-area a1: MP0, MP1 2x2 W20 L20; M0, M1 2x6 L20; MP2 1x2 W20",
     "a2": "ref-area a2: MP0, MP1 3x3 W20 L20; M0, M1 2x6 L20; MP2 3x3 W10",
-    "c2": "the present cell with the start-up of c2",
-    "c3": "c2 with MP0, MP1 as 2 parallel x 3 series W20 L20 units (6x today's area, W/L 2/3), MP2 as 3 series "
+    "c2": "the present cell with a pull on vbp added to the start-up",
+    "c3": "c2 (the vbp pull) with MP0, MP1 as 2 parallel x 3 series W20 L20 units (6x today's area, W/L 2/3), MP2 as 3 series "
           "units of the same kind, the other gates on vbpc lengthened to keep their shares, dR re-nulled at tt",
     "c4": "b2 (two-unit M0, M1 stacks) with MP0, MP1 as 3 series W14.14 L18.86 units (W/L 1/4, 2x today's area), "
-          "the other gates on vbpc lengthened to keep their shares, dR re-nulled at tt, the start-up of c2",
+          "the other gates on vbpc lengthened to keep their shares, dR re-nulled at tt, today's start-up, since "
+          "the vbp pull of c2 lands further off",
 }
 
 
@@ -212,10 +229,13 @@ def redraw_rows(rows, new, changed):
         if any(entry != "dummy" for entry in entries):
             result.append(entries)
         result += extra
+    # Devices that the drawing never had go into rows of their own, one device type a row.
     drawn_names = {entry.rstrip("*").partition(":")[0] for row in result for entry in row}
-    unplaced = [name for stem in changed for name in members(stem) if name not in drawn_names]
-    if unplaced:
-        raise ValueError(f"no row of the drawing holds {unplaced}")
+    for kind in ("n", "p"):
+        added = [name for stem in changed for name in members(stem)
+                 if name not in drawn_names and new[name][0] == kind]
+        if added:
+            result.append(added)
     return result
 
 
