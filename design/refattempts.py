@@ -205,6 +205,8 @@ def redraw_rows(rows, new, changed):
     """The layout's rows with every changed family placed again from the attempt's units."""
     members = lambda stem: sorted(name for name in new if family(name, [stem]) == stem)
     partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+    # A pair is drawn again as a whole when either of its halves changed.
+    changed = sorted(set(changed) | {partner[stem] for stem in changed if stem in partner})
     by_length = sorted(changed, key=len, reverse=True)
     placed, result = set(), []
     for row in rows:

@@ -5,7 +5,7 @@ The plan was reviewed against the requirements before design work started, and a
 reading of the plan and the specification. Each finding below keeps its ID. The second reading's
 cases are S1 and S2. A third review ran scratch copies of the landed cells and found V1 to V8, and a fourth review of
 the cells, benches and records found W1 to W7. The plan of the 1.8 V clock output and the
-production trim search had a review of its own, P1 and P2.
+production trim search had a review of its own, P1 and P2, and a fifth review found X1 to X8.
 Every result names its run, and every figure comes from the schematic unless it says extracted.
 Where a row of the specification is still open it is also listed in signoff/pending.
 
@@ -24,15 +24,16 @@ First review
    * - R1
      - Stages on vdd make the period follow the supply, about −34 to −50% at 5.0 V.
      - high
-     - The stages and the Schmitt stage run from vring, a shunt rail fed by 120 cascoded units
-       of 25 nA, and each delay is C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
-     - ``make ring-alone`` (doc/runs/ring_alone.txt): from 3.0 to 5.0 V the period moves −0.22%
-       at typical, −0.29% at slow and −0.31% at fast, with vring at 2.54, 2.69 and 2.34 V.
-       ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at 3.3 V.
-       The period stays within 0.5% of its least value from 2.4 to 2.6 V at typical, 2.4 to
-       2.7 V at slow and 2.3 to 2.5 V at fast, and the free-running vring lies in that window at
-       each corner.
-       freq_supply is met at every corner, see the README.
+     - The stages and the Schmitt stage run from vring, a shunt rail fed by a copy of 1.25 times
+       the ring's own current (XCOPY) and sixteen 25 nA units from vbp (XFEED), and each delay is
+       C·VGS(I)/I. The Schmitt output is level-shifted to vdd.
+     - ``make ring-alone`` (doc/runs/ring_alone.txt, code 32): from 3.0 to 5.0 V the period moves
+       −0.07% at typical, −0.08% at slow and −0.82% at fast, with vring at 2.54, 2.68 and 2.38 V at
+       3.3 V. ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at
+       3.3 V. The period stays within 0.5% of its least value from 2.5 to 2.6 V at typical, 2.5 to
+       2.7 V at slow and 2.4 to 2.6 V at fast (the slow, 2.4 V point is a measurement fault, see
+       the design failures), and the free-running vring lies in or at the edge of that window at
+       each corner. freq_supply is met at every corner, see the README.
    * - R2
      - The second-order condition asks for R0 > R1, which leaves 1000 ppm/°C or more.
      - high
@@ -365,6 +366,99 @@ extracted from its layout and the other cells on the schematic.
        183 cases over the three corners' fits, no failure and no listed miss. The model's steps
        are 0.70% or more, so that bench shows no tie as close as P2's transistor case, which
        only the production-trim run covers.
+
+Fifth review
+------------
+
+A review of commit 6d2e26a found X1 to X7, and the attempts on ref_drift_mismatch are X8.
+Extracted means tempo_ref extracted from its layout with the other cells on the schematic. Every
+record named here gives, at its head, the commit, the netlist or GDS hash and the trim codes it
+ran on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - X1
+     - The pending row netlist_label blamed signoff for a label that follows from the run, which
+       reads "met on the schematic" whenever a cell of the run is still a schematic.
+     - low
+     - The row is gone. The README and the datasheet keep their own label of which cells were
+       extracted.
+     - signoff/pending.
+   * - X2
+     - ref_drift_mismatch was quoted from the extracted run alone, although the specification
+       names a schematic DC sweep.
+     - low
+     - The pending row and the README quote the schematic run beside the extracted one.
+     - signoff/pending, README (Open items).
+   * - X3
+     - The model read the reference at code 32, which is 90.67 units under the 4/3-unit LSB, so its
+       reference current and the hold current of its ring runs were 13% high at tt.
+     - medium
+     - The model reads the reference at code 24 (80 units), as the ref bench does, and its mirror
+       ratio is 2 there. The logic bench's parameter files and the model's records were made
+       again.
+     - ``make model-agreement``: model_agreement worst 0.211% at code 32
+       (doc/runs/model_agreement_code32.txt) and −0.106% at code 24
+       (doc/runs/model_agreement.txt), over the three corners and both temperature ends.
+   * - X4
+     - freq_supply's record trimmed fast to code 10 where the CI run trimmed it to code 11, a
+       near-tie (−0.85% against +0.84%) that any small difference tips. Records did not name the
+       commit or netlist they ran on.
+     - low
+     - The datasheet's text names the code of each figure and says that the fast corner's choice
+       is a tie. Every design run writes the commit, the tempo_ref netlist or GDS hash and the
+       trim codes at the head of its record.
+     - doc/datasheet.rst, tempo.records.provenance.
+   * - X5
+     - Headroom was shown at code 32 only, while slow parts with mismatch trim to the top codes,
+       where the rail-feed copy carries up to 1.45 times its code-32 current. R1's text, the
+       reference note and the core bench's load were out of date.
+     - medium
+     - ``make headroom`` now runs each corner's trimmed code (tt 23, slow 39, fast 10) and codes 0
+       and 63 at tt, slow and fast. No device is below 50 mV. XCOPY has the least, 51 mV at slow,
+       code 63, nominal, so no fix was made, and no mismatch run at the top codes was made. The
+       core bench's load now holds the trim's 76 other vbp gates (49 units and the 27 members of
+       its thirds), and the texts were corrected.
+     - ``make headroom`` (doc/runs/headroom.txt), ``make ring-alone`` and ``make ring-vring``
+       (doc/runs/ring_alone.txt, doc/runs/ring_vring.txt) on the present cells. The slow, 2.4 V
+       point of the rail record is a measurement fault (see the design failures).
+   * - X6
+     - The stability of the local loops at vnc and vbc rested on runs that were not kept.
+     - low
+     - None needed. Each is cut at one node as the loopgain bench cuts vg, with every gate on it
+       moved except those of its own diode. Neither loop reaches a return ratio of 1 at any
+       corner.
+     - ``make ref-local-loops`` (doc/runs/ref_local_loops.txt), schematic and extracted at tt,
+       slow and fast: the largest return ratio is −26.8 dB at vnc (extracted, slow) and −36.3 dB
+       at vbc (extracted, slow). The vg loop reads 104.7 to 109.8° and 18.5 to 23.5 dB in the same
+       runs.
+   * - X7
+     - Supply events wider than supply_step's case move the period beyond 5% from 2 µs after the
+       event at every corner, worst +9.30% after a 5.0 to 3.0 V step in 10 ns at slow, −40 °C,
+       which settles within 5% only 10.5 µs after the edge. iout is 12 to 18% off 2 µs after every
+       10 ns step. Dips to 2.7 and 2.5 V recover at once.
+     - medium
+     - None yet, and the margin is listed in signoff/pending. Probes place the cause in the
+       reference loop's slow mode, kicked by the drawn wiring capacitance on vbpc and vg: without
+       that capacitance the worst events read −2.07, +3.43 and +1.81%, and with the ring's bias
+       held every event stays within about 1%. Holding the rail feed changes nothing. Added
+       capacitors on vbpc and vg leave the 5.0 to 3.0 V case at 5.8 to 7.5%, and a vbp filter slow
+       enough to meet every event breaks the startup row. The fix is in tempo_ref's layout or a
+       faster loop.
+     - ``make supply-events`` (doc/runs/supply_events.txt) at tt, slow and fast, each at its
+       trimmed code.
+   * - X8
+     - ref_drift_mismatch is missed.
+     - high
+     - ATTEMPTS_TEXT
+     - ATTEMPTS_RUNS
 
 Range crossings
 ---------------

@@ -272,6 +272,15 @@ Rail-feed devices written drain to vdd
 Model
 -----
 
+Reference read at code 32
+   Symptom: the model's reference current and the hold current of its ring block runs were 13%
+   high at tt (iout at code 32 over two read 1.14 µA where the ref bench reads 1.01 µA).
+   Cause: under the 4/3-unit LSB, code 32 is 90.67 units, not twice the 40 units of a reference
+   branch.
+   Fix: the model reads the reference at code 24 (80 units), as the ref bench does, and takes its
+   mirror ratio as 2 there. model_agreement's worst moved from 0.211% to −0.106%
+   (``make model-agreement``, doc/runs/model_agreement_code32.txt and model_agreement.txt).
+
 Ring trip voltages from the DC point
    Symptom: in a scratch run, the ring block's DC operating point gave VGSn and VSGp that moved
    by only 8 mV from 1 to 3 µA, and held vring at 2.40 V.
@@ -377,6 +386,34 @@ Unconstrained asynchronous inputs
 
 Sign-off runs
 -------------
+
+Core bench loaded with three units too many
+   Symptom: benches/refload.sp held 79 other gates on vbp, where the trim has 76 (49 units and
+   the 27 members of its thirds).
+   Cause: the load was written before the trim's LSB became 4/3 of a unit.
+   Fix: the dump mirror has 76 units.
+
+Time constants of the larger arrays not settled
+   Symptom: the attempt run stopped with "the current has not settled by the end of the trace"
+   for a1.
+   Cause: the step run of ``make ref-settle`` lasts 80 µs, and a1's loop settles on 30 µs or more.
+   Fix: the step run takes its length as a parameter, and the attempts run it for 400 µs.
+
+dR re-nulled on the core branch
+   Symptom: a scratch copy of c3 re-nulled on the core branch current read 55 ppm/°C at tt in the
+   ref bench.
+   Cause: the ref bench reads the current through the replica MP2, vbp and the trim mirror, whose
+   ratio to MP0 moves with temperature when MP2 is drawn in another W bin than the mirror.
+   Fix: the attempts level the two ends of the ref bench's own read-out, and c3 draws MP2 from the
+   mirror's W=20 L=20 unit. The same scratch copy then read 12.5 ppm/°C at tt.
+
+Ring rail record reads a clk edge before its window
+   Symptom: in ``make ring-vring`` at slow, 2.4 V, the rail record reads 4.39 µs and 67% duty,
+   where a waveform of the same run gives about 4.29 µs and 49%.
+   Cause: the deck's ``meas when v(clk)=half rise=1 from=15u`` returned 14.19 µs, before its
+   own window, although clk's first rise after 15 µs is at 15.04 µs.
+   Fix: none yet. The point is marked in the design review (R1, X5), and the edges should be
+   taken from a written table with tempo.measure.edges, as the clock bench does.
 
 Start-up fault invisible to the drawn core
    Symptom: the fault run of the models configuration failed, because no ref_startup item went

@@ -12,8 +12,10 @@ joined at vg, the PMOS mirror forces equal branch currents, and the loop sets
 
 Every figure below comes from the schematic (spice/tempo_ref.spice with the kit's models) unless
 it says drawn core, which means tempo_ref extracted from build/gds/tempo_ref.gds, and names the
-make target that writes it into doc/runs/. The temperature runs load the core with
-eight trim units on vbp and vbc and sweep outwards from 27 °C; the box drift is
+make target that writes it into doc/runs/. The design runs of this note load the core with eight
+trim units on vbp and vbc and sweep outwards from 27 °C. The ref bench and the attempts' read-out
+load it as the whole circuit does (benches/refload.sp): the trim mirror's 80-unit copy, its other
+76 gates on vbp and 55 cascodes on vbc, and the rail feed. The box drift is
 (Imax - Imin) / (I(27 °C) x 165 °C).
 
 Core devices
@@ -463,8 +465,8 @@ The two levers left are the mirror's own ratio error and the gate area on vg and
 
 A mirror's ratio error goes as σVT · gm/Id. At a given ratio error its area goes as (gm/Id)²,
 and its weight on the time constant, C/gm, as gm/Id, so a higher overdrive costs less speed than
-a wider array. The limit is headroom at slow, 3.0 V, −40 °C, where MP1 and MPC1 have 171 and
-149 mV above VDsat (``make headroom``, doc/runs/headroom.txt). Keeping 50 mV on each lets the
+a wider array. The limit is headroom at slow, 3.0 V, −40 °C, where MP1 and MPC1 have 177 and
+153 mV above VDsat at the trimmed code (``make headroom``, doc/runs/headroom.txt). Keeping 50 mV on each lets the
 mirror's VDsat grow by about 0.2 V, which allows W/L 1/4.
 ``make ref-drive`` (doc/runs/ref_drive.txt) records three attempts, each with M1 retuned to 1 µA and every gate on vbpc (MP2, MPN, MPS) redrawn with the mirror's unit:
 

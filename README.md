@@ -125,17 +125,21 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `ref-heads`, `ref-budget` | the head-rich dR sweep, and the drift split by transistor and resistor corner |
 | `ref-single`, `ref-area`, `ref-mismatch` | one mismatch source at a time, the area attempts, and 200 mismatch samples at typical |
 | `ref-settle`, `ref-drive` | the closed loop's time constant at each corner, and the mirror overdrive attempts |
+| `ref-c1` to `ref-c4` | the attempts on ref_drift_mismatch, each drawn and extracted: tilt by source, time constant, refstart at every condition with its landing, drift with the links, and 30 samples on both netlists |
 | `ref-links` | the core bench at three corners on the extracted core with and without the links between resistor segments, taken from the drawn geometry |
 | `step-caps` | supply_step at slow with the extracted core's capacitors on vbpc and vg removed or moved, one group at a time |
 | `ref-step1`, `ref-sign`, `ref-segment` | the first design steps of the reference, made on the earlier dR |
 | `ring-alone`, `ring-vring`, `ring-held`, `schmitt-trip` | the ring against supply, against a forced vring and with its current held, and the Schmitt trip points |
 | `trim-reach` | the whole circuit at codes 0 and 63 and the trim bench at the three corners |
-| `headroom` | VDS − VDsat of every device in the running circuit at slow, 3.0 V, −40 °C |
+| `headroom` | VDS − VDsat of every device in the running circuit at each corner's trimmed code and at codes 0 and 63, at tt, slow and fast |
+| `ref-local-loops` | the vnc and vbc loops cut as the loopgain bench cuts vg, schematic and extracted, at three corners |
+| `supply-events` | the whole circuit through steps faster and larger than supply_step's, cold and hot, and dips below 3.0 V, at three corners |
 | `crossings` | every bench at the range crossings that the sign-off corners leave out (signoff/records/crossings.toml) |
 | `crossings-trimup` | the trimup bench at slow_5v (ss, −40 °C, 5.0 V, vccd 1.62 V), the up-shifters' weakest case |
 | `ref-corners`, `trim-corners` | those benches at the three corners |
 | `model-sweeps` | the model's 1 °C sweeps at 3.0, 3.3 and 5.0 V and its trim table at every corner, with checks against the whole circuit |
 | `model-spread` | the model's temperature deviation after trim over 200 mismatch samples at typical, five of them checked against the whole circuit |
+| `model-agreement` | the model bench at the three corners, model_agreement and model_freq_temperature |
 | `model-params` | model/params/tt.params, slow.params and fast.params, the model fitted at 3.3 V at each corner, for the logic bench |
 | `flow` | tempo_search through the kit's stock OpenROAD flow (flow/run.sh), results in build/flow |
 | `gen` | the regular netlists of tempo_trim and tempo_ring from spice/gen_trim.py and spice/gen_ring.py |
