@@ -547,8 +547,112 @@ arrays of L20 units that keep every W/L and bin:
 Both arrays meet ref_drift_mismatch, but they put four times the gate on vg. Taken as two thirds of
 Cox·W·L, that is about 7.5 pF more, or about 22 µs more time constant at the 3.0 µs per pF that
 ``make ref-settle`` gives, and they missed ref_startup in schematic
-refstart runs that were not recorded. Taken together, the row needs about 130 ppm/°C of tilt per σ
-in quadrature (a1), which the headroom at slow allows the mirror only with more area, and the
-start-up as it lands today allows no more than about 9 µs of time constant (b2 against b1). ``make
-ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.4
-to 863 ppm/°C with a mean of 207 and a σ of 156, and 49 of them lie above 300.
+refstart runs that were not recorded at the time. Attempt c1 below records them.
+
+Attempts c1 to c4
+~~~~~~~~~~~~~~~~~
+
+Each attempt is a make target (``make ref-c1`` to ``make ref-c4``, doc/runs/ref_attempt_c1.txt to
+ref_attempt_c4.txt) that builds its copy of the cell from the cell and drawing of commit 11bc621,
+retunes M1 to 1 µA at tt and 27 °C, draws the copy with the layout script (the redrawn pairs in
+turn, so that each pair shares a centroid, with dummies at the row ends) and extracts it. It then
+runs the tilt for one σ of each source, the loop's time constant at slow and fast at both
+temperature ends, refstart at every condition of ref_startup with its landing error, the ref
+bench's nominal drift at the three corners and 30 tt samples on the schematic and on the
+extracted copy, and the core bench on the extracted copy with every resistor link added.
+
+- c1 is a1 and a2 of ``make ref-area`` with today's start-up.
+- c2 adds a pull on vbp to today's start-up. vbp slews from vdd on the 0.5 µA of MNS1 for about
+  10 µs at slow, and the pull takes it down beside MNS1 until a copy of a trim unit carries its
+  share.
+- c3 is c2 with MP0 and MP1 as two parallel by three series W=20 L=20 units (six times today's
+  area, W/L 2/3), MP2 as three series units of the same kind, MPN and MPS lengthened to keep their
+  shares, and dR re-nulled at tt on the ref bench's read-out.
+- c4 is b2 (two-unit M0 and M1 stacks) with MP0 and MP1 as three series W=14.14 L=18.86 units
+  (W/L 1/4, twice b2's area), the other gates on vbpc lengthened to keep their shares, dR
+  re-nulled at tt, and today's start-up, because c2's pull lands further off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Tilt per σ, total (mirror)
+     - τ at slow, −40 °C
+     - Drift with links, tt / slow / fast
+     - 30 samples, worst, schematic / extracted
+     - refstart worst, landing worst
+   * - c1, a1
+     - 133 (120) ppm/°C
+     - 33.1 µs
+     - 20.7 / 98.1 / 21.2 ppm/°C
+     - 284.5 / 277.6 ppm/°C
+     - 109.1 µs, 151%
+   * - c1, a2
+     - 99 (80)
+     - 45.2
+     - 35.5 / 115.0 / 21.8
+     - 225.6 / 263.7
+     - 120 µs (not settled), 93%
+   * - c2
+     - 244 (231)
+     - 8.4
+     - 18.9 / 88.6 / 28.2
+     - 852.5 / 553.9
+     - 44.1 µs, 488%
+   * - c3
+     - 110 (78)
+     - 23.9
+     - 17.3 / 85.9 / 30.8
+     - 336.9 / 367.6
+     - 108.2 µs, 417%
+   * - c4
+     - 113 (69)
+     - 17.7
+     - 18.1 / 57.4 / 57.1
+     - 300.7 / 309.4
+     - 75.4 µs, 76%
+
+The landing error is the largest error against the final current from the later of the ramp's
+end and the first point at 90% of the final value. Every 1 ms ramp settles with the supply in
+every attempt, so the worst figures all come from the 10 µs ramp.
+
+c1 makes the earlier claim a record. Both arrays meet ref_drift_mismatch on both netlists, and
+both miss ref_startup by a factor of two or more. With τ at 33 to 46 µs the core crawls up from
+below at slow (the 90% point comes 45 to 99 µs after the ramp) and overshoots by 93 to 151% at
+fast, −40 °C.
+
+c2 shows why no start-up can land the core within a few percent. A landing within 3% needs vg
+within 8 to 12 mV of its working value (2.7 to 4.2 mV for each percent of current), while the
+working vg spans 2.30 to 2.36 V over the corners at −40 °C and 1.82 to 1.88 V at 125 °C and moves
+by −2.9 mV/K (doc/runs/ref_broken.txt). Nothing in the cell knows that voltage to 10 mV except
+the loop's own balance, which rests on an I·dR of a few millivolts, and the loop pushes only
+about 0.33 µS into vg, so 1 nA of kick left after release moves the current by about 1.5%.
+Today's landing of about 10% comes from vbp, which slews on MNS1's 0.5 µA and hides a core
+overshoot of +114 to +240 mV on vg at −40 °C. The vbp pull of c2 takes that slew away and shows
+the overshoot (landing errors up to 488%), while ref_startup stays within its limit (44.1 µs
+at slow, −40 °C, extracted) because τ is still 8.4 µs. In scratch runs that were not kept, a
+release tied to a comparator on vg fired at 45 to 85% of the working current over the corners,
+a proportional kick settled in 51.7 µs at slow, −40 °C, and a strong pull on vbpc left the cell
+at zero current, which a non-latching start-up must never allow.
+
+c3 brings the tilt to 110 ppm/°C per σ, inside the budget, and still leaves one and two of the 30
+samples above 300 (336.9 and 367.6 ppm/°C), because a budget at the median of the largest of 30
+draws fails in about one draw of four. Its τ of 21 to 24 µs then needs a landing within about 3%,
+and c3 lands at up to 417% on the extracted copy, so ref_startup reads 108.2 µs.
+
+c4 keeps b2's overdrive and doubles its mirror, which brings the mirror's share to 69 ppm/°C
+per σ and leaves the NMOS pair's 75 as the larger term. One sample on each netlist lies just
+above 300 (300.7 and 309.4 ppm/°C). At W/L 1/4 the mirror works at the edge of saturation at
+slow, 3.0 V, −40 °C, so ref_line reads 0.90 %/V against 0.5, and with τ at 15 to 18 µs the core
+crawls up from below at slow and overshoots at fast, so ref_startup reads 75.4 µs.
+
+No attempt meets ref_drift_mismatch on both netlists with every other row kept, so the cell keeps
+the sizes of 11bc621 and the row stays in signoff/pending. In short, the row needs about 110 ppm/°C
+per σ or less, the mirror gives that only with six times its area or more, the loop's time
+constant then grows past 20 µs because both the mirror's gates on vbpc and the pair's on vg are in
+the loop, and ref_startup's 50 µs then asks for a landing within 3%, which only the loop itself can
+give. A buffered mirror gate, which was not tried, would take vbpc's capacitance out of the loop,
+but a source follower between the diode and the gates shifts the diode's drain by a VGS of about
+1 V, where MP1 and MPC1 have 177 and 153 mV to spare at slow, 3.0 V, −40 °C.
+
+``make ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. MISMATCH_TEXT
