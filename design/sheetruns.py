@@ -108,6 +108,23 @@ def run_folder(out, bench_name, corner):
 
 # FREQUENCY AGAINST SUPPLY
 
+def trim_line(out, corner):
+    """The codes that the clock bench's trim measured at corner, from the command log of its first point."""
+    folders = sorted(path for path in (out / "spec" / "clock").glob(f"{corner}_*") if path.is_dir())
+    if not folders:
+        raise RecordError(f"no clock run folder at {corner} under {out}")
+    measured = {}
+    for line in (folders[0] / "command.log").read_text().splitlines():
+        match = re.match(r"trim_code(\d+): code \d+, 3.3 V, 27 C, (\S+) kHz", line)
+        if match:
+            measured[int(match.group(1))] = float(match.group(2))
+    if not measured:
+        raise RecordError(f"the clock bench's log at {corner} names no trimmed code")
+    found = ", ".join(f"code {code} {khz:.3f} kHz ({(khz / 250 - 1) * 100:+.2f}%)"
+                      for code, khz in sorted(measured.items()))
+    return f"# trim at {corner}, 3.3 V, 27 C: {found}"
+
+
 def supply(args):
     out = args.runs / "freq_supply"
     command, cpu, points = signoff_sim("clock", CORNERS, {"vdd": SUPPLIES, "temp": [27]}, out,
@@ -119,6 +136,7 @@ def supply(args):
              f"# whole circuit, {NETLIST}; each corner's process and passives, trimmed at 3.3 V "
              "and 27 C, then measured at 27 C",
              "corner,vdd,temp_c,code,freq_khz,freq_err_pct,duty_pct,idd_ua"]
+    lines[3:3] = [trim_line(out, corner) for corner in CORNERS]
     for corner in CORNERS:
         chosen = sorted((condition(where, "vdd"), figures) for where, figures in points.items()
                         if where.split()[0] == corner)

@@ -457,8 +457,18 @@ ran on.
    * - X8
      - ref_drift_mismatch is missed.
      - high
-     - ATTEMPTS_TEXT
-     - ATTEMPTS_RUNS
+     - None kept. Four recorded attempts, each drawn and extracted: c1, the area arrays a1 and a2
+       with today's start-up; c2, a pull on vbp in the start-up; c3, c2 with six times the
+       mirror's area and dR re-nulled; c4, b2 with twice its mirror and dR re-nulled. Only c1
+       meets the row on both netlists, and it misses ref_startup by a factor of two. A start-up
+       cannot land the core within the 3% that the larger mirrors' time constant asks for,
+       because nothing but the loop's own balance knows vg to 10 mV. The cell keeps the sizes of
+       11bc621 and the row stays in signoff/pending, with its out_of_reach entry asked for.
+     - ``make ref-c1`` to ``make ref-c4`` (doc/runs/ref_attempt_c1.txt to ref_attempt_c4.txt),
+       worst of 30 tt samples on the schematic and the extracted copy, and ref_startup's worst:
+       a1 284.5 and 277.6 ppm/°C, 109.1 µs; a2 225.6 and 263.7, not settled within 120 µs; c2
+       852.5 and 553.9, 44.1 µs; c3 336.9 and 367.6, 108.2 µs; c4 300.7 and 309.4, 75.4 µs, with
+       ref_line at 0.90 %/V. The budget and the analysis are in doc/reference.rst (Matching).
 
 Range crossings
 ---------------
