@@ -40,10 +40,10 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        # Records written earlier in the same session are no part of what a run simulates.
+        # Records and plots written earlier in the same session are no part of what a run simulates.
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)doc/runs"], cwd=ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
+                                ":(exclude)doc/runs", ":(exclude)doc/*.png"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RuntimeError(f"git cannot name the commit: {error}") from None
     return head + (" with uncommitted changes" if dirty else "")
