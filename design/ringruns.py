@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tempo import records, spice
+from tempo import measure, records, spice
 from design.run import assemble
 
 FIGURES = ["period_us", "duty_pct", "idd_ua", "ibias_ua", "vring_v"]
@@ -14,10 +14,39 @@ SUPPLIES = [3.0, 3.3, 4.0, 5.0]
 RAILS = [2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7]
 
 
+# Periods from the first rising edge after SKIP, averaged over PERIODS of them
+SKIP = 15e-6
+PERIODS = 8
+
+
+def ring_figures(table):
+    """Period, duty, supply currents and vring of the ring-alone table, over whole clock periods."""
+    time = table["time"]
+    supply = measure.average(time, table["v(vdd)"], 10e-6)
+    rising, falling = measure.edges(time, table["v(clk)"], supply / 2, 0.1 * supply)
+    rising = rising[rising >= SKIP]
+    if rising.size < PERIODS + 1:
+        raise measure.MeasureError(f"{rising.size} rising edges of clk after {SKIP * 1e6:g} us, "
+                                   f"{PERIODS + 1} needed")
+    first, last = rising[0], rising[PERIODS]
+    fall = falling[falling > first]
+    if not fall.size:
+        raise measure.MeasureError("clk never falls after its first counted rise")
+    period = (last - first) / PERIODS
+    ring, schmitt, ibias = (measure.average(time, table[name], first, last)
+                            for name in ("i(vddring)", "i(vddschmitt)", "i(viout)"))
+    return {"period_us": period * 1e6, "duty_pct": (fall[0] - first) / period * 100,
+            "idd_ua": -(ring + schmitt) * 1e6, "idd_ring_ua": -ring * 1e6, "idd_schmitt_ua": -schmitt * 1e6,
+            "ibias_ua": ibias * 1e6, "vring_v": measure.average(time, table["v(vring)"], first, last)}
+
+
 def simulate(job):
     deck, corner, vdd, params, folder, figures = job
     result = spice.run(assemble(deck, corner, vdd=vdd, params=params), folder, "run")
-    return spice.read_values(result.log, figures)
+    if deck.endswith("schmitt_trip.sp"):
+        return spice.read_values(result.log, figures)
+    found = ring_figures(spice.read_table(Path(folder) / "ring.txt"))
+    return {name: found[name] for name in figures}
 
 
 def main(argv=None):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from tempo import records, spice, trim
 from tempo.corners import ROOT
+from design import ringruns
 from design.run import assemble
 
 TEMPERATURES = [-40, 27, 125]
@@ -51,7 +52,11 @@ def cells(folder, overrides):
 def simulate(job):
     deck, corner, temp, params, cells_dir, folder, names = job
     text = assemble(deck, corner, temp=temp, params=params, cells_dir=cells_dir)
-    return spice.read_values(spice.run(text, folder, "run", temp).log, names)
+    log = spice.run(text, folder, "run", temp).log
+    if deck.endswith("ring_alone.sp"):
+        found = ringruns.ring_figures(spice.read_table(Path(folder) / "ring.txt"))
+        return {name: found[name] for name in names}
+    return spice.read_values(log, names)
 
 
 def shares(values):

@@ -787,7 +787,10 @@ Frequency against supply
 The ring runs from vring, a shunt rail fed by 1.25 times the ring's own current and a fixed part
 from vbp, so the period does not follow vdd to first order. In this run the trim search chose
 code 23 at tt, 39 at slow and 10 at fast, and from 3.0 to 5.0 V the frequency lies between 247.4
-and 250.7 kHz at every corner, within 1.1% of 250 kHz.
+and 250.7 kHz at every corner, within 1.1% of 250 kHz. The fast corner's choice is a tie: at
+3.3 V and 27 °C code 10 reads 247.88 kHz (−0.85%) and code 11 reads 252.16 kHz (+0.86%), so a
+small difference between two runs of the same cells can tip it. The CI run of 835855a chose
+code 11 there, and the rows of the table at fast carry whichever code their own run chose.
 
 Frequency against temperature and the trim table
 ------------------------------------------------
@@ -808,10 +811,11 @@ Frequency against temperature and the trim table
    transistors at codes 0 and 63 and at the trimmed code.
 
 The model (doc/model.rst) takes its parameters from block runs at each corner and agrees with
-the whole circuit within 0.24% at every point checked in ``make model-sweeps``. Over temperature
-the trimmed frequency moves by at most 0.79% at tt, 2.37% at slow and 2.79% at fast, at any
-supply from 3.0 to 5.0 V. The trim table rises with every code at every corner. A step is 2.25%
-at code 0 and falls to 0.70% at code 63, because the rail feed follows the code.
+the whole circuit within 0.11% at every point checked in ``make model-sweeps``, at the code that
+its own trim chose (23 at tt, 39 at slow and 10 at fast, as the transistors' trim). Over
+temperature the trimmed frequency moves by at most 0.71% at tt, 2.49% at slow and 2.87% at fast,
+at any supply from 3.0 to 5.0 V. The trim table rises with every code at every corner. A step is
+about 2.24% at code 0 and falls to 0.69% at code 63, because the rail feed follows the code.
 
 Start-up
 --------
@@ -826,7 +830,7 @@ Start-up
    the final period.
 
 The start-up branch pushes current into the reference until it runs and then lets go, so the
-reference cannot rest at zero current. In this run clk settles 32.1 µs after the start of the
+reference cannot rest at zero current. In this run (code 23, the startup bench's own trim) clk settles 32.1 µs after the start of the
 ramp. The startup row in the table holds the settle time at both temperature ends of every
 corner.
 

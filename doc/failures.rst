@@ -412,8 +412,9 @@ Ring rail record reads a clk edge before its window
    where a waveform of the same run gives about 4.29 µs and 49%.
    Cause: the deck's ``meas when v(clk)=half rise=1 from=15u`` returned 14.19 µs, before its
    own window, although clk's first rise after 15 µs is at 15.04 µs.
-   Fix: none yet. The point is marked in the design review (R1, X5), and the edges should be
-   taken from a written table with tempo.measure.edges, as the clock bench does.
+   Fix: the ring-alone deck writes its waveforms, and the period, the duty and the averages over
+   whole periods come from tempo.measure.edges on that table, as in the clock bench. The deck of
+   ``make ring-held`` (benches/ring_held.sp) still measures with meas.
 
 Start-up fault invisible to the drawn core
    Symptom: the fault run of the models configuration failed, because no ref_startup item went

@@ -418,8 +418,8 @@ the sum of independent draws, so it is Gaussian with the σ given in quadrature 
 of 30 such samples lies near 2.28 σ (the median of the largest of 30 draws of a Gaussian's
 magnitude), and one run in ten goes past 2.9 σ. With 11 to 25 ppm/°C of nominal drift at tt, the
 row therefore needs about 110 to 125 ppm/°C of tilt per σ in total, half of today's 244. Taken
-alone, the mirror's share would have to fall from 231 to about 80, so the mirror needs about six
-to nine times today's ratio accuracy in area at equal overdrive.
+alone, the mirror's share would have to fall from 231 to about 80 ppm/°C, which takes about nine
+times today's area at equal overdrive, or six times at W/L 2/3 (c3 below).
 
 Area on vbpc and vg slows the loop (1.3 to 1.5 µs per pF on vbpc and 3.0 to 3.3 µs per pF on vg,
 see Start-up), so the budget is also one of time constant. Once the start-up lets the core
@@ -452,7 +452,8 @@ and ref_startup's 50 µs, less 5 µs of margin, allows:
      - 31.9 µs
 
 Six times the mirror's area adds about 8 pF on vbpc, or 11 to 12 µs, which puts τ near 20 µs at
-slow. Such a mirror therefore needs a start-up that lands within about 5% by 10 µs after the ramp.
+slow (c3 below reads 21 to 24 µs). Such a mirror therefore needs a start-up that lands within
+about 3 to 4% by 10 µs after the ramp.
 
 The loop's error is the small difference between the incremental resistances of the two
 branches, each of which holds R, a pnp and the NMOS stack's 1/gm. A ratio error of the mirror
@@ -621,24 +622,25 @@ both miss ref_startup by a factor of two or more. With τ at 33 to 46 µs the co
 below at slow (the 90% point comes 45 to 99 µs after the ramp) and overshoots by 93 to 151% at
 fast, −40 °C.
 
-c2 shows why no start-up can land the core within a few percent. A landing within 3% needs vg
-within 8 to 12 mV of its working value (2.7 to 4.2 mV for each percent of current), while the
-working vg spans 2.30 to 2.36 V over the corners at −40 °C and 1.82 to 1.88 V at 125 °C and moves
-by −2.9 mV/K (doc/runs/ref_broken.txt). Nothing in the cell knows that voltage to 10 mV except
-the loop's own balance, which rests on an I·dR of a few millivolts, and the loop pushes only
-about 0.33 µS into vg, so 1 nA of kick left after release moves the current by about 1.5%.
-Today's landing of about 10% comes from vbp, which slews on MNS1's 0.5 µA and hides a core
-overshoot of +114 to +240 mV on vg at −40 °C. The vbp pull of c2 takes that slew away and shows
-the overshoot (landing errors up to 488%), while ref_startup stays within its limit (44.1 µs
-at slow, −40 °C, extracted) because τ is still 8.4 µs. In scratch runs that were not kept, a
-release tied to a comparator on vg fired at 45 to 85% of the working current over the corners,
-a proportional kick settled in 51.7 µs at slow, −40 °C, and a strong pull on vbpc left the cell
-at zero current, which a non-latching start-up must never allow.
+c2 is the best of a search for a start-up that lands the core within a few percent, and the
+search showed why none can. A landing within 3% needs vg within 8 to 12 mV of its working value,
+while the working vg spans 2.30 to 2.36 V over the corners at −40 °C and 1.82 to 1.88 V at 125 °C
+(doc/runs/ref_broken.txt, on the cell of 0f2802d). Nothing in the cell knows that voltage to
+10 mV except the loop's own balance, which rests on an I·dR of a few millivolts. The vbp pull of
+c2 takes away vbp's slew on MNS1's 0.5 µA, which had hidden an overshoot of the core, and the
+record shows that overshoot (landing errors up to 488%), while ref_startup stays within its
+limit (44.1 µs at slow, −40 °C, extracted) because τ is still 8.4 µs. The other figures of the
+search come from scratch runs that were not kept: vg moves by 2.7 to 4.2 mV for each percent of
+current and by −2.9 mV/K, the loop pushes only about 0.33 µS into vg, so 1 nA of kick left after
+release moves the current by about 1.5%, a release tied to a comparator on vg fired at 45 to 85%
+of the working current over the corners, a proportional kick settled in 51.7 µs at slow, −40 °C,
+and a strong pull on vbpc left the cell at zero current, which a non-latching start-up must never
+allow.
 
 c3 brings the tilt to 110 ppm/°C per σ, inside the budget, and still leaves one and two of the 30
-samples above 300 (336.9 and 367.6 ppm/°C), because a budget at the median of the largest of 30
-draws fails in about one draw of four. Its τ of 21 to 24 µs then needs a landing within about 3%,
-and c3 lands at up to 417% on the extracted copy, so ref_startup reads 108.2 µs.
+samples above 300 (336.9 and 367.6 ppm/°C), because at 110 ppm/°C per σ about one set of 30
+draws in four still holds a sample past 300. Its τ of 21 to 24 µs then needs a landing within
+about 3 to 4%, and c3 lands at up to 417% on the extracted copy, so ref_startup reads 108.2 µs.
 
 c4 keeps b2's overdrive and doubles its mirror, which brings the mirror's share to 69 ppm/°C
 per σ and leaves the NMOS pair's 75 as the larger term. One sample on each netlist lies just
@@ -650,9 +652,9 @@ No attempt meets ref_drift_mismatch on both netlists with every other row kept, 
 the sizes of 11bc621 and the row stays in signoff/pending. In short, the row needs about 110 ppm/°C
 per σ or less, the mirror gives that only with six times its area or more, the loop's time
 constant then grows past 20 µs because both the mirror's gates on vbpc and the pair's on vg are in
-the loop, and ref_startup's 50 µs then asks for a landing within 3%, which only the loop itself can
-give. A buffered mirror gate, which was not tried, would take vbpc's capacitance out of the loop,
-but a source follower between the diode and the gates shifts the diode's drain by a VGS of about
+the loop, and ref_startup's 50 µs then asks for a landing within 3 to 4%, which only the loop
+itself can give. A buffered mirror gate, which was not tried, would take vbpc's capacitance out
+of the loop, but a source follower between the diode and the gates shifts the diode's drain by a VGS of about
 1 V, where MP1 and MPC1 have 177 and 153 mV to spare at slow, 3.0 V, −40 °C.
 
 ``make ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. MISMATCH_TEXT
