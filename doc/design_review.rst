@@ -31,9 +31,8 @@ First review
        −0.07% at typical, −0.08% at slow and −0.82% at fast, with vring at 2.54, 2.68 and 2.38 V at
        3.3 V. ``make ring-vring`` (doc/runs/ring_vring.txt) forces vring from 2.1 to 2.7 V at
        3.3 V. The period stays within 0.5% of its least value from 2.5 to 2.6 V at typical, 2.5 to
-       2.7 V at slow and 2.4 to 2.6 V at fast (the slow, 2.4 V point is a measurement fault, see
-       the design failures), and the free-running vring lies in or at the edge of that window at
-       each corner. freq_supply is met at every corner, see the README.
+       2.7 V at slow and 2.4 to 2.6 V at fast, and the free-running vring lies in or at the edge of
+       that window at each corner. freq_supply is met at every corner, see the README.
    * - R2
      - The second-order condition asks for R0 > R1, which leaves 1000 ppm/°C or more.
      - high
@@ -427,8 +426,8 @@ ran on.
        core bench's load now holds the trim's 76 other vbp gates (49 units and the 27 members of
        its thirds), and the texts were corrected.
      - ``make headroom`` (doc/runs/headroom.txt), ``make ring-alone`` and ``make ring-vring``
-       (doc/runs/ring_alone.txt, doc/runs/ring_vring.txt) on the present cells. The slow, 2.4 V
-       point of the rail record is a measurement fault (see the design failures).
+       (doc/runs/ring_alone.txt, doc/runs/ring_vring.txt) on the present cells, with the ring's
+       edges taken from its waveform (see the design failures).
    * - X6
      - The stability of the local loops at vnc and vbc rested on runs that were not kept.
      - low

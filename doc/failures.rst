@@ -413,7 +413,8 @@ Ring rail record reads a clk edge before its window
    Cause: the deck's ``meas when v(clk)=half rise=1 from=15u`` returned 14.19 µs, before its
    own window, although clk's first rise after 15 µs is at 15.04 µs.
    Fix: the ring-alone deck writes its waveforms, and the period, the duty and the averages over
-   whole periods come from tempo.measure.edges on that table, as in the clock bench. The deck of
+   whole periods come from tempo.measure.edges on that table, as in the clock bench. The point
+   now reads 4.287 µs and 48.6% (``make ring-vring``). The deck of
    ``make ring-held`` (benches/ring_held.sp) still measures with meas.
 
 Start-up fault invisible to the drawn core
