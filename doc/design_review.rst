@@ -188,8 +188,9 @@ Third review
      - The reference tilt of V3 was the larger share. The ring's own share was measured with the
        reference current held, and four input-size variants were run. The drawn ring was kept.
      - ``make ring-held`` (doc/runs/ring_held.txt), first on the old reference and again on the
-       new one at the codes of the trim before W3 (31, 56 and 16). The ring's own share is now +1.24/−2.00% at slow and
-       −1.51/+2.19% at fast (−40/125 °C), the reference's +0.64/−0.46% and +0.18/+0.53%.
+       present cells at the trimmed codes (23, 39 and 10). The ring's own share is now
+       +1.80/−3.22% at slow and −1.11/+1.81% at fast (−40/125 °C), the reference's +0.65/−0.47%
+       and +0.21/+0.51%.
        freq_temperature at every corner, see the README, and at the range crossings
        (doc/runs/crossings.txt).
    * - V5
@@ -318,8 +319,9 @@ extracted from its layout with the other cells on the schematic.
      - medium
      - MPNC and MNSC2 removed, so MPN drives vnc and MNS2 drives vbc directly at L=20. The ring's
        feed is no longer cascoded.
-     - ``make headroom`` (doc/runs/headroom.txt): every conducting device has 112 mV or more
-       (MPN), and the feed 0.18 V.
+     - ``make headroom`` (doc/runs/headroom.txt): at each corner's trimmed code every conducting
+       device has 109 mV or more (MPUC0 at fast, MPN 112 mV at slow), and the rail feed 148 mV at
+       slow. At code 63 the feed's copy XCOPY keeps 51 mV at slow (X5).
 
 Production trim and the 1.8 V clock
 -----------------------------------
