@@ -227,8 +227,8 @@ Third review
      - tempo_schmitt claimed trip points near 58% and 41% of vring and a trigger edge of a few ns.
      - low
      - Comments now give the measured trip points and edges.
-     - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt): 64.8% and 34.3% at typical, 62 to 69%
-       and 33 to 35% over the corners, edges of 43 to 68 ns.
+     - ``make schmitt-trip`` (doc/runs/schmitt_trip.txt, present cells): 65.7% and 32.8% at
+       typical, 64 to 69% and 33 to 34% over the corners, edges of 42 to 63 ns.
 
 Fourth review
 -------------

@@ -212,24 +212,24 @@ the tilt is the hot end less the cold end, both against 27 °C.
      - Resistors high
      - Resistors low
    * - tt
-     - 11 ppm/°C, tilt +0.08%
-     - 107, tilt −1.77%
+     - 11 ppm/°C, tilt +0.07%
+     - 108, tilt −1.78%
      - 72, tilt +1.19%
    * - ss
      - 48, tilt +0.80%
      - 62, tilt −1.02%
-     - 116, tilt +1.92%
+     - 116, tilt +1.91%
    * - ff
-     - 38, tilt −0.62%
-     - 151, tilt −2.49%
-     - 33, tilt +0.48%
+     - 38, tilt −0.63%
+     - 152, tilt −2.50%
+     - 33, tilt +0.47%
 
 The bow stays between +0.07% and +0.28% everywhere, against +2.7% with the previous dR, so the
 drift left is tilt. The resistor corner gives about −1.7% (high) and +1.2% (low) of it, and
 the transistor corner about +0.8% (ss) and −0.6% (ff). The two act in opposite senses at the
 sign-off corners, ss with high resistors and ff with low, which is why slow and fast stay near
 60 and 35 ppm/°C. The crossings of transistors against passives add them instead, and ff with
-high resistors reaches 151 ppm/°C at 3.3 V.
+high resistors reaches 152 ppm/°C at 3.3 V.
 
 Resistor links
 --------------

@@ -5,8 +5,8 @@
 * Starved to ibias/2 by two bias units a side, so it draws little while the input edge crosses the dead band.
 xpstarve0 pstarve pbias vring vring sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpstarve1 pstarve pbias vring vring sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Narrow long NMOS and wide short PMOS against the keeper put the trip points at 65% and 34% of vring
-* at typical, 62 to 69% and 33 to 35% over the corners (make schmitt-trip).
+* Narrow long NMOS and wide short PMOS against the keeper put the trip points at 66% and 33% of vring
+* at typical, 64 to 69% and 33 to 34% over the corners (make schmitt-trip).
 xpin trigger in pstarve vring sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xnin trigger in nstarve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnstarve0 nstarve nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
