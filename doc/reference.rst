@@ -657,4 +657,8 @@ itself can give. A buffered mirror gate, which was not tried, would take vbpc's 
 of the loop, but a source follower between the diode and the gates shifts the diode's drain by a VGS of about
 1 V, where MP1 and MPC1 have 177 and 153 mV to spare at slow, 3.0 V, −40 °C.
 
-``make ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. MISMATCH_TEXT
+``make ref-mismatch`` (doc/runs/ref_mismatch.txt) runs 200 tt samples of the drawn core. They span 10.3
+to 572.4 ppm/°C with a mean of 198 and a σ of 140, and 50 of them lie above 300. Its first 30
+samples are those of signoff's row (12.7 to 392.3 ppm/°C, 5 above 300), and the same 30 on the
+schematic span 11.4 to 869.2 ppm/°C with 11 above 300 (doc/runs/ref_mismatch_schematic.txt),
+because a seed does not draw the same device offsets on the two netlists.

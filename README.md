@@ -203,12 +203,12 @@ true gmin stepping.
 signoff/pending lists every open row and every part not built yet, and `make check` prints it.
 In short:
 
-- ref_drift_mismatch is missed on both netlists: the 30 tt samples of the drawn core reach
-  MISMATCH_EXTRACTED, and the specification's schematic DC sweep of the same samples reaches
-  MISMATCH_SCHEMATIC. Seven recorded attempts (b1 to b3, c1 to c4) show the cost. The mirror needs six
-  times its area or more, which slows the loop past 20 µs, and ref_startup then asks for a
-  landing within 3% that no start-up can give. The arrays that meet the row (c1) miss
-  ref_startup by a factor of two. See doc/reference.rst, Matching.
+- ref_drift_mismatch is missed on both netlists. The 30 tt samples of the drawn core reach
+  392.3 ppm/°C with 5 above 300, and the specification's schematic DC sweep of the same samples
+  reaches 869.2 ppm/°C with 11 above 300. Seven recorded attempts (b1 to b3, c1 to c4) show the
+  cost. The mirror needs six times its area or more, which slows the loop past 20 µs, and
+  ref_startup then asks for a landing within 3 to 4% that no start-up can give. The arrays that
+  meet the row (c1) miss ref_startup by a factor of two. See doc/reference.rst, Matching.
 - Supply events faster and larger than supply_step's case leave the period beyond 5% for up to
   10.5 µs after the event (doc/runs/supply_events.txt). The cause is the reference loop's slow
   mode, kicked by the drawn core's wiring on vbpc and vg.
