@@ -1,4 +1,5 @@
 """Records of design attempts, one line an attempt, and the configurations that run an attempt's cells."""
+import argparse
 import tomllib
 from pathlib import Path
 
@@ -60,3 +61,13 @@ class Attempts:
 
     def write(self):
         records.write(self.out, self.head + sorted(self.lines), echo=False)
+
+
+def arguments(argv, description, attempts, runs, out):
+    """Command line of an attempt table: the attempts to run, the run folder, the record and the jobs."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("attempts", nargs="*", default=list(attempts))
+    parser.add_argument("--runs", default=runs)
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--jobs", type=int, default=3)
+    return parser.parse_args(argv)
