@@ -148,7 +148,11 @@ Python with the klayout module (/opt/eda/bin/python3 by default).
 | `freq-supply`, `startup-wave`, `ref-temp` | doc/runs/freq_supply.csv, startup_wave.csv with startup_clk.csv, and ref_temp.csv, each with its plot in doc/ |
 | `plots`, `model-plots` | the transistor plots again from their records, and the model's plots of frequency against temperature and the trim table |
 
-Each recorded run writes doc/runs/NAME.txt or NAME.csv with the command that made it on its first line.
+Each recorded run writes doc/runs/NAME.txt or NAME.csv with the command that made it on its first line,
+and the commit, the tempo_ref netlist or GDS hash and the trim codes it ran on next. The records of
+earlier design steps (ref_step1, ref_sign, ref_segment, ref_heads, ref_loop, ref_broken,
+ref_area, ref_drive and step_caps) were made on earlier cells before those heads existed and were
+not made again.
 
 ## Run times
 
