@@ -7,6 +7,24 @@ from pathlib import Path
 from tempo import records
 
 
+def figures(line):
+    """The numbers of a printed figure line, a range 'low..high' giving both ends, or None when an item
+    is not a number."""
+    _, values = records.bench_figures(line)
+    if values is not None:
+        return list(values.values())
+    numbers = []
+    for item in line.partition(": ")[2].split(", "):
+        name, equals, text = item.partition("=")
+        try:
+            numbers += [float(part) for part in text.split("..")] if equals and text.count("..") <= 1 else [None]
+        except ValueError:
+            return None
+        if None in numbers:
+            return None
+    return numbers
+
+
 def simulate(config, bench, corner, folder, samples=None, jobs=1):
     """Row and figure lines of one signoff sim, ending in a failure line when the run measured nothing.
 
@@ -20,8 +38,8 @@ def simulate(config, bench, corner, folder, samples=None, jobs=1):
     result = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines()
              if line.startswith("row ") or line.startswith(f"{bench} ")]
-    printed = [records.bench_figures(line)[1] for line in lines if line.startswith(f"{bench} {corner}")]
-    finite = printed and all(values is not None and all(map(math.isfinite, values.values())) for values in printed)
+    printed = [figures(line) for line in lines if line.startswith(f"{bench} {corner}")]
+    finite = printed and all(values is not None and all(map(math.isfinite, values)) for values in printed)
     if not finite or any("not measured" in line for line in lines):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         lines.append(f"{bench} {corner}: signoff sim failed (exit {result.returncode}): " + " | ".join(tail))

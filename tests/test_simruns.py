@@ -60,3 +60,14 @@ def test_samples_go_before_the_jobs(monkeypatch):
     simruns.simulate("config.toml", "trimreach", "tt", "out", samples=0, jobs=2)
     assert seen[0] == ["signoff", "sim", "config.toml", "trimreach", "--corner", "tt", "--samples", "0",
                        "-j", "2", "--out", "out"]
+
+
+def test_a_range_figure_is_a_result(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run(
+        "trimreach tt: vdd_level=5..5, trim_level=1.0346e-07..5, static_na=0.26\n"))
+    assert "signoff sim failed" not in simulate("tt")[-1]
+
+
+def test_a_garbled_range_fails(monkeypatch):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("trimreach tt: vdd_level=5..x, static_na=0.26\n"))
+    assert "signoff sim failed" in simulate("tt")[-1]
