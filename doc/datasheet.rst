@@ -979,7 +979,7 @@ Limitations
 
 - ref_drift_mismatch is missed, for the reason quoted under the table. The drift of a single
   part can therefore exceed 300 ppm/°C. freq_temperature is signed off at the three corners.
-  Over mismatch samples the model puts 3 of 20 trimmed fast parts outside ±5% over
+  Over mismatch samples the model puts 2 of 20 trimmed fast parts outside ±5% over
   temperature, and none of 45 at tt or 20 at slow (``make model-spread``,
   doc/runs/model_spread*.txt).
 - At the range crossings outside the sign-off corners (``make crossings``,

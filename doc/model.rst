@@ -33,12 +33,12 @@ We follow the signal path of the circuit.
 
 - Reference. The core sets I = (ΔVGS − ΔVBE)/ΔR. Its small curvature over temperature is a
   cubic in (T − 27 °C)/100 °C, fitted to a temperature sweep of tempo_ref with tempo_trim at
-  code 32, where I is half the mirror output as in the ref bench.
+  code 24 (80 units), where I is half the mirror output as in the ref bench.
 - Trim mirror. The base leg holds 48 units of 25 nA and the LSB is 4/3 of a unit, so with equal
-  units iout = (48 + 4/3·code)·25 nA, 2.27 µA at code 32. The model's I is half of iout at code
-  32, as in the ref bench. The model uses the current that each bit adds on its own, measured
-  at code 0 and at each bit alone, and scales the sum so that code 32 gives exactly 2·I. A bit
-  that is too weak or too strong shows in the trim table.
+  units iout = (48 + 4/3·code)·25 nA, 2.00 µA at code 24 and 2.27 µA at code 32. The model's I
+  is half of iout at code 24, as in the ref bench. The model uses the current that each bit adds
+  on its own, measured at code 0 and at each bit alone, and scales the sum so that code 24 gives
+  exactly 2·I. A bit that is too weak or too strong shows in the trim table.
 - Ring. Each stage slews its load C with the starving current until the next stage's input
   device carries that current, VGSn on the way up and VSGp on the way down, so
   T = 5·C·(VGSn + VSGp)/iout. The charge C·(VGSn + VSGp) is fitted as a polynomial, cubic in the
@@ -63,7 +63,7 @@ through the same models and cells as every other bench, with tempo_ref extracted
      - Figure
    * - reference
      - tempo_ref, tempo_trim, and a ring bias diode on iout
-     - code 32, −40 to 125 °C in eight steps, at 3.3 V and the run's supply
+     - code 24, −40 to 125 °C in eight steps, at 3.3 V and the run's supply
      - I(T)
    * - mirror
      - the same deck
@@ -93,15 +93,14 @@ fails that row while the model still agrees with the transistors.
 Accuracy
 --------
 
-With the trim mirror of 4/3-unit steps and the rail feed that follows the code, ``signoff sim
-signoff/jolt_tempo.toml model --corner tt`` (extracted core) put the model within 0.17% of the
-whole circuit at −40, 27 and 125 °C, with a reference fit residual of 76 ppm and a ring fit
-residual of 0.08%. The slow and fast corners of the model bench were not run on this design, and
-the datasheet's figures come from earlier runs.
+With the reference read at code 24, ``make model-agreement`` (doc/runs/model_agreement.txt,
+extracted core) puts the model within 0.11% of the whole circuit at −40, 27 and 125 °C at every
+corner, against 0.21% when it read the reference at code 32 (doc/runs/model_agreement_code32.txt).
+The reference fit residual is 59 to 82 ppm and the ring fit residual below 0.09%.
 
 ``make model-sweeps`` (doc/runs/model_sweeps.txt, extracted core) checked the model against the
 whole circuit at 3.0 and 5.0 V at both temperature ends and at codes 0 and 63, seven points per
-corner. The worst error was −0.24% (slow, 3.0 V, 125 °C).
+corner. The worst error was −0.11% (fast, 5.0 V, 125 °C).
 
 .. list-table:: Model figures from ``make model-sweeps``
    :header-rows: 1
@@ -112,16 +111,16 @@ corner. The worst error was −0.24% (slow, 3.0 V, 125 °C).
      - Trim steps
    * - tt
      - 23
-     - 0.37 / 0.46 / 0.81%
-     - 0.70 to 2.25%, monotonic
+     - 0.22 / 0.30 / 0.71%
+     - 0.70 to 2.24%, monotonic
    * - slow
      - 39
-     - −2.36 / −2.22 / −1.68%
+     - −2.49 / −2.33 / −1.79%
      - 0.70 to 2.25%, monotonic
    * - fast
-     - 11
-     - 2.52 / 2.60 / 2.80%
-     - 0.70 to 2.24%, monotonic
+     - 10
+     - 2.58 / 2.66 / 2.87%
+     - 0.69 to 2.24%, monotonic
 
 The largest trim step is at code 0, where one LSB is 2.7% of the ring current. The smallest is
 at code 63, where it is 1.0% and the frequency goes as iout to the power 0.7.
@@ -194,8 +193,10 @@ the same distribution, which leaves the spread as it is, because the ring's mism
 independent of the core's.
 
 The tt record of this trim was run with 45 samples and no checks (its first lines give
-the command). Over them the deviation has a mean of −0.12% and a sigma of 2.01%, and runs
-from −4.32 to 3.97%, with none outside ±5%. The trim codes run from 14 to 35.
+the command), with the reference read at code 24. Over them the deviation has a mean of 0.50%
+and a sigma of 1.65%, and runs from −3.57 to 3.49%, with none outside ±5%. The trim codes run
+from 16 to 32. At slow the 20 samples run from −4.02 to 4.34%, and at fast from 0.86 to 5.47%,
+with 2 outside ±5%.
 
 The checks were last run on the earlier trim (48 + code units and a fixed rail feed). Five of
 the samples were checked against the whole circuit at −40, 27 and 125 °C. There the ring
@@ -208,6 +209,7 @@ samples were off by up to 3.8%, which is the ring's own mismatch.
 writes model/params/tt.params, slow.params and fast.params. The logic bench runs tempo_search
 around the model on these files, because benches share no results. Each file begins with a
 comment line that names its generator and corner, and the model's reader skips lines that start
-with ``#``. The files were made on the same tempo_ref (extracted), tempo_trim, tempo_ring and
-tempo_schmitt as the CI run of 835855a, and the logic bench of that run reads code 23 at tt, 39
-at slow and 11 at fast from them at 3.3 V and 27 °C.
+with ``#``. The files were made again once the model read the reference at code 24, on the same
+tempo_ref (extracted), tempo_trim, tempo_ring and tempo_schmitt as the CI run of 835855a, and
+the logic bench reads code 23 at tt, 39 at slow and 10 at fast from them at 3.3 V and 27 °C
+(``signoff sim signoff/jolt_tempo.toml logic --corner tt``).
