@@ -168,6 +168,38 @@ Mirror overdrive moves the nominal drift
    Fix: none kept. The cell keeps MP0 and MP1 at W=20 L=20 (``make ref-drive``,
    doc/runs/ref_drive.txt, and the matching section of the reference design note).
 
+Larger mirrors miss the start-up
+   Symptom: the arrays that meet ref_drift_mismatch (c1) read 109.1 µs and more than 120 µs in
+   ref_startup, c3 (six times the mirror) 108.2 µs and c4 (twice b2's mirror) 75.4 µs.
+   Cause: the gates of the larger arrays sit on vbpc and vg inside the loop, so the time constant
+   grows to 15 to 46 µs, and the start-up lands the core 10% below or up to several times above
+   its working point.
+   Fix: none kept (``make ref-c1`` to ``make ref-c4``, the matching section of the reference
+   design note). The row stays in signoff/pending.
+
+vbp pull shows the core's overshoot
+   Symptom: a pull on vbp in the start-up (c2) cut the time to land but gave landing errors of up
+   to 488% in refstart, and in a scratch run on the extracted core ref_startup at slow, −40 °C
+   rose from 41.2 to 48.4 µs.
+   Cause: vbp's slew on MNS1's 0.5 µA had hidden an overshoot of the core of +114 to +240 mV on vg
+   at −40 °C, and the pull's detector node rose too slowly on the extracted core, so vbp
+   undershot.
+   Fix: none kept. The start-up stays as it was (``make ref-c2``).
+
+Twice the mirror at W/L 1/4 loses line regulation
+   Symptom: c4 read 0.90 %/V in ref_line against 0.5.
+   Cause: at W/L 1/4 MP0 and MP1 work at the edge of saturation at slow, 3.0 V, −40 °C, as in b1 to
+   b3, and twice the area does not give back the VDS.
+   Fix: none kept (``make ref-c4``).
+
+Wide supply events
+   Symptom: 10 ns steps between 3.0 and 5.0 V leave the period up to 9.3% off from 2 µs after the
+   edge (slow, 5.0 to 3.0 V, −40 °C), and iout 12 to 18% off at every corner.
+   Cause: the reference loop's slow mode, kicked by the drawn core's wiring capacitance on vbpc and
+   vg (``make supply-events``, with probes).
+   Fix: open, listed in signoff/pending. A vbp filter slow enough to meet every event breaks the
+   startup row.
+
 Trim mirror
 -----------
 
