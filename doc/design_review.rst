@@ -478,13 +478,13 @@ Range crossings
 that the ranges allow and the sign-off corners leave out: ss with high passives at 5.0 V and
 −40 °C, ff with low passives at 3.0 V and 125 °C, ss with low passives at 3.0 V and −40 °C, and
 ff with high passives at 5.0 V and 125 °C. tempo_ref is extracted from its layout there, the
-other cells are schematic, and the record was made on the cells and layout of commit 02c30b7.
+other cells are schematic, and the record was made on the cells and layout of commit 32847a2.
 Every block works at every crossing, and every row holds except one:
 
 - ref_drift reads 162.2 ppm/°C with ff devices and high passives, where the transistor and the
   resistor corner add their tilts (doc/reference.rst, drift by cause). It is listed in
   signoff/pending.
-- supply_step reads 1.78 to 2.56% at the crossings, the loop's phase margin 104.1 to 110.6° and
+- supply_step reads 1.39 to 2.73% at the crossings, the loop's phase margin 104.2 to 110.6° and
   its gain margin 20.1 to 23.6 dB, and the trim reaches 210 and 295 kHz at each of them.
 - clock_typical and the stretch rows are also printed at the crossings, where they do not apply,
   because the specification sets them at the typical corner only.
