@@ -2,13 +2,12 @@
 and on the extracted core at every sign-off corner."""
 import argparse
 import importlib.util
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from design import table
+from design import simruns, table
 from tempo import bench, loop, records, spice
 from tempo.corners import ROOT, load_corners
 from tempo.measure import MeasureError
@@ -76,30 +75,19 @@ def signoff_run(variant, corner, folder):
     """
     config = config_for(variant, folder)
     out = folder / corner
-    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), "loopgain", "--corner", corner,
-               "-j", "1", "--out", str(out.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(result.stdout + result.stderr)
-    line = next((line for line in result.stdout.splitlines()
-                 if line.startswith(f"loopgain {corner}:")), None)
-    if line is None or records.bench_figures(line)[1] is None:
-        raise bench.BenchError(f"signoff sim of loopgain at {corner} on the {variant} core failed "
-                               f"(exit {result.returncode}), see {out / 'sim.log'}")
-    run = out / "spec" / "loopgain" / corner
-    paths = [run / "header.spice", run / "cells.spice"]
-    for path in paths:
-        if not path.is_file():
-            raise bench.BenchError(f"signoff left no {path}")
+    try:
+        _, _, header, cells = simruns.bench_cells(Path(config).relative_to(ROOT), "loopgain", corner, out)
+    except simruns.SimRunError as error:
+        raise bench.BenchError(f"loopgain on the {variant} core: {error}") from None
     # The schematic run must hold the cell as drawn in spice/, and the extracted one Magic's netlist.
-    schematic = elements(paths[1].read_text()) == elements(SCHEMATIC.read_text())
+    schematic = elements(cells.read_text()) == elements(SCHEMATIC.read_text())
     extracted = out / "netlists" / "tempo_ref.spice"
     if variant == "extracted":
         if schematic or not extracted.is_file() or "extracted" not in extracted.read_text():
             raise bench.BenchError(f"the run in {out} did not simulate an extracted {CELL}")
     elif not schematic:
         raise bench.BenchError(f"the run in {out} did not simulate the schematic {CELL}")
-    return paths[0], paths[1], run
+    return header, cells, out / "spec" / "loopgain" / corner
 
 
 # ONE CUT

@@ -13,12 +13,11 @@ import numpy as np
 
 from design import links, refarea, refdesign, refdrive, refsettle, simruns, table
 from tempo import records
-from tempo.corners import ROOT, load_corners, model_header
+from tempo.corners import ROOT
 
 CONFIG = ROOT / "signoff" / "jolt_tempo.toml"
 CORE_CONFIG = ROOT / "signoff" / "tempo_ref.toml"
 LAYOUT = ROOT / "layout" / "tempo_ref.py"
-LOAD = ROOT / "benches" / "refload.sp"
 CORNERS = ("tt", "slow", "fast")
 SOURCES = ("pmos", "nmos", "pnp", "head", "body")
 TAU_POINTS = (("slow", -40), ("slow", 125), ("fast", -40), ("fast", 125))
@@ -73,23 +72,6 @@ def r0_length(text):
     return float(re.search(rf"^xr0a .*{refdesign.SEGMENT}", text, re.M).group(1))
 
 
-def readout_curve(text, corner="tt"):
-    """The ref bench's read-out, half of iout at 80 units, against temperature, swept outwards from 27 C."""
-    settings = load_corners()[corner]
-    vdd = settings["vdd"]
-    sweeps = "".join(f"dc temp {sweep}\nlet out = i(vsense) / 2\nwrdata {name}.dat out\n"
-                     for name, sweep in (("hot", "27 125 7"), ("cold", "27 -40 -6.7")))
-    deck = (f"reference read-out against temperature\n{model_header(settings, 27, vdd)}{text}\n"
-            f"vsupply vdd 0 {vdd}\nxref vdd 0 vbp vbc tempo_ref\n.include {LOAD}\n"
-            f".control\nset num_threads=1\noptran 1 1 1 0 0 0\n{sweeps}.endc\n.end\n")
-    data = refdesign.simulate(deck)
-    hot, cold = data["hot.dat"], data["cold.dat"]
-    temp = np.concatenate([cold[::-1, 0], hot[1:, 0]])
-    current = np.concatenate([cold[::-1, 1], hot[1:, 1]])
-    refdesign.check_working(current, f"read-out against temperature at {corner}, {vdd:g} V")
-    return temp, current
-
-
 def renull(text, spread=0.6):
     """R0's segment length that levels the two ends of the ref bench's read-out at tt, with M1 retuned
     to 1 uA each time. The search starts at the present length, because far from it the loop of a
@@ -100,7 +82,7 @@ def renull(text, spread=0.6):
     def tilt(length):
         shaped = refdesign.variant(refdesign.resistor_chain(text, "0", count, length))
         shaped = refdesign.variant(shaped, refdesign.tune_width(shaped))
-        _, _, cold, hot = refdesign.ends(*readout_curve(shaped))
+        _, _, cold, hot = refdesign.ends(*refdesign.temperature_curve(shaped, readout=True))
         return cold - hot, shaped
 
     low, high = start - spread / 2, start + spread / 2

@@ -14,6 +14,7 @@ from tempo.corners import ROOT, leaf_netlist, load_corners, model_header
 
 CELL = ROOT / "spice" / "tempo_ref.spice"
 TOP = ROOT / "spice" / "jolt_tempo.spice"
+REF_LOAD = ROOT / "benches" / "refload.sp"
 SEGMENT = r"sky130_fd_pr__res_high_po w=1.41 l=(\S+)"
 # The cascode carries the whole branch current, however the mirror below it is split.
 CORE_PROBE = "@m.xref.xmpc0.msky130_fd_pr__pfet_g5v0d10v5[id]"
@@ -127,20 +128,24 @@ def unit_load(count=8):
     return "\n".join(lines) + "\nvout iout 0 1.3\n"
 
 
-def temperature_curve(text, corner="tt", vdd=None, settings=None, upper=UPPER_STATE):
+def temperature_curve(text, corner="tt", vdd=None, settings=None, upper=UPPER_STATE, readout=False):
     """Core branch current against temperature, swept outwards from 27 C.
 
     A search that passes through untuned variants gives upper=None, since their working current
-    can lie well above 1 uA.
+    can lie well above 1 uA. With readout, the current is the ref bench's own: half of the trim
+    mirror's 80-unit copy, with the bench's whole load.
     """
     settings = settings or load_corners()[corner]
     vdd = settings["vdd"] if vdd is None else vdd
-    probe = CORE_PROBE
+    if readout:
+        load, save, current = f".include {REF_LOAD}\n", "", "i(vsense) / 2"
+    else:
+        load, save, current = unit_load(), f"save {CORE_PROBE}\n", f"abs({CORE_PROBE})"
     deck = (f"reference temperature curve\n{model_header(settings, 27, vdd)}{text}\n"
-            f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc tempo_ref\n{unit_load()}"
-            f".control\nset num_threads=1\noptran 1 1 1 0 0 0\nsave {probe}\n"
-            f"dc temp 27 125 7\nlet core = abs({probe})\nwrdata hot.dat core\n"
-            f"dc temp 27 -40 -6.7\nlet core = abs({probe})\nwrdata cold.dat core\n.endc\n.end\n")
+            f"vdd vdd 0 {vdd}\nxref vdd 0 vbp vbc tempo_ref\n{load}"
+            f".control\nset num_threads=1\noptran 1 1 1 0 0 0\n{save}"
+            f"dc temp 27 125 7\nlet core = {current}\nwrdata hot.dat core\n"
+            f"dc temp 27 -40 -6.7\nlet core = {current}\nwrdata cold.dat core\n.endc\n.end\n")
     data = simulate(deck)
     hot, cold = data["hot.dat"], data["cold.dat"]
     temp = np.concatenate([cold[::-1, 0], hot[1:, 0]])

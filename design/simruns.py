@@ -5,6 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tempo import records
+from tempo.corners import ROOT
+
+
+class SimRunError(RuntimeError):
+    pass
 
 
 def figures(line):
@@ -61,3 +66,35 @@ def run_and_record(config, corners, benches, runs, out, head, workers=2, samples
         body += [f"## {corner} {bench}"] + lines
     records.write(out, head + body)
     return 1 if any("signoff sim failed" in line for lines in results for line in lines) else 0
+
+
+def bench_cells(config, bench, corner, folder, jobs=1):
+    """Figures, figure line, header and cells of one signoff sim of bench at corner, for a design run
+    that goes on from that run's own netlists. jobs None leaves the core count to signoff."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+    if jobs is not None:
+        command += ["-j", str(jobs)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
+    if line is None:
+        raise SimRunError(f"signoff sim printed no {bench} figure at {corner} (exit {result.returncode}): "
+                          + " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:]))
+    _, values = records.bench_figures(line)
+    if values is None:
+        raise SimRunError(f"cannot read '{line}'")
+    run = Path(folder) / "spec" / bench / corner
+    header, cells = run / "header.spice", run / "cells.spice"
+    for path in (header, cells):
+        if not path.is_file():
+            raise SimRunError(f"signoff left no {path}")
+    return values, line, header, cells
+
+
+def extracted_core(folder):
+    """The extracted tempo_ref of a signoff sim's output folder, which must be Magic's netlist."""
+    core = Path(folder) / "netlists" / "tempo_ref.spice"
+    if not core.is_file():
+        raise SimRunError(f"signoff left no {core}")
+    if "extracted" not in core.read_text().splitlines()[0]:
+        raise SimRunError(f"{core} is not an extracted netlist")
+    return core

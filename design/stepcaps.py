@@ -2,13 +2,13 @@
 apart, to find the nodes that set its period error."""
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from design import simruns
 from tempo import bench, loop, measure, records, spice
 from tempo.corners import ROOT, load_corners
 
@@ -150,24 +150,14 @@ def run_variant(job):
 
 def signoff_run(corner, folder):
     """Trim code, figure line and the run's own header, cells and extracted core netlist."""
-    result = subprocess.run(["signoff", "sim", CONFIG, "supplystep", "--corner", corner,
-                             "--out", str(folder)], capture_output=True, text=True)
-    line = next((line for line in result.stdout.splitlines()
-                 if line.startswith(f"supplystep {corner}:")), None)
-    if line is None:
-        raise StepCapsError(f"signoff sim printed no supplystep figure (exit {result.returncode}): "
-                            + " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:]))
-    _, values = records.bench_figures(line)
-    if values is None or "code" not in values:
+    try:
+        values, line, header, cells = simruns.bench_cells(CONFIG, "supplystep", corner, folder, jobs=None)
+        core = simruns.extracted_core(folder)
+    except simruns.SimRunError as error:
+        raise StepCapsError(str(error)) from None
+    if "code" not in values:
         raise StepCapsError(f"cannot read '{line}'")
-    run = folder / "spec" / "supplystep" / corner
-    paths = [run / "header.spice", run / "cells.spice", folder / "netlists" / "tempo_ref.spice"]
-    for path in paths:
-        if not path.is_file():
-            raise StepCapsError(f"signoff left no {path}")
-    if "extracted" not in paths[2].read_text().splitlines()[0]:
-        raise StepCapsError(f"{paths[2]} is not an extracted netlist")
-    return int(values["code"]), line, paths
+    return int(values["code"]), line, [header, cells, core]
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@
 corners, and probes at one corner that take the circuit apart to find what moves the period."""
 import argparse
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from design import simruns
 from tempo import bench, loop, measure, records, spice
 from tempo.corners import ROOT, load_corners
 
@@ -305,24 +305,13 @@ def run_startup(job):
 
 def signoff_run(corner, folder):
     """Trim code and figure line of the supply-step bench, and that run's header and cells."""
-    result = subprocess.run(["signoff", "sim", CONFIG, "supplystep", "--corner", corner, "-j", "1",
-                             "--out", str(folder)], capture_output=True, text=True, cwd=ROOT)
-    line = next((line for line in result.stdout.splitlines()
-                 if line.startswith(f"supplystep {corner}:")), None)
-    if line is None:
-        raise EventsError(f"signoff sim printed no supplystep figure at {corner} (exit "
-                          f"{result.returncode}): "
-                          + " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:]))
-    _, values = records.bench_figures(line)
-    if values is None or "code" not in values:
+    try:
+        values, line, header, cells = simruns.bench_cells(CONFIG, "supplystep", corner, folder)
+        simruns.extracted_core(folder)
+    except simruns.SimRunError as error:
+        raise EventsError(str(error)) from None
+    if "code" not in values:
         raise EventsError(f"cannot read '{line}'")
-    run = folder / "spec" / "supplystep" / corner
-    header, cells, core = run / "header.spice", run / "cells.spice", folder / "netlists" / "tempo_ref.spice"
-    for path in (header, cells, core):
-        if not path.is_file():
-            raise EventsError(f"signoff left no {path}")
-    if "extracted" not in core.read_text().splitlines()[0]:
-        raise EventsError(f"{core} is not an extracted netlist")
     return int(values["code"]), line, header, cells
 
 

@@ -1,10 +1,12 @@
 import subprocess
 
+import pytest
+
 from design import simruns
 
 
 def fake_run(stdout, returncode=0):
-    def run(command, capture_output, text):
+    def run(command, capture_output, text, cwd=None):
         return subprocess.CompletedProcess(command, returncode, stdout, "")
     return run
 
@@ -71,3 +73,29 @@ def test_a_range_figure_is_a_result(monkeypatch):
 def test_a_garbled_range_fails(monkeypatch):
     monkeypatch.setattr(simruns.subprocess, "run", fake_run("trimreach tt: vdd_level=5..x, static_na=0.26\n"))
     assert "signoff sim failed" in simulate("tt")[-1]
+
+
+def test_bench_cells_returns_the_run_netlists(monkeypatch, tmp_path):
+    run = tmp_path / "spec" / "supplystep" / "slow"
+    run.mkdir(parents=True)
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("* netlist\n")
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("supplystep slow: step_err_pct=2.3, code=39\n", 1))
+    values, line, header, cells = simruns.bench_cells("config.toml", "supplystep", "slow", tmp_path)
+    assert values["code"] == 39 and header == run / "header.spice" and cells == run / "cells.spice"
+
+
+def test_bench_cells_without_a_figure_or_netlists_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("Traceback\n", 1))
+    with pytest.raises(simruns.SimRunError):
+        simruns.bench_cells("config.toml", "supplystep", "slow", tmp_path)
+    monkeypatch.setattr(simruns.subprocess, "run", fake_run("supplystep slow: code=39\n"))
+    with pytest.raises(simruns.SimRunError):
+        simruns.bench_cells("config.toml", "supplystep", "slow", tmp_path)
+
+
+def test_a_schematic_core_is_not_an_extracted_one(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "tempo_ref.spice").write_text(".subckt tempo_ref vdd vss vbp vbc\n")
+    with pytest.raises(simruns.SimRunError):
+        simruns.extracted_core(tmp_path)
