@@ -439,6 +439,20 @@ dR re-nulled on the core branch
    Fix: the attempts level the two ends of the ref bench's own read-out, and c3 draws MP2 from the
    mirror's W=20 L=20 unit. The same scratch copy then read 12.5 ppm/°C at tt.
 
+Records marked as made on a changed tree
+   Symptom: records made one after another in the same snapshot of a commit said "with
+   uncommitted changes" in their heads.
+   Cause: the check counted the records and plots that the earlier runs had just written.
+   Fix: the check leaves out doc/runs and the plots in doc/, and the records concerned were made
+   again or read again from their runs (``--read``).
+
+Crossings record failed on the trimup bench
+   Symptom: ``make crossings`` marked the trimup bench as failed at all four crossings, although
+   every trimup row was met.
+   Cause: the shared signoff-sim recorder took only plain numbers as figures, and the trimup bench
+   prints ranges such as vdd_level=5..5.
+   Fix: a range counts as its two ends, and a figure that is no number still fails the run.
+
 Ring rail record reads a clk edge before its window
    Symptom: in ``make ring-vring`` at slow, 2.4 V, the rail record reads 4.39 µs and 67% duty,
    where a waveform of the same run gives about 4.29 µs and 49%.
